@@ -1,0 +1,76 @@
+import os
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+
+class KitError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Kit:
+    name: str
+    signoff_kit: str
+    pdk: str
+    nmos: str
+    pmos: str
+    capacitor: str
+    cap_density_ff_um2: float
+    vdd_nominal: float
+    vdd_min: float
+    vdd_max: float
+    temp_min: float
+    temp_max: float
+    l_min_um: float
+    w_min_um: float
+    residue_span_mv: float
+    model_lib: str
+    matching_file: str
+    matching_pattern: str
+
+    def root(self):
+        value = os.environ.get("PDK_ROOT")
+        if not value:
+            raise KitError(f"{self.name}: PDK_ROOT is not set")
+        path = Path(value) / self.pdk
+        if not path.is_dir():
+            raise KitError(f"{self.name}: no kit at {path}")
+        return path
+
+    def model_path(self):
+        path = self.root() / self.model_lib
+        if not path.is_file():
+            raise KitError(f"{self.name}: model file {path} is missing")
+        return path
+
+    def cap_matching_pct_um(self):
+        # sigma(C)/C of one capacitor times sqrt(area), read from the kit's own mismatch model
+        path = self.root() / self.matching_file
+        if not path.is_file():
+            raise KitError(f"{self.name}: mismatch model {path} is missing")
+        found = re.search(self.matching_pattern, path.read_text(errors="replace"))
+        if not found:
+            raise KitError(f"{self.name}: no capacitor mismatch coefficient in {path}")
+        try:
+            value = float(found.group(1))
+        except ValueError:
+            raise KitError(f"{self.name}: unreadable capacitor mismatch coefficient "
+                           f"{found.group(1)!r} in {path}") from None
+        if not 0 < value < 0.1:
+            raise KitError(f"{self.name}: capacitor mismatch coefficient {value} in {path} "
+                           "is outside (0, 0.1)")
+        return 100.0 * value
+
+
+def get(name):
+    from kawcap.kits import sg13g2, sky130
+
+    kits = {kit.name: kit for kit in (sky130.KIT, sg13g2.KIT)}
+    if name not in kits:
+        raise KitError(f"unknown kit {name!r}: known kits are {', '.join(sorted(kits))}")
+    return kits[name]
+
+
+def names():
+    return ["sky130", "sg13g2"]
