@@ -56,8 +56,8 @@ def test_ring_stage_netlist(built):
     assert re.search(r"\.SUBCKT ring_stage\n\+ VDD VSS RAIL INP INN OUTP OUTN", text)
     found = devices(text)
     assert len(found) == 8
-    assert found["mnp"] == (["OUTN", "INP", "VSS", "VSS"], "sky130_fd_pr__nfet_01v8", 0.42, 0.15, "1")
-    assert found["mpp"] == (["OUTN", "INP", "RAIL", "VDD"], "sky130_fd_pr__pfet_01v8", 0.84, 0.15, "1")
+    assert found["mnp"] == (["OUTP", "INP", "VSS", "VSS"], "sky130_fd_pr__nfet_01v8", 0.42, 0.15, "1")
+    assert found["mpp"] == (["OUTP", "INP", "RAIL", "VDD"], "sky130_fd_pr__pfet_01v8", 0.84, 0.15, "1")
     assert found["mkpn"] == (["OUTN", "OUTP", "RAIL", "VDD"], "sky130_fd_pr__pfet_01v8", 0.42, 1.0, "1")
     assert found["mknp"] == (["OUTP", "OUTN", "VSS", "VSS"], "sky130_fd_pr__nfet_01v8", 0.42, 1.0, "1")
 

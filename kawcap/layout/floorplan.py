@@ -1,0 +1,283 @@
+from dataclasses import dataclass
+
+import klayout.db as db
+
+from kawcap.layout.draw import Canvas, LayoutError, Sheet, contact, via
+from kawcap.layout.mos import columns
+
+
+@dataclass
+class Pin:
+    net: str
+    x: int
+    box: db.Box  # the pin's vertical metal, in its row's frame
+
+
+@dataclass
+class Row:
+    sheet: Sheet
+    pins: list  # pins that enter the channel
+    ports: dict  # net: (metal, box) for nets drawn only inside the row
+
+
+class Floorplan:
+    """Nfets on a VSS rail at the bottom, pfets under a VDD rail at the top, and a routing channel between.
+    Nets in outer get their track between a row and its rail, and nets in through run the full width."""
+
+    def __init__(self, rules, name, slots, ports, outer=None, through=(), rails=None):
+        self.rules = rules
+        self.kit = rules.kit
+        self.name = name
+        self.slots = slots
+        self.ports = ports
+        self.outer = {"n": [], "p": [], **(outer or {})}
+        self.through = set(through)
+        self.rail = rails or {"n": "VSS", "p": "VDD"}
+
+    def inner(self, kind, net):
+        return net != self.rail[kind] and net not in self.outer[kind]
+
+    # PLACEMENT
+
+    def place(self):
+        rules = self.rules
+        self.columns = [columns(rules, slot, self.inner) for slot in self.slots]
+        wells = [self.kit["mos"][device.kind]["well"] for slot in self.slots for device in slot.devices()]
+        well = self.kit["well"]
+        enclosure = max(rules.nm(well["diff_enclosure"]), rules.nm(well["tap_enclosure"])) if any(wells) else 0
+        self.edge = rules.up(max(rules.space("diff") / 2, enclosure))  # so that cells abut
+        self.origins, x = [], self.edge
+        for place in self.columns:
+            origin = x - (place.left - place.reach)
+            self.origins.append(origin)
+            x = origin + place.right + place.reach + rules.space("diff")
+        self.width = x - rules.space("diff") + self.edge
+
+    def track(self, sheet, net, xs, centre):
+        """A horizontal wire through the vias at xs, or across the cell for a net in through."""
+        along, across = self.rules.via_pad(self.rules.horizontal)[::-1]
+        low, high = (0, self.width) if net in self.through else (min(xs) - along, max(xs) + along)
+        return self.rules.horizontal, sheet.rect(self.rules.horizontal, low, centre - across, high, centre + across)
+
+    def devices(self, kind):
+        for slot, place, origin in zip(self.slots, self.columns, self.origins):
+            device = getattr(slot, kind)
+            if device:
+                yield device, place, origin
+
+    # ROWS
+
+    def row(self, kind):
+        """A row in its own frame: the rail at y = 0 and the channel above."""
+        rules, kit, width = self.rules, self.kit, self.width
+        mos = kit["mos"][kind]
+        vertical = rules.vertical
+        metals = [metal for metal, _ in kit["stack"]] + [vertical]
+        sheet = Sheet()
+        ports = {}
+
+        # RAIL AND TAPS
+        rail = sheet.rect(vertical, 0, 0, width, rules.nm(kit["rail_width"]))
+        ports[self.rail[kind]] = (vertical, rail)
+        middle, half = rail.height() // 2, rules.nm(kit["tap_width"]) // 2
+        tap = sheet.rect("tap", self.edge, middle - half, width - self.edge, middle + half)
+        _, end = rules.enclosure("tap", kit["contact"])
+        tap_contact = contact(rules, sheet, "tap", tap, "x", end)
+        implant = rules.nm(kit["implant_enclosure"])
+        boundary = tap.top + implant
+        sheet.rect(mos["tap_implant"], 0, tap.bottom - implant, width, boundary)
+
+        # OUTER TRACKS
+        across, along = rules.via_pad(vertical)
+        step = 2 * along + rules.space(vertical)
+        first = rail.top + rules.space(vertical) + along
+        centres = {net: first + index * step for index, net in enumerate(self.outer[kind])}
+
+        # DEVICES
+        body, found = Sheet(), []
+        side, _ = rules.enclosure("diff", kit["contact"])
+        endcap = rules.gate("endcap")
+        for device, place, origin in self.devices(kind):
+            body.rect("diff", origin + place.left - place.reach, 0, origin + place.right + place.reach, device.w)
+            start = origin + place.starts[kind]
+            body.rect("poly", start, -endcap, start + device.l, device.w + endcap)
+            for offset, net in ((place.left, device.left), (place.right, device.right)):
+                x = origin + offset
+                box = db.Box(x - place.reach, 0, x + place.reach, device.w)
+                drawn = contact(rules, body, "diff", box, "y", side, rules.stub, 1 if self.inner(kind, net) else -1)
+                found.append((device, net, x, drawn[vertical]))
+        if not found:
+            if mos["well"]:
+                enclosure = rules.nm(kit["well"]["tap_enclosure"])
+                sheet.rect(mos["well"], 0, tap.bottom - enclosure, width, tap.top + enclosure)
+            return Row(sheet, [], ports)
+
+        floor = [
+            tap.top + rules.space("diff"),
+            boundary + implant,
+            tap.top + rules.gate("poly_tap_space") + endcap,
+            rail.top + rules.space(vertical) - body.bottom(vertical),
+        ]
+        floor += [tap_contact[metal].top + rules.space(metal) - body.bottom(metal) for metal in metals[:-1]]
+        if centres:
+            floor.append(max(centres.values()) + along + rules.space(vertical) - body.bottom(vertical))
+        lift = rules.up(max(floor))
+        move = db.Trans(0, lift)
+        sheet.merge(body, move)
+        columns_drawn = [(device, net, x, box.transformed(move)) for device, net, x, box in found]
+        top = sheet.top("diff")
+        if top - tap.top > rules.nm(kit["tap_reach"]):
+            raise LayoutError(f"{self.name}: the {kind}fets reach {(top - tap.top) * kit['dbu']:g} um from their tap")
+
+        # GATE CONTACTS
+        pads, gates = Sheet(), []
+        half = rules.cut(kit["contact"]) // 2
+        side, end = rules.enclosure("poly", kit["contact"])
+        for device, place, origin in self.devices(kind):
+            x = origin + place.gate
+            pad = db.Box(x - half - side, -half - end, x + half + side, half + end)
+            start = origin + place.starts[kind]
+            pads.add("poly", pad + db.Box(start, pad.bottom, start + device.l, pad.top))
+            drawn = contact(rules, pads, "poly", pad, "y", end, rules.stub, 1)
+            gates.append((device, x, drawn[vertical]))
+        floor = [top + rules.gate("contact_diff_space", kind) - pads.bottom(kit["contact"]),
+                 top + rules.gate("poly_diff_space") - pads.bottom("poly")]
+        floor += [sheet.top(metal) + rules.space(metal) - pads.bottom(metal) for metal in metals]
+        cut = kit["gate_cut"]
+        if cut:
+            grow, _ = rules.enclosure(cut, kit["contact"])
+            floor.append(sheet.top(kit["contact"]) + rules.gate("cut_contact_space") + half + grow)
+        centre = rules.up(max(floor))
+        move = db.Trans(0, centre)
+        sheet.merge(pads, move)
+        for device, place, origin in self.devices(kind):
+            start = origin + place.starts[kind]
+            sheet.rect("poly", start, lift - endcap, start + device.l, centre)
+        if cut:
+            licons = pads.boxes[kit["contact"]]
+            sheet.rect(cut, min(box.left for box in licons) - grow, centre - half - grow,
+                       max(box.right for box in licons) + grow, centre + half + grow)
+        gates = [(device, x, box.transformed(move)) for device, x, box in gates]
+
+        # IMPLANT AND WELL
+        sheet.rect(mos["implant"], 0, boundary, width, top + implant)
+        if mos["well"]:
+            well = kit["well"]
+            low, high = tap.bottom - rules.nm(well["tap_enclosure"]), top + rules.nm(well["diff_enclosure"])
+            sheet.rect(mos["well"], 0, low, width, high)
+
+        # OUTER WIRING
+        tracks = {}
+        for device, net, x, box in columns_drawn:
+            if net == self.rail[kind]:
+                sheet.rect(vertical, x - across, middle, x + across, box.top)
+            elif net in centres:
+                sheet.rect(vertical, x - across, centres[net] - along, x + across, box.top)
+                via(rules, sheet, x, centres[net])
+                tracks.setdefault(net, []).append(x)
+        for net, xs in tracks.items():
+            ports[net] = self.track(sheet, net, xs, centres[net])
+
+        pins = [Pin(net, x, box) for device, net, x, box in columns_drawn if self.inner(kind, net)]
+        pins += [Pin(device.gate, x, box) for device, x, box in gates]
+        return Row(sheet, pins, ports)
+
+    # CHANNEL
+
+    def order(self, nets, below):
+        """Tracks from the bottom up, so that each nfet's wire ends below any pfet wire over it."""
+        waiting = {net: {low for low, high in below if high == net and low != net} for net in nets}
+        placed = []
+        while waiting:
+            ready = [net for net in nets if net in waiting and not waiting[net]]
+            if not ready:
+                raise LayoutError(f"{self.name}: the channel cannot order the tracks of {sorted(waiting)}")
+            placed.append(ready[0])
+            del waiting[ready[0]]
+            for others in waiting.values():
+                others.discard(ready[0])
+        return placed
+
+    def draw(self):
+        rules, kit = self.rules, self.kit
+        vertical = rules.vertical
+        self.place()
+        bottom, top = self.row("n"), self.row("p")
+
+        # TRACKS
+        n_pins = {pin.x: pin for pin in bottom.pins}
+        p_pins = {pin.x: pin for pin in top.pins}
+        places, lean = {}, {}
+        for x in sorted(set(n_pins) | set(p_pins)):
+            lower, upper = (pins[x].net if x in pins else None for pins in (n_pins, p_pins))
+            for net in {lower, upper} - {None}:
+                places.setdefault(net, []).append(x)
+                lean[net] = lean.get(net, 0) + (net == lower) - (net == upper)
+        # Nets wired mostly from the nfets take the lower tracks, to keep the wires short.
+        nets = [net for net in sorted(places, key=lambda net: (-lean[net], places[net][0], net))
+                if len(places[net]) > 1 or net in self.through]
+        below = [(n_pins[x].net, p_pins[x].net) for x in n_pins if x in p_pins
+                 and n_pins[x].net != p_pins[x].net and n_pins[x].net in nets and p_pins[x].net in nets]
+        nets = self.order(nets, below)
+
+        across, along = rules.via_pad(vertical)
+        step = 2 * along + rules.space(vertical)
+        first = bottom.sheet.top(vertical, 0) + rules.space(vertical) + along
+        centres = {net: first + index * step for index, net in enumerate(nets)}
+
+        # HEIGHT
+        layers = ["diff", "poly", kit["contact"], vertical] + [layer for pair in kit["stack"] for layer in pair]
+        gaps = [(layer, layer, rules.space(layer)) for layer in layers]
+        if kit["gate_cut"]:
+            gaps.append((kit["gate_cut"], kit["gate_cut"], rules.space(kit["gate_cut"])))
+        well = kit["well"]
+        gaps += [("diff", kit["mos"]["p"]["well"], rules.nm(well["diff_space"])),
+                 ("diff", kit["contact"], rules.gate("contact_diff_space", "n")),
+                 (kit["contact"], "diff", rules.gate("contact_diff_space", "p"))]
+        height = [bottom.sheet.top(low, 0) + space + top.sheet.top(high, 0) for low, high, space in gaps]
+        if centres:
+            height.append(max(centres.values()) + along + rules.space(vertical) + top.sheet.top(vertical))
+        height = rules.up(max(height))
+        flip = db.Trans(db.Trans.M0, db.Vector(0, height))
+
+        sheet = Sheet()
+        sheet.merge(bottom.sheet)
+        sheet.merge(top.sheet, flip)
+        ports = dict(bottom.ports)
+        ports.update({net: (metal, box.transformed(flip)) for net, (metal, box) in top.ports.items()})
+
+        # WIRES
+        wires = {}
+        for x in sorted(set(n_pins) | set(p_pins)):
+            lower, upper = n_pins.get(x), p_pins.get(x)
+            upper_box = upper.box.transformed(flip) if upper else None
+            if lower and upper and lower.net == upper.net:
+                wire = sheet.rect(vertical, x - across, lower.box.bottom, x + across, upper_box.top)
+                wires.setdefault(lower.net, wire)
+                if lower.net in centres:
+                    via(rules, sheet, x, centres[lower.net])
+                continue
+            if lower:
+                wires.setdefault(lower.net, lower.box)
+                if lower.net in centres:
+                    sheet.rect(vertical, x - across, lower.box.bottom, x + across, centres[lower.net] + along)
+                    via(rules, sheet, x, centres[lower.net])
+            if upper:
+                wires.setdefault(upper.net, upper_box)
+                if upper.net in centres:
+                    sheet.rect(vertical, x - across, centres[upper.net] - along, x + across, upper_box.top)
+                    via(rules, sheet, x, centres[upper.net])
+        for net, centre in centres.items():
+            ports[net] = self.track(sheet, net, places[net], centre)
+        for net, box in wires.items():
+            ports.setdefault(net, (vertical, box))
+
+        # OUTPUT
+        canvas = Canvas(rules, self.name)
+        canvas.draw(sheet)
+        for port in self.ports:
+            if port not in ports:
+                raise LayoutError(f"{self.name}: the port {port} has no metal")
+            metal, box = ports[port]
+            canvas.label(metal, port, box)
+        return canvas
