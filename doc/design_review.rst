@@ -101,3 +101,62 @@ signoff/pending until it is.
      - minor
      - One issue per cell and kit, with signoff run --only and signoff sim while designing.
      - The CI run.
+
+Second review
+-------------
+
+A second reading of the plan and the specification found four more cases, without simulation.
+Each was checked with the shortest run that shows it. None of the parts they concern is drawn
+yet, so each rule below is what that part must meet when it is built, and each case stands on
+signoff/pending under the next-release row it belongs to.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - At C_SENSE = 1 pF the MSB trial lifts X about 0.5 V above VDD. An off PMOS switch on X
+       (gate and well at VDD) then conducts, and the DAC has no redundancy to absorb the loss.
+       The quantizer bench drives VIN only within the residue span, so it cannot see this.
+     - serious
+     - Holds. An off 1/0.15 um pfet at ff with X at VDD + 0.5 V draws 2.5 uA at 27 C and
+       10.8 uA at 125 C, 2.1 and 9.3 LSB of charge in one 19 ns SAR cycle. Rule: X stays between
+       the rails in every trial (reset and compare near mid-rail, with C_F's input plate
+       precharged to that level), and the quantizer bench drives VIN over the whole phi2 swing.
+       The reset level changes the architecture, so it goes to a fresh review with the level
+       shifter.
+     - ngspice -b benches/review/x_above_vdd.sp. Not built yet: the level shifter, the VIN
+       switch and the full-swing bench (cdc:top:x_within_rails).
+   * - Nothing sets a least VCO gain. For a constant input the OSR-3 mean telescopes to
+       (q2[n] - q2[n-3]) / (3 G_D), so a low-gain ring adds no resolution and still passes
+       every row.
+     - serious
+     - Holds. The OSR-3 error is 0.35 LSB rms at the paper's 0.41 level/LSB and 0.85 LSB at 0.1,
+       against 0.29 LSB for the SAR alone. It falls below the SAR's at about 0.5 level/LSB, and
+       the window allows at most about 0.71. Rule: the sizing engine derives a least gain from
+       a target resolution at OSR 3, a row checks it at every corner, and a cycle counter is
+       added if the window cannot hold that gain.
+     - python3 benches/review/least_gain.py (fixed seed 1, 20,000 trials a gain). Not built
+       yet: the least-gain row and the target resolution (cdc:top:least_gain).
+   * - d_out = d1 + d2 / G_D divides the 21-level centre by G_D. G changes with C_SENSE (G_A
+       from 0.41 at 5 pF to 0.63 at 1 pF), so the offset moves from 51 to 33 LSB as the averages
+       settle, and a 5 % drift of the phi3 frequency reads as 2.2 LSB.
+     - serious
+     - Holds by arithmetic on the plan's own numbers. Rule: the calibration measures d2 at zero
+       residue for the trim code in use, refreshes it, subtracts it before dividing by G_D, and
+       scales G_D for C_SENSE from d1.
+     - Not built yet: the behavioural model and the calibration logic
+       (cdc:calibration:centre).
+   * - The on-chip search holds PHI3 high, so it sets only the phi3 rate and assumes 3 levels
+       from I_CM. Over the 2.4 times spread and the bias tolerance those become 1.7 to 5.1
+       levels, so the fast end centres at 23.1 and a 5-level excursion reaches 28.1. The bench
+       search reads labelled stage outputs and does not meet this.
+     - serious
+     - Holds by arithmetic on the plan's spread. Rule: the search also clocks CLK at the sample
+       rate with PHI3 low to measure the I_CM advance and aims phi3 at 21 minus it, and the
+       bench search uses only the block's ports.
+     - Not built yet: the start-up search and the quantizer bench
+       (cdc:calibration:startup_search).

@@ -47,6 +47,12 @@ range or invalid TOML is refused with a message that names the field, and nothin
     kawcap check designs/cdc.toml
     kawcap build designs/cdc.toml --kit sky130
 
+## Review runs
+
+benches/review/ holds the short runs that checked the cases of the plan's second review
+(doc/design_review.rst): `ngspice -b benches/review/x_above_vdd.sp` and
+`python3 benches/review/least_gain.py`. They gate nothing.
+
 ## Not built yet
 
 The bias replica, level shifter, ring core, samplers, the whole vco_quantizer block, its benches
