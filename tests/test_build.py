@@ -1,5 +1,6 @@
 import json
 import re
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -71,3 +72,14 @@ def test_tail_unit_netlist(built):
     assert found["msw"] == (["RAIL", "ENB", "MID", "VDD"], "sky130_fd_pr__pfet_01v8", 0.42, 0.15, "1")
     assert found["mna"][0] == ["ENB", "PHI3", "STACK", "VSS"]
     assert found["mnb"][0] == ["STACK", "TRIM", "VSS", "VSS"]
+
+
+@pytest.mark.parametrize("text", ['{"kit": "sky130", "cells": {"ring_stage": {}}}',
+                                  '{"kit": "nokit", "cells": {}}', '{"kit": '])
+def test_generator_fails_on_bad_request(tmp_path, text):
+    request = tmp_path / "sizes.json"
+    request.write_text(text)
+    run = subprocess.run([str(cli.hdl21_python()), "-m", "kawcap.generators", str(request),
+                          str(tmp_path / "netlist")], capture_output=True, text=True, cwd=ROOT)
+    assert run.returncode != 0
+    assert not list((tmp_path / "netlist").glob("*.spice"))

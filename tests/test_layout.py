@@ -77,8 +77,8 @@ def test_missing_size_is_named(tmp_path):
 
 def test_short_gate_is_refused(tmp_path):
     sizes = copy.deepcopy(SIZES)
-    sizes["cells"]["tail_unit"]["switch"]["l"] = 0.1
-    with pytest.raises(SizeError, match=r"cells\.tail_unit\.switch\.l = 0\.1 um is below the kit minimum of 0\.15 um"):
+    sizes["cells"]["tail_unit"]["switch"]["l"] = 0.145
+    with pytest.raises(SizeError, match=r"cells\.tail_unit\.switch\.l = 0\.145 um is below the kit minimum of 0\.15 um"):
         generate(sizes, tmp_path)
 
 
@@ -91,3 +91,13 @@ def test_command_exits_with_the_field(tmp_path):
                          capture_output=True, text=True, cwd=Path(__file__).parents[1])
     assert run.returncode != 0
     assert "cells.tail_unit.units" in run.stderr
+
+
+def test_garbled_request_fails(tmp_path):
+    request = tmp_path / "sizes.json"
+    request.write_text('{"kit": "sky130", "cells": {"ring_stage": ')
+    run = subprocess.run([sys.executable, "-m", "kawcap.layout", str(request), str(tmp_path / "gds")],
+                         capture_output=True, text=True, cwd=Path(__file__).parents[1])
+    assert run.returncode != 0
+    assert "cannot read" in run.stderr
+    assert not (tmp_path / "gds").exists()
