@@ -3,12 +3,13 @@ VENV := .venv
 HDL21_VENV := .venv-hdl21
 BUILD := build
 DESCRIPTION := designs/cdc.toml
+KITS := sky130 sg13g2
 KAWCAP := $(VENV)/bin/kawcap
+JOBS ?= $(shell nproc)
 
-.PHONY: demo test venvs build signoff clean
+.PHONY: demo test venvs tables size build verify signoff clean
 
-demo: venvs
-	$(KAWCAP) build $(DESCRIPTION) --kit sky130 --out $(BUILD)
+demo: build
 
 test: venvs
 	$(VENV)/bin/python -m pytest -q
@@ -26,7 +27,18 @@ $(HDL21_VENV)/.installed:
 		hdl21==7.0.0 sky130-hdl21==7.0.0 ihp-hdl21==7.0.0
 	touch $@
 
-build: demo
+# Device tables are cached per corner and rebuilt when a model, limit or source changes
+tables: venvs
+	for kit in $(KITS); do $(VENV)/bin/python -m kawcap.devices --kit $$kit --out $(BUILD) --jobs $(JOBS) || exit 1; done
+
+size: tables
+	for kit in $(KITS); do $(KAWCAP) size $(DESCRIPTION) --kit $$kit --build $(BUILD) || exit 1; done
+
+build: size
+	for kit in $(KITS); do $(KAWCAP) build $(BUILD)/$$kit/sizing.json --out $(BUILD) || exit 1; done
+
+verify: build
+	for kit in $(KITS); do $(KAWCAP) verify --kit $$kit --build $(BUILD) --jobs $(JOBS) || exit 1; done
 
 signoff: build
 	signoff run signoff/vco_quantizer_sky130.toml

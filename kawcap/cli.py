@@ -1,5 +1,4 @@
 import argparse
-import json
 import os
 import subprocess
 import sys
@@ -16,14 +15,6 @@ def hdl21_python():
     if not path.exists():
         raise SystemExit(f"kawcap: no Hdl21 environment at {path} (make venvs builds it)")
     return path
-
-
-def cell_request(design, kit_name):
-    if kit_name not in design["kits"]:
-        raise SystemExit(f"kawcap: kit {kit_name!r} is not in the description's kits")
-    if kit_name not in design["sizes"]:
-        raise SystemExit(f"kawcap: sizes.{kit_name}: missing field")
-    return {"kit": kit_name, "cells": design["sizes"][kit_name]}
 
 
 def run(command, what):
@@ -45,8 +36,10 @@ def summary(design):
         f"{design['sar']['bits']}-bit SAR",
         f"phases            phi1 {timing['phi1_ns']:g} ns, phi2 {timing['phi2_ns']:g} ns, "
         f"phi3 {timing['phi3_ns']:g} ns, gaps {timing['gaps_ns']:g} ns",
-        f"decode window     [{levels * vco['window_cycles']}, "
-        f"{levels * (vco['window_cycles'] + 1)}) levels, {vco['stages']} stages",
+        f"decode window     [{vco['window_offset']} W, {vco['window_offset'] + 1} W), W = {levels} 2^N levels, "
+        f"{vco['stages']} stages",
+        f"target            {design['resolution']['snr_db']:g} dB at OSR {timing['osr']} over "
+        f"{design['resolution']['range_pf']:g} pF",
     ]
     for name in design["kits"]:
         kit = kits.get(name)
@@ -56,20 +49,43 @@ def summary(design):
 
 
 def build(args):
-    design = description.load(args.description)
-    request = cell_request(design, args.kit)
-    kit = kits.get(args.kit)
+    from kawcap import cells
+
+    try:
+        sizing = cells.load(args.sizing)
+    except cells.SizeError as error:
+        raise SystemExit(f"kawcap: {args.sizing}: {error}") from None
+    kit = kits.get(sizing["kit"])
     kit.model_path()
+    python = hdl21_python()
 
-    out = Path(args.out) / args.kit
+    out = Path(args.out) / kit.name
     out.mkdir(parents=True, exist_ok=True)
-    sizes = out / "sizes.json"
-    sizes.write_text(json.dumps(request, indent=2) + "\n")
-    print(summary(design))
-    print(f"kawcap: cap matching {kit.cap_matching_pct_um():.2f} %*um from {kit.matching_file}")
+    checked = out / "cells.json"
+    cells.dump(sizing, checked)
+    print(f"kawcap: {kit.name}: sizes from {args.sizing}, snapped to {kit.grid_um:g} um in {checked}")
 
-    run([hdl21_python(), "-m", "kawcap.generators", sizes, out / "netlist"], "netlists")
-    run([sys.executable, "-m", "kawcap.layout", sizes, out / "gds"], "layouts")
+    run([python, "-m", "kawcap.generators", checked, out / "netlist"], "netlists")
+    if kit.layout is None:
+        print(f"kawcap: {kit.name}: layouts are not drawn for this kit yet (no layout rules), netlists only")
+        return
+    run([sys.executable, "-m", "kawcap.layout", checked, out / "gds"], "layouts")
+
+
+def size(args):
+    from kawcap import sizing
+
+    design = description.load(args.description)
+    try:
+        result = sizing.size(design, args.kit, args.build)
+    except sizing.SizingError as error:
+        raise SystemExit(f"kawcap: sizing {args.kit}: {error}") from None
+    print(sizing.table(result))
+    path = Path(args.build) / args.kit / "sizing.json"
+    written = sizing.write(result, path, args.description)
+    print(f"kawcap: {args.kit}: N = {written['counter_bits']}, W = {written['window_levels']} levels, "
+          f"I_BIAS {written['bias']['ibias_ua']:.3f} uA, I_CM {written['icm']['current_ua']:.4f} uA, "
+          f"{written['trim']['base_units']} base LSB; wrote {path}")
 
 
 def check(args):
@@ -85,9 +101,20 @@ def main(argv=None):
     command.add_argument("description")
     command.set_defaults(handler=check)
 
-    command = commands.add_parser("build", help="write the netlists and layouts of one kit")
+    command = commands.add_parser("size", help="size one kit's quantizer from the description")
     command.add_argument("description")
     command.add_argument("--kit", required=True)
+    command.add_argument("--build", default="build")
+    command.set_defaults(handler=size)
+
+    from kawcap import verify
+
+    command = commands.add_parser("verify", help="run the ring check bench at every corner against the sizing")
+    verify.add_arguments(command)
+    command.set_defaults(handler=lambda args: verify.run(args))
+
+    command = commands.add_parser("build", help="write the netlists and layouts of a sizing's kit")
+    command.add_argument("sizing", help="sizing JSON, as kawcap size writes it")
     command.add_argument("--out", default="build")
     command.set_defaults(handler=build)
 

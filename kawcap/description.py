@@ -27,9 +27,14 @@ FIELDS = {
         "bits": (int, 4, 14),
         "comparator_offset_mv": (float, 0.0, 100.0),
     },
+    "resolution": {
+        "snr_db": (float, 20.0, 120.0),
+        "range_pf": (float, 0.01, 1000.0),
+        "quantization_share": (float, 0.01, 1.0),
+    },
     "vco": {
         "stages": (int, 3, 31),
-        "window_cycles": (int, 0, 8),
+        "window_offset": (int, 1, 4),
         "icm_levels": (float, 0.0, 100.0),
         "margin_levels": (float, 0.0, 10.0),
         "trim_bits": (int, 1, 10),
@@ -45,15 +50,6 @@ FIELDS = {
         "bias_tolerance_pct": (float, 0.0, 50.0),
     },
 }
-
-CELL_DEVICES = {
-    "ring_stage": ("driver_n", "driver_p", "keeper_n", "keeper_p"),
-    "tail_unit": ("source", "switch", "gate_n", "gate_p"),
-}
-
-W_MAX_UM = 100.0
-L_MAX_UM = 20.0
-UNITS_MAX = 256
 
 
 def _number(value, kind, name):
@@ -102,49 +98,12 @@ def _fields(data):
     return result
 
 
-def _sizes(data, kit_names):
-    sizes = _table(data.get("sizes", {}), "sizes")
-    result = {}
-    for kit_name, cells in sizes.items():
-        if kit_name not in kit_names:
-            raise DescriptionError(f"sizes.{kit_name}: kit is not in kits")
-        kit = kits.get(kit_name)
-        cells = _table(cells, f"sizes.{kit_name}")
-        _no_extra(cells, CELL_DEVICES, f"sizes.{kit_name}")
-        result[kit_name] = {}
-        for cell, devices in CELL_DEVICES.items():
-            where = f"sizes.{kit_name}.{cell}"
-            if cell not in cells:
-                raise DescriptionError(f"{where}: missing field")
-            table = _table(cells[cell], where)
-            known = devices + (("units",) if cell == "tail_unit" else ())
-            _no_extra(table, known, where)
-            entry = {}
-            for device in devices:
-                name = f"{where}.{device}"
-                if device not in table:
-                    raise DescriptionError(f"{name}: missing field")
-                size = _table(table[device], name)
-                _no_extra(size, ("w", "l"), name)
-                for key in ("w", "l"):
-                    if key not in size:
-                        raise DescriptionError(f"{name}.{key}: missing field")
-                entry[device] = {
-                    "w": _ranged(size["w"], float, kit.w_min_um, W_MAX_UM, f"{name}.w"),
-                    "l": _ranged(size["l"], float, kit.l_min_um, L_MAX_UM, f"{name}.l"),
-                }
-            if cell == "tail_unit":
-                if "units" not in table:
-                    raise DescriptionError(f"{where}.units: missing field")
-                entry["units"] = _ranged(table["units"], int, 1, UNITS_MAX, f"{where}.units")
-            result[kit_name][cell] = entry
-    return result
-
-
 def _consistent(fields):
     sensor, timing, environment = fields["sensor"], fields["timing"], fields["environment"]
     if sensor["c_sense_min_pf"] >= sensor["c_sense_max_pf"]:
         raise DescriptionError("sensor.c_sense_max_pf: must exceed sensor.c_sense_min_pf")
+    if fields["resolution"]["range_pf"] > sensor["c_sense_max_pf"] - sensor["c_sense_min_pf"]:
+        raise DescriptionError("resolution.range_pf: must lie within the sensing range")
     if environment["temp_min_c"] >= environment["temp_max_c"]:
         raise DescriptionError("environment.temp_max_c: must exceed environment.temp_min_c")
     period_ns = 1000.0 / timing["sample_rate_mhz"]
@@ -161,7 +120,7 @@ def parse(text):
     except tomllib.TOMLDecodeError as error:
         raise DescriptionError(f"not valid TOML: {error}") from None
 
-    known = ("kits", "sizes", *FIELDS)
+    known = ("kits", *FIELDS)
     _no_extra(data, known, "")
     if "kits" not in data:
         raise DescriptionError("kits: missing field")
@@ -178,7 +137,7 @@ def parse(text):
 
     fields = _fields(data)
     _consistent(fields)
-    return {"kits": list(kit_names), **fields, "sizes": _sizes(data, kit_names)}
+    return {"kits": list(kit_names), **fields}
 
 
 def load(path):

@@ -19,8 +19,9 @@ def test_default_description_loads():
     design = description.load(ROOT / "designs" / "cdc.toml")
     assert design["kits"] == ["sky130", "sg13g2"]
     assert design["sar"]["bits"] == 9
-    assert design["sizes"]["sky130"]["tail_unit"]["units"] == 1
-    assert design["sizes"]["sky130"]["ring_stage"]["keeper_p"] == {"w": 0.42, "l": 1.0}
+    assert design["resolution"] == {"snr_db": 64.2, "range_pf": 5.0, "quantization_share": 0.8}
+    assert design["vco"]["window_offset"] == 1
+    assert "sizes" not in design
 
 
 def test_unknown_kit_is_refused():
@@ -41,9 +42,32 @@ def test_value_at_range_edge_is_accepted():
     assert description.load(CASES / "bits_at_limit.toml")["sar"]["bits"] == 14
 
 
-def test_length_below_kit_minimum_is_refused():
-    message = refused("length_below_kit.toml")
-    assert message.startswith("sizes.sky130.ring_stage.driver_n.l: 0.14 is out of range")
+def test_window_offset_just_past_limit_is_refused():
+    assert refused("window_offset_zero.toml").startswith("vco.window_offset: 0 is out of range")
+
+
+def test_window_offset_at_limit_is_accepted():
+    assert description.load(CASES / "window_offset_at_limit.toml")["vco"]["window_offset"] == 4
+
+
+def test_missing_target_snr_is_refused():
+    assert refused("snr_missing.toml") == "resolution.snr_db: missing field"
+
+
+def test_text_in_target_snr_is_refused():
+    assert refused("snr_not_number.toml").startswith("resolution.snr_db: expected a number")
+
+
+def test_snr_range_past_sensing_range_is_refused():
+    assert refused("range_past_sensing.toml").startswith("resolution.range_pf: must lie within")
+
+
+def test_snr_range_at_sensing_range_is_accepted():
+    assert description.load(CASES / "range_at_sensing.toml")["resolution"]["range_pf"] == 5.5
+
+
+def test_hand_sizes_are_refused():
+    assert refused("hand_sizes.toml") == "sizes: unknown field"
 
 
 def test_phases_longer_than_period_are_refused():
@@ -56,10 +80,6 @@ def test_unknown_field_is_refused():
 
 def test_invalid_toml_is_refused():
     assert refused("not_toml.toml").startswith("not valid TOML")
-
-
-def test_text_in_number_field_is_refused():
-    assert refused("units_not_number.toml").startswith("sizes.sky130.tail_unit.units: expected a number")
 
 
 def test_missing_file_is_refused(tmp_path):

@@ -7,18 +7,26 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from kawcap.layout.cells import PORTS, SizeError, generate
-from kawcap.layout.tech import SKY130
+from kawcap import cells, kits
+from kawcap.layout.draw import LayoutError, Rules
+from kawcap.layout.gds import write_cells
+from kawcap.layout.mos import Mos, Slot
+from kawcap.layout.template import Template
 
-SIZES = {
-    "kit": "sky130",
-    "cells": {
-        "ring_stage": {"driver_n": {"w": 0.42, "l": 0.15}, "driver_p": {"w": 0.84, "l": 0.15},
-                       "keeper_n": {"w": 0.42, "l": 1.0}, "keeper_p": {"w": 0.42, "l": 1.0}},
-        "tail_unit": {"source": {"w": 0.5, "l": 2.0}, "switch": {"w": 0.42, "l": 0.15},
-                      "gate_n": {"w": 0.42, "l": 0.15}, "gate_p": {"w": 0.42, "l": 0.15}, "units": 1},
-    },
-}
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "sizing"
+LAYOUT = kits.get("sky130").layout
+
+
+def sizing(**changes):
+    data = json.loads((CASES / "sky130.json").read_text())
+    for path, value in changes.items():
+        cell, *keys = path.split("__")
+        table = data["cells"][cell]
+        for key in keys[:-1]:
+            table = table[key]
+        table[keys[-1]] = value
+    return cells.check(data)
 
 
 def read(path, name):
@@ -28,76 +36,168 @@ def read(path, name):
     return layout, layout.cell(name)
 
 
-def region(layout, cell, pair):
-    return db.Region(cell.begin_shapes_rec(layout.layer(*pair)))
+def region(layout, cell, name):
+    return db.Region(cell.begin_shapes_rec(layout.layer(*LAYOUT["layers"][name])))
+
+
+def gates(layout, cell):
+    return region(layout, cell, "diff") & region(layout, cell, "poly")
 
 
 @pytest.fixture(scope="module")
-def written(tmp_path_factory):
-    return generate(copy.deepcopy(SIZES), tmp_path_factory.mktemp("gds"))
+def checked():
+    return sizing()
+
+
+@pytest.fixture(scope="module")
+def written(checked, tmp_path_factory):
+    return write_cells(checked, tmp_path_factory.mktemp("gds"))
 
 
 def test_both_cells_are_written(written):
-    for name in PORTS:
+    for name in cells.laid_out():
         path, width, height = written[name]
         layout, cell = read(path, name)
         assert layout.dbu == pytest.approx(0.001)
         assert width > 0 and height > 0
 
 
-@pytest.mark.parametrize("name", sorted(PORTS))
-def test_every_port_is_labelled_on_metal(written, name):
+@pytest.mark.parametrize("name", cells.laid_out())
+def test_every_registry_port_is_labelled_on_metal(checked, written, name):
     layout, cell = read(written[name][0], name)
     found = {}
-    for metal, pair in SKY130["labels"].items():
-        drawn = region(layout, cell, SKY130["layers"][metal])
+    for metal, pair in LAYOUT["labels"].items():
+        drawn = region(layout, cell, metal)
         for shape in cell.shapes(layout.layer(*pair)).each():
             if shape.is_text():
                 point = shape.text.trans.disp
                 found[shape.text.string] = drawn.interacting(db.Region(db.Box(point, point).enlarged(1, 1))).count() > 0
-    assert found == {port: True for port in PORTS[name]}
+    assert found == {port: True for port in cells.ports(name, checked)}
 
 
 def test_units_draw_parallel_copies(tmp_path):
-    sizes = copy.deepcopy(SIZES)
-    sizes["cells"]["tail_unit"]["units"] = 4
-    path = generate(sizes, tmp_path)["tail_unit"][0]
+    path = write_cells(sizing(tail_unit__units=4), tmp_path)["tail_unit"][0]
     layout, cell = read(path, "tail_unit")
-    gates = region(layout, cell, SKY130["layers"]["diff"]) & region(layout, cell, SKY130["layers"]["poly"])
-    assert gates.count() == 4 + 2 * 4
+    assert gates(layout, cell).count() == 4 + 2 * 4
 
 
-def test_missing_size_is_named(tmp_path):
-    sizes = copy.deepcopy(SIZES)
-    del sizes["cells"]["ring_stage"]["keeper_p"]
-    with pytest.raises(SizeError, match=r"cells\.ring_stage\.keeper_p is missing"):
-        generate(sizes, tmp_path)
-    assert not list(tmp_path.iterdir())
+def test_hvt_switch_is_marked(written):
+    layout, cell = read(written["tail_unit"][0], "tail_unit")
+    marker = region(layout, cell, "hvtp")
+    assert marker.count() == 1
+    box = next(marker.each()).bbox()
+    switch = [diff.bbox() for diff in region(layout, cell, "diff").each() if diff.bbox().overlaps(box)]
+    assert len(switch) == 1
+
+    # 0.42 x 0.5 um switch, hvtp 0.18 um around its diffusion
+    gate = [each.bbox() for each in gates(layout, cell).each() if each.bbox().inside(box)]
+    assert [(each.width(), each.height()) for each in gate] == [(500, 420)]
+    assert (box.left, box.bottom, box.right, box.top) == (switch[0].left - 180, switch[0].bottom - 180,
+                                                          switch[0].right + 180, switch[0].top + 180)
 
 
-def test_short_gate_is_refused(tmp_path):
-    sizes = copy.deepcopy(SIZES)
-    sizes["cells"]["tail_unit"]["switch"]["l"] = 0.145
-    with pytest.raises(SizeError, match=r"cells\.tail_unit\.switch\.l = 0\.145 um is below the kit minimum of 0\.15 um"):
-        generate(sizes, tmp_path)
+def test_neighbouring_hvt_switches_share_one_marker(tmp_path):
+    path = write_cells(sizing(tail_unit__units=4), tmp_path)["tail_unit"][0]
+    layout, cell = read(path, "tail_unit")
+    marker = region(layout, cell, "hvtp")
+    # units are drawn src0 sw0 | sw1 src1 | src2 sw2 | sw3 src3
+    assert marker.count() == 2
+    assert marker.width_check(380).is_empty()
+    assert marker.space_check(380).is_empty()
+    switches = [each for each in gates(layout, cell).each() if each.bbox().width() == 500]
+    assert len(switches) == 4
+    assert all(marker.interacting(db.Region(each)).count() == 1 for each in switches)
+    assert (gates(layout, cell) & marker).count() == 4
+
+
+def test_standard_switch_has_no_marker(tmp_path):
+    path = write_cells(sizing(tail_unit__switch__flavour="pmos"), tmp_path)["tail_unit"][0]
+    layout, cell = read(path, "tail_unit")
+    assert region(layout, cell, "hvtp").is_empty()
+
+
+def test_snapped_size_is_drawn(tmp_path):
+    checked = sizing(ring_stage__driver_n__w=0.4226, ring_stage__keeper_n__l=1.0013)
+    path = write_cells(checked, tmp_path)["ring_stage"][0]
+    layout, cell = read(path, "ring_stage")
+    drawn = sorted((each.bbox().width(), each.bbox().height()) for each in gates(layout, cell).each())
+    # drivers 0.425 x 0.15, keepers 0.42 x 1.0, pfets 0.84 x 0.15 and 0.42 x 1.0
+    assert drawn == [(150, 425), (150, 425), (150, 840), (150, 840),
+                     (1000, 420), (1000, 420), (1000, 420), (1000, 420)]
+
+
+def test_widest_size_is_drawn_within_tap_reach(tmp_path):
+    widest = kits.get("sky130").w_max_um
+    path = write_cells(sizing(tail_unit__source__w=widest), tmp_path)["tail_unit"][0]
+    layout, cell = read(path, "tail_unit")
+    taps = [each.bbox() for each in region(layout, cell, "tap").each()]
+    source = max((each.bbox() for each in region(layout, cell, "diff").each()), key=lambda box: box.height())
+    assert source.height() == 13000
+    reach = min(max(abs(source.top - tap.bottom), abs(source.bottom - tap.top)) for tap in taps)
+    assert reach <= 15000
+
+
+def test_devices_start_within_the_tap_clearance(written):
+    for name in cells.laid_out():
+        layout, cell = read(written[name][0], name)
+        taps = [each.bbox() for each in region(layout, cell, "tap").each()]
+        for diff in region(layout, cell, "diff").each():
+            box = diff.bbox()
+            assert min(min(abs(box.bottom - tap.top), abs(tap.bottom - box.top)) for tap in taps) <= 2000
+
+
+def row(rules, outer):
+    device = Mos("mp", "p", rules.nm(0.42), rules.nm(0.15), "A", "B", "C", body="VDD")
+    return Template(rules, "probe", [Slot(p=device)], ["A", "B", "C"], outer={"p": outer})
+
+
+def test_tap_clearance_holds_three_outer_tracks():
+    # ring_stage uses one
+    rules = Rules(LAYOUT)
+    row(rules, ["A", "C", "X"]).draw()
+    with pytest.raises(LayoutError, match=r"start 2\.04 um above their tap, more than the 2 um the sizing allows"):
+        row(rules, ["A", "C", "X", "Y"]).draw()
+
+
+def test_body_off_the_row_rail_is_refused():
+    rules = Rules(LAYOUT)
+    device = Mos("mp", "p", rules.nm(0.42), rules.nm(0.15), "A", "B", "C", body="RAIL")
+    with pytest.raises(LayoutError, match="mp has its body on RAIL"):
+        Template(rules, "probe", [Slot(p=device)], ["A"]).draw()
+
+
+def test_sg13g2_is_not_drawn(tmp_path):
+    checked = cells.load(CASES / "sg13g2.json")
+    with pytest.raises(LayoutError, match="sg13g2 has no layout rules"):
+        write_cells(checked, tmp_path / "gds")
+    assert not (tmp_path / "gds").exists()
 
 
 def test_command_exits_with_the_field(tmp_path):
-    sizes = copy.deepcopy(SIZES)
-    sizes["cells"]["tail_unit"]["units"] = 0
-    request = tmp_path / "sizes.json"
-    request.write_text(json.dumps(sizes))
+    data = json.loads((CASES / "sky130.json").read_text())
+    data["cells"]["tail_unit"]["units"] = 0
+    request = tmp_path / "cells.json"
+    request.write_text(json.dumps(data))
     run = subprocess.run([sys.executable, "-m", "kawcap.layout", str(request), str(tmp_path / "gds")],
-                         capture_output=True, text=True, cwd=Path(__file__).parents[1])
+                         capture_output=True, text=True, cwd=ROOT)
     assert run.returncode != 0
     assert "cells.tail_unit.units" in run.stderr
+    assert not (tmp_path / "gds").exists()
 
 
 def test_garbled_request_fails(tmp_path):
-    request = tmp_path / "sizes.json"
+    request = tmp_path / "cells.json"
     request.write_text('{"kit": "sky130", "cells": {"ring_stage": ')
     run = subprocess.run([sys.executable, "-m", "kawcap.layout", str(request), str(tmp_path / "gds")],
-                         capture_output=True, text=True, cwd=Path(__file__).parents[1])
+                         capture_output=True, text=True, cwd=ROOT)
     assert run.returncode != 0
     assert "cannot read" in run.stderr
     assert not (tmp_path / "gds").exists()
+
+
+def test_short_gate_is_refused_before_drawing(tmp_path):
+    data = copy.deepcopy(json.loads((CASES / "sky130.json").read_text()))
+    data["cells"]["tail_unit"]["switch"]["l"] = 0.145
+    with pytest.raises(cells.SizeError, match=r"cells\.tail_unit\.switch\.l = 0\.145 um is below the kit minimum "
+                                              r"of 0\.15 um"):
+        cells.check(data)

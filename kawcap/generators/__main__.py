@@ -1,39 +1,33 @@
-import json
 import sys
 from pathlib import Path
 
-import hdl21 as h
-
-from kawcap.generators.cells import CELLS
-
-
-def load_kit(kit):
-    if kit == "sky130":
-        import sky130_hdl21 as pdk
-    elif kit == "sg13g2":
-        import ihp_hdl21 as pdk
-    else:
-        raise SystemExit(f"generators: no Hdl21 package for kit {kit!r}")
-    return pdk
+from kawcap import cells, kits
+from kawcap.generators.netlist import netlister, package, write
 
 
 def main(argv):
     if len(argv) != 2:
-        raise SystemExit("usage: python -m kawcap.generators SIZES.json OUTDIR")
-    request = json.loads(Path(argv[0]).read_text())
+        raise SystemExit("usage: python -m kawcap.generators CELLS.json OUTDIR")
+    try:
+        sizing = cells.load(argv[0])
+    except cells.SizeError as error:
+        raise SystemExit(f"generators: {error}")
+    kit = kits.get(sizing["kit"])
+    pdk = package(kit)
+
+    # Every cell is built and compiled before the first file is written.
+    built = {}
+    for name, cell in cells.CELLS.items():
+        built[name] = cell.generator(kit, sizing)
+        pdk.compile(built[name])
+
     outdir = Path(argv[1])
     outdir.mkdir(parents=True, exist_ok=True)
-
-    pdk = load_kit(request["kit"])
-    for name, sizes in request["cells"].items():
-        if name not in CELLS:
-            raise SystemExit(f"generators: no generator for cell {name!r}")
-        module = CELLS[name](pdk.primitives, sizes)
-        pdk.compile(module)
+    writer = netlister(kit)
+    for name, module in built.items():
         path = outdir / f"{name}.spice"
-        with path.open("w") as out:
-            h.netlist(module, out, fmt="spice")
-        print(f"netlist {path} (hdl21, {request['kit']})")
+        write(module, path)
+        print(f"netlist {path} by {writer}")
 
 
 if __name__ == "__main__":

@@ -28,6 +28,24 @@ class Kit:
     model_lib: str
     matching_file: str
     matching_pattern: str
+    grid_um: float
+    w_max_um: float
+    l_max_um: float
+    units_max: int
+    flavours: dict  # flavour: (kind, model)
+    hdl21_package: str
+    hdl21_device: object  # (flavour, w, l, units) -> an Hdl21 instance factory, run in .venv-hdl21 only
+    layout: dict = None  # rule table of our layout generator, None where nothing is drawn yet
+
+    def flavour(self, name, kind, where):
+        """The model of flavour name for an n or p device, or a KitError naming the field where it was asked for."""
+        if name not in self.flavours:
+            raise KitError(f"{where}: {name!r} is not a flavour of {self.name} "
+                           f"(known: {', '.join(sorted(self.flavours))})")
+        found, model = self.flavours[name]
+        if found != kind:
+            raise KitError(f"{where}: {name!r} is a {found}-channel flavour, the device is {kind}-channel")
+        return model
 
     def root(self):
         value = os.environ.get("PDK_ROOT")

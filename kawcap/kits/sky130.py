@@ -1,5 +1,107 @@
 from kawcap.kits import Kit
 
+# LAYOUT RULES
+LAYOUT = {
+    "name": "sky130A",
+    "grid": 0.005,
+    "dbu": 0.001,
+
+    # LAYERS
+    "layers": {
+        "nwell": (64, 20),
+        "diff": (65, 20),
+        "tap": (65, 44),
+        "poly": (66, 20),
+        "licon": (66, 44),
+        "li": (67, 20),
+        "mcon": (67, 44),
+        "met1": (68, 20),
+        "via1": (68, 44),
+        "met2": (69, 20),
+        "hvtp": (78, 44),
+        "nsdm": (93, 44),
+        "psdm": (94, 20),
+        "npc": (95, 20),
+    },
+    "labels": {"li": (67, 5), "met1": (68, 5), "met2": (69, 5)},
+    "pins": {"li": (67, 16), "met1": (68, 16), "met2": (69, 16)},
+
+    # STACK
+    # Cuts from diffusion or poly up to the vertical routing metal, then the via to the horizontal one.
+    "contact": "licon",
+    "stack": [("li", "mcon")],
+    "vertical": "met1",
+    "horizontal": "met2",
+    "via": "via1",
+    "gate_cut": "npc",  # drawn around every poly contact
+
+    # DEVICES
+    "mos": {
+        "n": {"implant": "nsdm", "tap_implant": "psdm", "well": None},
+        "p": {"implant": "psdm", "tap_implant": "nsdm", "well": "nwell"},
+    },
+    # Threshold markers over the diffusion of each flavour
+    "flavours": {"nmos": [], "pmos": [], "pmos_hvt": ["hvtp"]},
+
+    # RULES
+    "width": {
+        "diff": 0.15, "tap": 0.15, "poly": 0.15, "li": 0.17, "met1": 0.14, "met2": 0.14,
+        "nwell": 0.84, "nsdm": 0.38, "psdm": 0.38, "npc": 0.27, "hvtp": 0.38,
+    },
+    "space": {
+        "diff": 0.27, "tap": 0.27, "poly": 0.21, "licon": 0.17, "li": 0.17, "mcon": 0.19,
+        "met1": 0.14, "via1": 0.17, "met2": 0.14, "nwell": 1.27, "nsdm": 0.38, "psdm": 0.38, "npc": 0.27,
+        "hvtp": 0.38,
+    },
+    "area": {"li": 0.0561, "met1": 0.083, "met2": 0.0676},
+    "cut": {"licon": 0.17, "mcon": 0.17, "via1": 0.15},
+    # Enclosure of a cut: (on every side, on two opposite sides)
+    "enclosure": {
+        "diff.licon": (0.04, 0.06),
+        "tap.licon": (0.04, 0.12),
+        "poly.licon": (0.05, 0.08),
+        "li.licon": (0.0, 0.08),
+        "li.mcon": (0.0, 0.0),
+        "met1.mcon": (0.03, 0.06),
+        "met1.via1": (0.055, 0.085),
+        "met2.via1": (0.055, 0.085),
+        "npc.licon": (0.1, 0.1),
+    },
+    # Enclosure of a marked device's diffusion (hvtp.3). Magic also keeps an hvt channel 0.36 um from any
+    # other pfet channel, which this enclosure and the diffusion spacing give.
+    "marker_enclosure": {"hvtp": 0.18},
+    "gate": {
+        "width_min": 0.42,  # diff.2, as Magic checks it
+        "length_min": 0.15,
+        "endcap": 0.13,  # poly.8
+        "diff_extension": 0.25,  # poly.7
+        "contact_space": 0.055,  # licon.11
+        "poly_diff_space": 0.075,  # poly.4
+        "poly_tap_space": 0.055,  # poly.5
+        "contact_diff_space": {"n": 0.19, "p": 0.235},  # licon.14, and licon.9 with psdm.5a
+        "cut_contact_space": 0.09,  # licon.4, npc to a diffusion contact
+    },
+    "implant_enclosure": 0.125,
+    "well": {"diff_enclosure": 0.18, "tap_enclosure": 0.18, "diff_space": 0.34},
+    # A row keeps every diffusion within tap_reach of its tap, and its devices start at most tap_clearance
+    # above the tap, so the widest device it can draw is the difference.
+    "tap_reach": 15.0,
+    "tap_clearance": 2.0,
+    "rail_width": 0.48,
+    "tap_width": 0.29,
+}
+
+
+def hdl21_device(flavour, w, l, units):
+    import sky130_hdl21
+
+    # The package's own parameters carry the unit count as m, which LVS multiplies by. Generic
+    # Hdl21 Mos parameters would arrive as mult, which it does not.
+    devices = {"nmos": "NMOS_1p8V_STD", "pmos": "PMOS_1p8V_STD", "pmos_hvt": "PMOS_1p8V_HIGH"}
+    device = getattr(sky130_hdl21.primitives, devices[flavour])
+    return device(sky130_hdl21.MosParams(w=w, l=l, m=units))
+
+
 KIT = Kit(
     name="sky130",
     signoff_kit="sky130",
@@ -19,4 +121,16 @@ KIT = Kit(
     model_lib="libs.tech/combined/sky130.lib.spice",
     matching_file="libs.tech/combined/continuous/models_global.spice",
     matching_pattern=r"\bsw_mm_cmim\s*=\s*([^\s;]+)",
+    grid_um=0.005,
+    w_max_um=LAYOUT["tap_reach"] - LAYOUT["tap_clearance"],
+    l_max_um=20.0,
+    units_max=256,
+    flavours={
+        "nmos": ("n", "sky130_fd_pr__nfet_01v8"),
+        "pmos": ("p", "sky130_fd_pr__pfet_01v8"),
+        "pmos_hvt": ("p", "sky130_fd_pr__pfet_01v8_hvt"),
+    },
+    hdl21_package="sky130_hdl21",
+    hdl21_device=hdl21_device,
+    layout=LAYOUT,
 )

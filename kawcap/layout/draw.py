@@ -177,34 +177,3 @@ def via(rules, sheet, x, y):
     sheet.rect(rules.vertical, x - across, y - along, x + across, y + along)
     across, along = rules.via_pad(rules.horizontal)
     sheet.rect(rules.horizontal, x - along, y - across, x + along, y + across)
-
-
-# OUTPUT
-
-class Canvas:
-    def __init__(self, rules, name):
-        self.rules = rules
-        self.layout = db.Layout()
-        self.layout.dbu = rules.kit["dbu"]
-        self.cell = self.layout.create_cell(name)
-
-    def layer(self, pair):
-        return self.layout.layer(*pair)
-
-    def draw(self, sheet):
-        for name, boxes in sheet.boxes.items():
-            shapes = self.cell.shapes(self.layer(self.rules.layer(name)))
-            for box in boxes:
-                shapes.insert(box)
-
-    def label(self, metal, text, box):
-        """A port: its text at the centre of box on the label purpose, and box on the pin purpose."""
-        centre = box.center()
-        place = db.Trans(self.rules.down(centre.x), self.rules.down(centre.y))
-        self.cell.shapes(self.layer(self.rules.kit["labels"][metal])).insert(db.Text(text, place))
-        self.cell.shapes(self.layer(self.rules.kit["pins"][metal])).insert(box)
-
-    def write(self, path):
-        options = db.SaveLayoutOptions()
-        options.gds2_write_timestamps = False
-        self.layout.write(str(path), options)

@@ -11,6 +11,8 @@ class Mos:
     gate: str
     drain: str
     flip: bool = False  # drain on the left
+    flavour: str = ""  # threshold markers come from the kit's table
+    body: str = ""  # must be the row's rail when given
 
     @property
     def left(self):

@@ -17,9 +17,14 @@ gaps_ns = 12.0
 bits = 9
 comparator_offset_mv = 10.0  # 3-sigma budget at the comparator input
 
+[resolution]
+snr_db = 64.2                # at the OSR, by the 40 nm paper's definition
+range_pf = 5.0               # capacitance range of that definition
+quantization_share = 0.8     # share of the noise power left to VCO quantization
+
 [vco]
 stages = 7
-window_cycles = 1            # k of the decode window [14k, 14k + 14)
+window_offset = 1            # k of the decode window [kW, kW + W)
 icm_levels = 3.0             # levels that accrue in phi1 and phi2 at zero residue
 margin_levels = 1.0
 trim_bits = 6
@@ -33,17 +38,3 @@ temp_min_c = -40.0
 temp_max_c = 125.0
 supply_tolerance_pct = 10.0
 bias_tolerance_pct = 10.0
-
-# Hand sizes of the first cells, in um. The sizing engine replaces them.
-[sizes.sky130.ring_stage]
-driver_n = {w = 0.42, l = 0.15}
-driver_p = {w = 0.84, l = 0.15}
-keeper_n = {w = 0.42, l = 1.0}
-keeper_p = {w = 0.42, l = 1.0}
-
-[sizes.sky130.tail_unit]
-source = {w = 0.5, l = 2.0}
-switch = {w = 0.42, l = 0.15}
-gate_n = {w = 0.42, l = 0.15}
-gate_p = {w = 0.42, l = 0.15}
-units = 1

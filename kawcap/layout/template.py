@@ -2,15 +2,10 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from kawcap.layout.draw import Canvas, LayoutError, Sheet, contact, via
+from kawcap.layout.draw import LayoutError, Sheet, contact, via
+from kawcap.layout.gds import Canvas
 from kawcap.layout.mos import columns
-
-
-@dataclass
-class Pin:
-    net: str
-    x: int
-    box: db.Box  # the pin's vertical metal, in its row's frame
+from kawcap.layout.router import Channel, Pin, span, track
 
 
 @dataclass
@@ -20,7 +15,7 @@ class Row:
     ports: dict  # net: (metal, box) for nets drawn only inside the row
 
 
-class Floorplan:
+class Template:
     """Nfets on a VSS rail at the bottom, pfets under a VDD rail at the top, and a routing channel between.
     Nets in outer get their track between a row and its rail, and nets in through run the full width."""
 
@@ -41,6 +36,14 @@ class Floorplan:
 
     def place(self):
         rules = self.rules
+        for slot in self.slots:
+            for device in slot.devices():
+                if device.body and device.body != self.rail[device.kind]:
+                    raise LayoutError(f"{self.name}: {device.name} has its body on {device.body}, "
+                                      f"but its row is tapped to {self.rail[device.kind]}")
+                if device.flavour and device.flavour not in self.kit["flavours"]:
+                    raise LayoutError(f"{self.name}: {device.name} is of flavour {device.flavour!r}, "
+                                      "which the layout rules do not know")
         self.columns = [columns(rules, slot, self.inner) for slot in self.slots]
         wells = [self.kit["mos"][device.kind]["well"] for slot in self.slots for device in slot.devices()]
         well = self.kit["well"]
@@ -52,12 +55,6 @@ class Floorplan:
             self.origins.append(origin)
             x = origin + place.right + place.reach + rules.space("diff")
         self.width = x - rules.space("diff") + self.edge
-
-    def track(self, sheet, net, xs, centre):
-        """A horizontal wire through the vias at xs, or across the cell for a net in through."""
-        along, across = self.rules.via_pad(self.rules.horizontal)[::-1]
-        low, high = (0, self.width) if net in self.through else (min(xs) - along, max(xs) + along)
-        return self.rules.horizontal, sheet.rect(self.rules.horizontal, low, centre - across, high, centre + across)
 
     def devices(self, kind):
         for slot, place, origin in zip(self.slots, self.columns, self.origins):
@@ -94,11 +91,12 @@ class Floorplan:
         centres = {net: first + index * step for index, net in enumerate(self.outer[kind])}
 
         # DEVICES
-        body, found = Sheet(), []
+        body, found, diffs = Sheet(), [], []
         side, _ = rules.enclosure("diff", kit["contact"])
         endcap = rules.gate("endcap")
         for device, place, origin in self.devices(kind):
-            body.rect("diff", origin + place.left - place.reach, 0, origin + place.right + place.reach, device.w)
+            diffs.append((device, body.rect("diff", origin + place.left - place.reach, 0,
+                                            origin + place.right + place.reach, device.w)))
             start = origin + place.starts[kind]
             body.rect("poly", start, -endcap, start + device.l, device.w + endcap)
             for offset, net in ((place.left, device.left), (place.right, device.right)):
@@ -122,9 +120,14 @@ class Floorplan:
         if centres:
             floor.append(max(centres.values()) + along + rules.space(vertical) - body.bottom(vertical))
         lift = rules.up(max(floor))
+        if lift - tap.top > rules.nm(kit["tap_clearance"]):
+            # The widest size the sizing accepts relies on this clearance.
+            raise LayoutError(f"{self.name}: the {kind}fets start {(lift - tap.top) * kit['dbu']:g} um above "
+                              f"their tap, more than the {kit['tap_clearance']:g} um the sizing allows for")
         move = db.Trans(0, lift)
         sheet.merge(body, move)
         columns_drawn = [(device, net, x, box.transformed(move)) for device, net, x, box in found]
+        diffs = [(device, box.transformed(move)) for device, box in diffs]
         top = sheet.top("diff")
         if top - tap.top > rules.nm(kit["tap_reach"]):
             raise LayoutError(f"{self.name}: the {kind}fets reach {(top - tap.top) * kit['dbu']:g} um from their tap")
@@ -166,6 +169,9 @@ class Floorplan:
             low, high = tap.bottom - rules.nm(well["tap_enclosure"]), top + rules.nm(well["diff_enclosure"])
             sheet.rect(mos["well"], 0, low, width, high)
 
+        # THRESHOLD MARKERS
+        self.markers(sheet, diffs)
+
         # OUTER WIRING
         tracks = {}
         for device, net, x, box in columns_drawn:
@@ -176,27 +182,35 @@ class Floorplan:
                 via(rules, sheet, x, centres[net])
                 tracks.setdefault(net, []).append(x)
         for net, xs in tracks.items():
-            ports[net] = self.track(sheet, net, xs, centres[net])
+            low, high = span(rules, xs, width, net in self.through)
+            ports[net] = track(rules, sheet, low, high, centres[net])
 
         pins = [Pin(net, x, box) for device, net, x, box in columns_drawn if self.inner(kind, net)]
         pins += [Pin(device.gate, x, box) for device, x, box in gates]
         return Row(sheet, pins, ports)
 
-    # CHANNEL
+    def markers(self, sheet, diffs):
+        """Each marker layer over the diffusion of its flavours, one box over neighbours that share it."""
+        rules = self.rules
+        for layer in sorted({layer for layers in self.kit["flavours"].values() for layer in layers}):
+            enclosure = rules.nm(self.kit["marker_enclosure"][layer])
+            boxes = []
+            for device, diff in diffs:
+                if layer not in self.kit["flavours"].get(device.flavour, []):
+                    continue
+                box = diff.enlarged(enclosure, enclosure)
+                if boxes and box.left - boxes[-1].right < rules.space(layer):
+                    box += boxes.pop()
+                boxes.append(box)
+            for box in boxes:
+                grow = rules.up(max(0, rules.width(layer) - min(box.width(), box.height())) // 2)
+                box = box.enlarged(grow, grow)
+                for device, diff in diffs:
+                    if layer not in self.kit["flavours"].get(device.flavour, []) and box.overlaps(diff):
+                        raise LayoutError(f"{self.name}: the {layer} over its devices would cover {device.name}")
+                sheet.add(layer, box)
 
-    def order(self, nets, below):
-        """Tracks from the bottom up, so that each nfet's wire ends below any pfet wire over it."""
-        waiting = {net: {low for low, high in below if high == net and low != net} for net in nets}
-        placed = []
-        while waiting:
-            ready = [net for net in nets if net in waiting and not waiting[net]]
-            if not ready:
-                raise LayoutError(f"{self.name}: the channel cannot order the tracks of {sorted(waiting)}")
-            placed.append(ready[0])
-            del waiting[ready[0]]
-            for others in waiting.values():
-                others.discard(ready[0])
-        return placed
+    # ASSEMBLY
 
     def draw(self):
         rules, kit = self.rules, self.kit
@@ -205,25 +219,9 @@ class Floorplan:
         bottom, top = self.row("n"), self.row("p")
 
         # TRACKS
-        n_pins = {pin.x: pin for pin in bottom.pins}
-        p_pins = {pin.x: pin for pin in top.pins}
-        places, lean = {}, {}
-        for x in sorted(set(n_pins) | set(p_pins)):
-            lower, upper = (pins[x].net if x in pins else None for pins in (n_pins, p_pins))
-            for net in {lower, upper} - {None}:
-                places.setdefault(net, []).append(x)
-                lean[net] = lean.get(net, 0) + (net == lower) - (net == upper)
-        # Nets wired mostly from the nfets take the lower tracks, to keep the wires short.
-        nets = [net for net in sorted(places, key=lambda net: (-lean[net], places[net][0], net))
-                if len(places[net]) > 1 or net in self.through]
-        below = [(n_pins[x].net, p_pins[x].net) for x in n_pins if x in p_pins
-                 and n_pins[x].net != p_pins[x].net and n_pins[x].net in nets and p_pins[x].net in nets]
-        nets = self.order(nets, below)
-
-        across, along = rules.via_pad(vertical)
-        step = 2 * along + rules.space(vertical)
-        first = bottom.sheet.top(vertical, 0) + rules.space(vertical) + along
-        centres = {net: first + index * step for index, net in enumerate(nets)}
+        channel = Channel(rules, self.name, bottom.pins, top.pins, self.through)
+        centres = channel.tracks(bottom.sheet.top(vertical, 0))
+        along = rules.via_pad(vertical)[1]
 
         # HEIGHT
         layers = ["diff", "poly", kit["contact"], vertical] + [layer for pair in kit["stack"] for layer in pair]
@@ -247,30 +245,10 @@ class Floorplan:
         ports.update({net: (metal, box.transformed(flip)) for net, (metal, box) in top.ports.items()})
 
         # WIRES
-        wires = {}
-        for x in sorted(set(n_pins) | set(p_pins)):
-            lower, upper = n_pins.get(x), p_pins.get(x)
-            upper_box = upper.box.transformed(flip) if upper else None
-            if lower and upper and lower.net == upper.net:
-                wire = sheet.rect(vertical, x - across, lower.box.bottom, x + across, upper_box.top)
-                wires.setdefault(lower.net, wire)
-                if lower.net in centres:
-                    via(rules, sheet, x, centres[lower.net])
-                continue
-            if lower:
-                wires.setdefault(lower.net, lower.box)
-                if lower.net in centres:
-                    sheet.rect(vertical, x - across, lower.box.bottom, x + across, centres[lower.net] + along)
-                    via(rules, sheet, x, centres[lower.net])
-            if upper:
-                wires.setdefault(upper.net, upper_box)
-                if upper.net in centres:
-                    sheet.rect(vertical, x - across, centres[upper.net] - along, x + across, upper_box.top)
-                    via(rules, sheet, x, centres[upper.net])
-        for net, centre in centres.items():
-            ports[net] = self.track(sheet, net, places[net], centre)
-        for net, box in wires.items():
-            ports.setdefault(net, (vertical, box))
+        tracks, wires = channel.wire(sheet, flip, centres, self.width)
+        ports.update(tracks)
+        for net, port in wires.items():
+            ports.setdefault(net, port)
 
         # OUTPUT
         canvas = Canvas(rules, self.name)

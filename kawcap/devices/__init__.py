@@ -1,0 +1,3 @@
+from kawcap.devices.query import Table, TableError, load
+
+__all__ = ["Table", "TableError", "load"]

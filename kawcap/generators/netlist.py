@@ -1,0 +1,40 @@
+import importlib
+import importlib.metadata
+
+import hdl21 as h
+
+DIRECTIONS = {"input": h.Input, "output": h.Output, "inout": h.Inout}
+
+
+def port(name, direction):
+    return DIRECTIONS[direction](name=name)
+
+
+def module(kit, name, ports, devices, sizes, units=1):
+    """A cell from its port list and device table, with the unit count as m on the devices that carry it."""
+    cell = h.Module(name=name)
+    nets = {name: cell.add(port(name, direction)) for name, direction in ports}
+    for device in devices:
+        for net in (device.drain, device.gate, device.source, device.body):
+            if net not in nets:
+                nets[net] = cell.add(h.Signal(name=net))
+        size = sizes[device.size]
+        factory = kit.hdl21_device(size["flavour"], size["w"], size["l"], units if device.units else 1)
+        connections = dict(d=nets[device.drain], g=nets[device.gate], s=nets[device.source], b=nets[device.body])
+        cell.add(factory(**connections), name=device.name)
+    return cell
+
+
+def package(kit):
+    return importlib.import_module(kit.hdl21_package)
+
+
+def netlister(kit):
+    """Who writes the netlists, for the log."""
+    versions = (f"{name} {importlib.metadata.version(name)}" for name in ("hdl21", kit.hdl21_package, "vlsirtools"))
+    return f"vlsirtools SpiceNetlister ({', '.join(versions)})"
+
+
+def write(cell, path):
+    with open(path, "w") as out:
+        h.netlist(cell, out, fmt="spice")

@@ -1,0 +1,640 @@
+import math
+
+import numpy as np
+
+from kawcap.sizing import equations as eq
+from kawcap.sizing.equations import Equation, SizingError
+from kawcap.sizing.ring import Ring, Tail, drain_current, operating_point
+
+GRID_UM = 0.005
+COUNTER_BITS_MAX = 4
+SOURCE_LENGTHS_UM = (0.5, 1.0, 2.0, 4.0)
+KEEPER_LENGTHS_UM = (0.5, 1.0, 2.0, 4.0)
+SWITCH_LENGTHS_UM = (0.5, 1.0, 2.0, 4.0)
+SHIFTER_GAINS = (0.8, 0.85, 0.9)  # G_LS tried in turn; C_F grows as G_LS / (1 - G_LS) times C_T
+PARASITIC_SHARE = 0.05  # top-plate wiring of node X against C_DAC
+WIRING_SHARE = 0.1  # wiring of node T against the tail gates
+IBIAS_TARGET_A = 1e-6
+KEEPER_RATIO = 0.25  # a keeper carries at most a quarter of the driver it opposes
+SWITCH_DROP_V = 0.1
+ESTIMATED_DROP_V = 0.05  # switch drop taken before the switch is sized
+STEP_V = 5e-3  # gate step for the K_VCO difference
+
+
+def snap(value):
+    return round(round(value / GRID_UM) * GRID_UM, 6)
+
+
+def thermal_voltage(temp_c):
+    return 8.617333e-5 * (temp_c + 273.15)
+
+
+class Design:
+    """One kit's quantizer sizing from the description, the kit's device tables and the specification."""
+
+    def __init__(self, design, kit, facts, tables, spec):
+        self.design = design
+        self.kit = kit
+        self.facts = facts
+        self.tables = tables  # corner name: Table
+        self.spec = spec
+        self.corners = [corner["name"] for corner in spec["corners"]]
+        self.corner = {corner["name"]: corner for corner in spec["corners"]}
+        self.equations = []
+        self._drives = {}
+        timing, vco = design["timing"], design["vco"]
+        self.period = 1e-6 / timing["sample_rate_mhz"]
+        self.phi3 = timing["phi3_ns"] * 1e-9
+        self.rest = self.period - self.phi3
+        self.stages = vco["stages"]
+        self.levels_per_cycle = 2 * self.stages
+        self.trim_codes = 2 ** vco["trim_bits"]
+        self.prediction = vco["prediction_error_pct"] / 100.0
+
+    def add(self, equation):
+        self.equations.append(equation)
+        return equation
+
+    # CONVERTER
+
+    def converter(self):
+        design, kit = self.design, self.kit
+        sensor, sar = design["sensor"], design["sar"]
+        unit = self.add(eq.unit_capacitor(sensor["c_sense_max_pf"], sensor["c_ref_pf"], sar["bits"],
+                                          self.facts["cap_matching_pct_um"], kit.cap_density_ff_um2,
+                                          self.facts["smallest_cap_ff"]))
+        self.c_unit = unit.result
+        self.c_dac = 2 ** sar["bits"] * self.c_unit / 1000.0
+        self.c_par = PARASITIC_SHARE * self.c_dac
+        least = self.add(eq.least_gain(design["resolution"]["snr_db"], design["resolution"]["range_pf"],
+                                       self.c_unit, design["timing"]["osr"],
+                                       design["resolution"]["quantization_share"]))
+        self.least_gain = least.result
+        bound = max(self.least_gain, self.spec["least_gain"])
+        self.gain_target = bound * (1 + self.prediction)
+        self.add(Equation("gain target", self.gain_target, "level/LSB",
+                          "the larger of the least gain and the specification, plus the prediction error",
+                          {"least gain": (self.least_gain, "level/LSB"),
+                           "specification": (self.spec["least_gain"], "level/LSB"),
+                           "prediction error": (100 * self.prediction, "%")}))
+
+    def lsb_volts(self, name, c_in_pf, record=False):
+        sensor, sar = self.design["sensor"], self.design["sar"]
+        vdd = self.corner[name]["vdd"]
+        equation = eq.lsb(self.c_unit, sar["bits"], sensor["c_sense_max_pf"], sensor["c_ref_pf"],
+                          self.c_par, c_in_pf, vdd, name)
+        if record:
+            self.add(equation)
+        return equation.result / 1000.0
+
+    def excursion(self, c_in_pf):
+        sensor, sar = self.design["sensor"], self.design["sar"]
+        ratios = []
+        for name in self.corners:
+            equation, vcm = eq.x_excursion(self.c_unit, sar["bits"], sensor["c_sense_min_pf"],
+                                           sensor["c_sense_max_pf"], sensor["c_ref_pf"], self.c_par,
+                                           c_in_pf, self.corner[name]["vdd"], name)
+            self.add(equation)
+            ratios.append(vcm / self.corner[name]["vdd"])
+        self.vcm_ratio = ratios[0]
+
+    # RING STAGE
+
+    def ring_stage(self):
+        kit = self.kit
+        typical = self.tables[self.corners[0]]
+        vdd = typical.corner["vdd"]
+        width_n = snap(max(kit.w_min_um, 2 * kit.l_min_um))
+        test = 0.6 * vdd
+        ratio = (typical.id("nmos", kit.l_min_um, test, test / 2)
+                 / typical.id("pmos", kit.l_min_um, test, test / 2, vdd - test))
+        # a chain is fastest for its capacitance with the pfet wider by the root of the current ratio
+        width_p = snap(max(kit.w_min_um, width_n * math.sqrt(ratio)))
+        self.add(Equation("ring pfet width", width_p, "um",
+                          "nfet width times the root of the n/p current ratio at 0.6 VDD, typical corner",
+                          {"nfet": (width_n, "um"), "current ratio n/p": (ratio, ""), "length": (kit.l_min_um, "um")}))
+
+        # The keeper is held to its share over the phi3 rails, which lie above half VDD. At the low
+        # I_CM rails the ring model itself weighs keeper against driver, and a ring that it finds
+        # stalled there has no I_CM operating point.
+        self.stage = self.stage_sizes(width_n, width_p, KEEPER_LENGTHS_UM[1])
+        lowest = {name: 0.5 * self.corner[name]["vdd"] for name in self.corners}
+        keeper = None
+        for length in KEEPER_LENGTHS_UM:
+            worst = 0.0
+            for name in self.corners:
+                table = self.tables[name]
+                top = table.corner["vdd"]
+                for v in np.linspace(lowest[name], top, 5):
+                    keeper_n = kit.w_min_um * drain_current(table, "nmos", length, v / 2, v / 2)
+                    driver_p = width_p * drain_current(table, "pmos", kit.l_min_um, v, v / 2, top - v)
+                    keeper_p = kit.w_min_um * drain_current(table, "pmos", length, v / 2, v / 2, top - v)
+                    driver_n = width_n * drain_current(table, "nmos", kit.l_min_um, v, v / 2)
+                    worst = max(worst, keeper_n / driver_p, keeper_p / driver_n)
+            if worst <= KEEPER_RATIO:
+                keeper = length
+                break
+        if keeper is None:
+            raise SizingError(f"ring stage: no keeper length up to {KEEPER_LENGTHS_UM[-1]} um keeps the keeper "
+                              f"under {KEEPER_RATIO:g} of the driver (largest share {worst:.2f})")
+        self.add(Equation("keeper length", keeper, "um", f"keeper at most {KEEPER_RATIO:g} of the driver it "
+                          "opposes, every corner, rails from VDD / 2 to VDD",
+                          {"largest share": (worst, ""), "width": (kit.w_min_um, "um")}))
+        self.stage = self.stage_sizes(width_n, width_p, keeper)
+        self.build_rings()
+        for name in self.corners:
+            ring = self.rings[name]
+            self.add(Equation("C_node", ring.node_capacitance(0.6 * ring.vdd) * 1e15, "fF",
+                              "device tables at 0.6 VDD plus the wiring estimate",
+                              {"wiring": (self.facts["wiring_ff"], "fF")}, name))
+
+    def stage_sizes(self, width_n, width_p, keeper):
+        kit = self.kit
+        return {
+            "driver_n": {"w": width_n, "l": kit.l_min_um, "flavour": "nmos"},
+            "driver_p": {"w": width_p, "l": kit.l_min_um, "flavour": "pmos"},
+            "keeper_n": {"w": kit.w_min_um, "l": keeper, "flavour": "nmos"},
+            "keeper_p": {"w": kit.w_min_um, "l": keeper, "flavour": "pmos"},
+        }
+
+    def build_rings(self):
+        self.rings = {name: Ring(self.tables[name], self.stage, self.stages, self.facts["wiring_ff"])
+                      for name in self.corners}
+
+    def icm_guess(self, name):
+        frequency = self.design["vco"]["icm_levels"] / (self.levels_per_cycle * self.rest)
+        return self.current_for(self.corners[0], frequency) * self.corner[name]["params"]["ibias_scale"]
+
+    def current_for(self, name, frequency):
+        """Ring current for a frequency, by bisection on the ring model."""
+        ring = self.rings[name]
+        low, high = math.log(ring.total[0] * 1.0001), math.log(ring.total[-1] * 0.9999)
+        if ring.frequency(math.exp(high))[0] < frequency:
+            raise SizingError(f"ring at {name}: {frequency / 1e6:.4g} MHz is beyond the ring at VDD")
+        if ring.frequency(math.exp(low))[0] > frequency:
+            raise SizingError(f"ring at {name}: {frequency / 1e6:.4g} MHz is below the ring's lowest rail")
+        for _ in range(50):
+            middle = (low + high) / 2
+            if ring.frequency(math.exp(middle))[0] < frequency:
+                low = middle
+            else:
+                high = middle
+        return math.exp((low + high) / 2)
+
+    # I_CM
+
+    def icm(self):
+        vco = self.design["vco"]
+        typical = self.corners[0]
+        frequency = vco["icm_levels"] / (self.levels_per_cycle * self.rest)
+        self.icm_nominal = self.current_for(typical, frequency)
+        self.add(Equation("I_CM", self.icm_nominal * 1e6, "uA", f"{vco['icm_levels']:g} levels in phi1 and phi2 at "
+                          "the typical corner", {"f_cm": (frequency / 1e6, "MHz"),
+                                                 "time at I_CM": (self.rest * 1e9, "ns")}))
+        self.icm_rail = {}
+        for name in self.corners:
+            table, ring = self.tables[name], self.rings[name]
+            current = self.icm_current(name)
+            frequency, rail = ring.frequency(current)
+            ceiling = table.gm_id_max("pmos", 0.5, table.corner["vdd"] / 2)
+            need = 6.0 / ceiling
+            self.icm_rail[name] = rail
+            self.add(Equation("rail at I_CM", rail, "V", f"at least 6 n U_T = {need:.3f} V for the restorer's pfet pair",
+                              {"I_CM": (current * 1e6, "uA"), "gm/I_D ceiling": (ceiling, "1/V")}, name))
+            if rail < need:
+                raise SizingError(f"rail at I_CM at {name}: {rail:.3f} V is below the {need:.3f} V that the "
+                                  "level restorer's pfet pair needs to switch fully")
+
+    def icm_current(self, name):
+        return self.icm_nominal * self.corner[name]["params"]["ibias_scale"]
+
+    # TAIL
+
+    def tail_targets(self, centre, c_in_pf):
+        """Per corner: the phi3 current that puts the zero-residue advance at the centre, with its rail and log slope."""
+        targets = {}
+        for name in self.corners:
+            ring = self.rings[name]
+            icm = self.icm_current(name)
+            f_cm, _ = ring.frequency(icm)
+            advance_cm = self.levels_per_cycle * f_cm * self.rest
+            f_3 = (centre - advance_cm) / (self.levels_per_cycle * self.phi3)
+            if f_3 <= 0:
+                raise SizingError(f"I_CM at {name}: {advance_cm:.1f} levels in phi1 and phi2 already pass the "
+                                  f"centre of {centre:g} levels")
+            total = self.current_for(name, f_3)
+            up = ring.frequency(total * 1.01)[0]
+            down = ring.frequency(total / 1.01)[0]
+            slope = math.log(up / down) / (2 * math.log(1.01))
+            rail = ring.rail(total)
+            rail_slope = (ring.rail(total * 1.01) - ring.rail(total / 1.01)) / (2 * math.log(1.01))
+            targets[name] = {"f_3": f_3, "current": total - icm, "rail": rail, "slope": slope,
+                             "rail_slope": rail_slope, "share": (total - icm) / total,
+                             "advance_cm": advance_cm, "lsb": self.lsb_volts(name, c_in_pf)}
+        return targets
+
+    def gate_drive(self, name, density, length):
+        """|V_GS| of the diode-connected replica at the corner's bias current density."""
+        key = (name, density, length)
+        if key not in self._drives:
+            table = self.tables[name]
+            target = density * self.corner[name]["params"]["ibias_scale"]
+            vsg = table.corner["vdd"] / 2
+            for _ in range(4):
+                vsg = table.vgs_at("pmos", length, target, vsg)
+            self._drives[key] = vsg
+        return self._drives[key]
+
+    def tail_gain(self, name, target, density, length):
+        """G_A estimated from the ring's log slope and the tail's gm/I_D, less what the tail's output
+        conductance gives back as the rail and the switch drop rise with the current."""
+        table = self.tables[name]
+        vsg = self.gate_drive(name, density, length)
+        vds = max(table.corner["vdd"] - target["rail"] - ESTIMATED_DROP_V, 0.05)
+        current = table.id("pmos", length, vsg, vds)
+        gm_id = table.gm("pmos", length, vsg, vds) / current
+        gds_id = table.gds("pmos", length, vsg, vds) / current
+        gm_id /= 1 + gds_id * (ESTIMATED_DROP_V + target["share"] * target["rail_slope"])
+        gain = self.levels_per_cycle * self.phi3 * target["f_3"] * target["slope"] * gm_id * self.shifter * target["lsb"]
+        return gain, gm_id
+
+    def density_for(self, targets, length, correction=None):
+        """Largest nominal current density whose gm/I_D holds the gain target at every corner, or None.
+        correction holds, per corner, the exact gain of an earlier plan over this estimate."""
+        correction = correction or {}
+
+        def holds(density):
+            return all(self.tail_gain(name, target, density, length)[0] * correction.get(name, 1.0)
+                       >= self.gain_target for name, target in targets.items())
+
+        # between twenty times the off current and half the on current of every corner
+        floor, ceiling = 0.0, math.inf
+        for name in self.corners:
+            table, scale = self.tables[name], self.corner[name]["params"]["ibias_scale"]
+            top = table.corner["vdd"]
+            floor = max(floor, 20 * table.id("pmos", length, 0.0, top / 2) / scale)
+            ceiling = min(ceiling, 0.5 * table.id("pmos", length, top, top) / scale)
+        low, high = math.log(floor), math.log(ceiling)
+        if not holds(math.exp(low)):
+            return None
+        for _ in range(40):
+            middle = (low + high) / 2
+            if holds(math.exp(middle)):
+                low = middle
+            else:
+                high = middle
+        return math.exp(low)
+
+    def gm_id_bound(self, targets, length):
+        """The gm/I_D the gain target needs at its weakest corner, against the 125 C table's ceiling."""
+        needed = {}
+        for name, target in targets.items():
+            per_gm_id = self.levels_per_cycle * self.phi3 * target["f_3"] * target["slope"] * self.shifter * target["lsb"]
+            needed[name] = self.gain_target / per_gm_id
+        worst = max(needed, key=needed.get)
+        hot = [name for name in self.corners if self.corner[name]["temp"] >= 125.0] or [worst]
+        ceiling = min(self.tables[name].gm_id_max("pmos", length, self.tables[name].corner["vdd"] / 2) for name in hot)
+        return worst, needed[worst], ceiling
+
+    # TRIM
+
+    def trim(self, targets, density, length):
+        """Tail LSB width and base units so the codes cover every corner's need with the margins."""
+        typical = self.tables[self.corners[0]]
+        needs = {}
+        for name, target in targets.items():
+            table = self.tables[name]
+            vsg = self.gate_drive(name, density, length)
+            vds = max(table.corner["vdd"] - target["rail"] - ESTIMATED_DROP_V, 0.05)
+            needs[name] = target["current"] / table.id("pmos", length, vsg, vds)
+
+        # replica mismatch against the tail moves every corner's need alike
+        vt_sigma = self.facts["vt_matching_mv_um"]["pmos"] / 1000.0
+        vsg = self.gate_drive(self.corners[0], density, length)
+        gm_id = typical.gm("pmos", length, vsg, vsg) / typical.id("pmos", length, vsg, vsg)
+        replica_width = IBIAS_TARGET_A / density
+        mirror_sigma = gm_id * vt_sigma / math.sqrt(replica_width * length)
+        spread = (1 + self.prediction) * (1 + 3 * mirror_sigma)
+        low, high = min(needs.values()) / spread, max(needs.values()) * spread
+        lsb_width = (high - low) / (self.trim_codes - 1)
+        base = max(1, math.floor(low / lsb_width))
+        return {"needs": needs, "lsb_width": lsb_width, "base": base, "mirror_sigma": mirror_sigma,
+                "spread": spread}
+
+    def devices(self, trim, density, length):
+        """Split the LSB into drawable devices, choose the switch, and size the replica."""
+        kit = self.kit
+        lsb_width = trim["lsb_width"]
+        units = max(1, math.ceil(lsb_width / self.facts["width_max_um"]))
+        width = snap(lsb_width / units)
+        if width < kit.w_min_um:
+            return None, f"an LSB of {lsb_width:.3f} um is narrower than the kit's {kit.w_min_um} um"
+        replica = max(1, round(IBIAS_TARGET_A / (density * width)))
+        return {"units": units, "width": width, "replica": replica,
+                "ibias": replica * width * density}, ""
+
+    def switch(self, tail, density, length, targets):
+        """Shortest switch length, at its narrowest width that keeps the drop small, whose disabled units
+        add at most half the phase budget's margin to the I_CM advance at every corner. A plain pfet is
+        tried before a high-threshold one, which starves at the cold corners."""
+        kit = self.kit
+        bound = 0.5 * self.design["vco"]["margin_levels"]
+        flavours = [flavour for flavour in ("pmos", "pmos_hvt") if flavour in self.tables[self.corners[0]].flavours]
+        total = (tail["base"] + self.trim_codes - 1) * tail["units"]
+        source = {"w": tail["width"], "l": length, "flavour": "pmos"}
+        widths = sorted({snap(kit.w_min_um * factor) for factor in (1, 2, 4)} | {tail["width"]})
+        worst = None
+        for flavour, switch_length in ((flavour, length) for flavour in flavours for length in SWITCH_LENGTHS_UM):
+            for width in widths:
+                switch = {"w": width, "l": switch_length, "flavour": flavour}
+                drops, levels = [], []
+                for name in self.corners:
+                    table, ring = self.tables[name], self.rings[name]
+                    vsg = self.gate_drive(name, density, length)
+                    drops.append(Tail(table, source, switch, tail["units"]).switch_drop(vsg, targets[name]["rail"]))
+                    icm = self.icm_current(name)
+                    rail = self.icm_rail[name]
+                    leak = total * width * drain_current(table, flavour, switch_length, 0.0, table.corner["vdd"] - rail)
+                    advance = self.levels_per_cycle * ring.frequency(icm + leak)[0] * self.rest
+                    levels.append(advance * leak / (icm + leak))
+                if max(drops) > SWITCH_DROP_V:
+                    continue
+                if worst is None or max(levels) < worst[0]:
+                    worst = (max(levels), switch, max(drops))
+                if max(levels) <= bound:
+                    self.switch_record = Equation(
+                        "tail switch", switch_length, "um",
+                        f"leakage of the disabled units adds at most {bound:g} level to A_cm, "
+                        f"drop at most {SWITCH_DROP_V:g} V, every corner",
+                        {"flavour": (flavour, ""), "width": (width, "um"), "largest leak": (max(levels), "level"),
+                         "largest drop": (max(drops), "V"), "units": (total, "")})
+                    return switch
+                break
+        if worst is None:
+            raise SizingError(f"tail switch: no {' or '.join(flavours)} up to {SWITCH_LENGTHS_UM[-1]} um keeps its drop "
+                              f"under {SWITCH_DROP_V:g} V")
+        raise SizingError(f"tail switch: the disabled units' leakage adds {worst[0]:.2f} level to A_cm even with "
+                          f"{worst[1]['w']:g}/{worst[1]['l']:g} um {worst[1]['flavour']}, above {bound:g} level")
+
+    # EVALUATION
+
+    def evaluate(self, name, plan, centre, window_levels):
+        """Start-up code, advance, gain, excursion and phase budget at one corner from the operating points."""
+        table, ring = self.tables[name], self.rings[name]
+        length, density = plan["length"], plan["density"]
+        source = {"w": plan["width"], "l": length, "flavour": "pmos"}
+        tail = Tail(table, source, plan["switch"], plan["units"])
+        vsg = self.gate_drive(name, density, length)
+        icm = self.icm_current(name)
+        base, codes = plan["base"], self.trim_codes
+        top = table.corner["vdd"]
+        rail_guess = plan["targets"][name]["rail"]
+        drop = tail.switch_drop(vsg, rail_guess)
+
+        # edge charge of one LSB: its drain node falls from VDD to the on level
+        middle = rail_guess + drop
+        node = plan["units"] * (plan["width"] * table.cdd("pmos", length, vsg, 0.05)
+                                + plan["switch"]["w"] * table.cdd(plan["switch"]["flavour"], plan["switch"]["l"], 0.0, 0.05))
+        edge_charge = node * (top - middle)
+        kick = plan["units"] * plan["width"] * table.cgd("pmos", length, vsg, top - middle) * (top - middle)
+
+        idle_f, idle_rail, _ = operating_point(ring, tail, vsg, 0, base + codes - 1, icm, drop)
+        advance_cm = self.levels_per_cycle * idle_f * self.rest
+
+        def point(code, gate):
+            frequency, rail, _ = operating_point(ring, tail, gate, base + code, codes - 1 - code, icm, drop)
+            edge = (base + code) * edge_charge / (ring.node_capacitance(rail) * rail)
+            return self.levels_per_cycle * frequency * self.phi3 + advance_cm + edge, frequency, rail
+
+        advances = [point(code, vsg)[0] for code in range(codes)]
+        code = int(np.argmin([abs(value - centre) for value in advances]))
+        advance, f_3, rail = point(code, vsg)
+        neighbour = code + 1 if code + 1 < codes else code - 1
+        half_step = abs(advances[neighbour] - advance) / 2
+        kvco = (point(code, vsg + STEP_V)[1] - point(code, vsg - STEP_V)[1]) / (2 * STEP_V)
+        lsb = self.lsb_volts(name, plan["c_in"])
+        gain = self.levels_per_cycle * self.phi3 * kvco * self.shifter * lsb
+        span = self.corner[name]["params"]["vres_span_mv"] / 1000.0
+        swing = self.shifter * span
+        excursion = max(abs(point(code, vsg - swing)[0] - advance), abs(point(code, vsg + swing)[0] - advance))
+
+        vt_sigma = self.facts["vt_matching_mv_um"]["pmos"] / 1000.0
+        gm_id = table.gm("pmos", length, vsg, top - rail - drop) / table.id("pmos", length, vsg, top - rail - drop)
+        lsb_sigma = gm_id * vt_sigma / math.sqrt(plan["units"] * plan["width"] * length)
+        mismatch = 0.5 * 3 * lsb_sigma * math.sqrt(codes - 1) * 2 * half_step
+
+        budget, terms = eq.phase_budget(excursion, half_step, mismatch, self.design["vco"]["margin_levels"],
+                                        window_levels, name)
+        codes_seen = {c: point(c, vsg) for c in (0, codes // 2, codes - 1)}
+        return {
+            "startup_code": code, "advance": advance, "advance_cm": advance_cm, "vsg": vsg, "vb_v": top - vsg,
+            "f_3": f_3, "rail_3": rail, "kvco": kvco, "gain": gain, "lsb": lsb, "excursion": excursion,
+            "half_step": half_step, "mismatch": mismatch, "budget": budget, "terms": terms,
+            "f_icm": idle_f, "rail_icm": idle_rail, "drop": drop, "gm_id": gm_id,
+            "edge_charge": edge_charge, "t_kick": kick, "codes": codes_seen, "lowest": advances[0],
+            "highest": advances[-1],
+        }
+
+    # COUNTER LENGTH
+
+    def plan(self, counter_bits):
+        """Size the tail for one counter length at the smallest level-shifter gain that closes."""
+        why = ""
+        for shifter in SHIFTER_GAINS:
+            self.shifter = shifter
+            plan, why = self.corrected(counter_bits)
+            if plan:
+                return plan, ""
+        return None, why
+
+    def corrected(self, counter_bits):
+        """Correct the gain estimate by the exact operating points until the plan closes or fails."""
+        correction, why = {}, ""
+        for _ in range(4):
+            try:
+                plan, why = self.attempt(counter_bits, correction)
+            except SizingError as error:
+                return None, str(error)
+            if plan is None:
+                return None, why
+            if plan["closes"]:
+                return plan, ""
+            for name, result in plan["corners"].items():
+                estimate = self.tail_gain(name, plan["targets"][name], plan["density"], plan["length"])[0]
+                correction[name] = result["gain"] / estimate
+        return None, why
+
+    def attempt(self, counter_bits, correction):
+        """Size the tail and level shifter for one counter length; returns the plan or the reason it fails."""
+        offset = self.design["vco"]["window_offset"]
+        window_levels, centre = eq.window(counter_bits, self.stages, offset)
+        c_in, reasons = 0.0, []
+        for _ in range(3):
+            targets = self.tail_targets(centre, c_in)
+            chosen = None
+            for length in SOURCE_LENGTHS_UM:
+                density = self.density_for(targets, length, correction)
+                if density is None:
+                    worst, needed, ceiling = self.gm_id_bound(targets, length)
+                    reasons.append(f"gm/I_D of {needed:.1f} /V at {worst} needed for the least gain, above the "
+                                   f"125 C table's {ceiling:.1f} /V at L = {length} um")
+                    continue
+                trim = self.trim(targets, density, length)
+                devices, why = self.devices(trim, density, length)
+                if devices is None:
+                    reasons.append(f"L = {length} um: {why}")
+                    continue
+                chosen = (length, density, trim, devices)
+                break
+            if chosen is None:
+                return None, reasons[-1]
+            length, density, trim, devices = chosen
+            typical = self.tables[self.corners[0]]
+            vsg = self.gate_drive(self.corners[0], density, length)
+            vds = typical.corner["vdd"] - targets[self.corners[0]]["rail"]
+            gates = (trim["base"] + self.trim_codes - 1) * devices["units"] * devices["width"]
+            c_t = gates * typical.cgg("pmos", length, vsg, vds) * (1 + WIRING_SHARE) * 1e12
+            c_f = c_t * self.shifter / (1 - self.shifter)
+            updated = self.shifter * c_t
+            if abs(updated - c_in) < 1e-3 * max(updated, 1e-6):
+                break
+            c_in = updated
+        plan = {"counter_bits": counter_bits, "window": window_levels, "centre": centre, "length": length,
+                "density": density, "base": trim["base"], "units": devices["units"], "width": devices["width"],
+                "replica": devices["replica"], "ibias": devices["ibias"], "trim": trim, "targets": targets,
+                "c_t": c_t, "c_f": c_f, "c_in": c_in, "g_ls": self.shifter}
+        plan["switch"] = self.switch({**devices, "base": trim["base"]}, density, length, targets)
+        plan["corners"] = {name: self.evaluate(name, plan, centre, window_levels) for name in self.corners}
+        plan["closes"] = False
+        for name, result in plan["corners"].items():
+            if result["budget"].result > window_levels / 2:
+                largest = max(result["terms"], key=result["terms"].get)
+                return None, (f"phase budget at {name}: {result['budget'].result:.2f} levels against W/2 = "
+                              f"{window_levels / 2:g}, largest term {largest} ({result['terms'][largest]:.2f})")
+            if not result["lowest"] < centre < result["highest"]:
+                return None, f"trim at {name}: codes 0 to {self.trim_codes - 1} give {result['lowest']:.1f} to " \
+                             f"{result['highest']:.1f} levels, not the centre {centre:g}"
+        weakest = min(plan["corners"], key=lambda name: plan["corners"][name]["gain"])
+        gain = plan["corners"][weakest]["gain"]
+        if gain < self.gain_target:
+            return plan, f"least gain at {weakest}: G_A {gain:.3f} level/LSB below the target {self.gain_target:.3f}"
+        plan["closes"] = True
+        return plan, ""
+
+    def run(self):
+        self.converter()
+        self.ring_stage()
+        self.icm()
+        failures = []
+        for counter_bits in range(1, COUNTER_BITS_MAX + 1):
+            plan, why = self.plan(counter_bits)
+            if plan:
+                self.chosen = plan
+                break
+            failures.append(f"N = {counter_bits}: {why}")
+        else:
+            raise SizingError(f"counter length: the design does not close at N = {COUNTER_BITS_MAX}. "
+                              + "; ".join(failures))
+        self.failures = failures
+        self.record()
+        return self
+
+    # RECORD
+
+    def record(self):
+        plan = self.chosen
+        self.add(Equation("counter length N", plan["counter_bits"], "bit",
+                          "smallest N whose phase budget and least gain close at every corner",
+                          {"W": (plan["window"], "level"), "centre": (plan["centre"], "level"),
+                           **{f"N = {index + 1}": (why.split(": ", 1)[1], "") for index, why in enumerate(self.failures)}}))
+        self.add(Equation("tail current density", plan["density"] * 1e9, "nA/um",
+                          "strongest inversion that holds the gain target at the weakest corner",
+                          {"source length": (plan["length"], "um")}))
+        self.add(Equation("trim", plan["base"], "base LSB",
+                          "codes cover every corner's need times prediction error and 3 sigma mirror mismatch",
+                          {"LSB width": (plan["units"] * plan["width"], "um"), "devices per LSB": (plan["units"], ""),
+                           "margin factor": (plan["trim"]["spread"], ""),
+                           "mirror sigma": (100 * plan["trim"]["mirror_sigma"], "%")}))
+        self.add(Equation("I_BIAS", plan["ibias"] * 1e6, "uA", "replica of whole tail devices near 1 uA",
+                          {"replica devices": (plan["replica"], "")}))
+        self.add(Equation("C_F", plan["c_f"], "pF", f"smallest G_LS that closes, G_LS = {plan['g_ls']:g}", {
+            "C_T": (plan["c_t"], "pF"), "C_in at X": (plan["c_in"], "pF")}))
+        self.add(self.switch_record)
+        self.excursion(plan["c_in"])
+        slow = "ss_cold" if "ss_cold" in plan["trim"]["needs"] else max(plan["trim"]["needs"],
+                                                                          key=plan["trim"]["needs"].get)
+        top = (plan["base"] + self.trim_codes - 1) * plan["units"] * plan["width"]
+        self.headroom = top / plan["trim"]["needs"][slow]
+        self.add(Equation("trim headroom", self.headroom, "", f"top code against the need at {slow}",
+                          {"top width": (top, "um"), "need": (plan["trim"]["needs"][slow], "um")}, slow))
+        for name, result in plan["corners"].items():
+            self.lsb_volts(name, plan["c_in"], record=True)
+            self.add(result["budget"])
+            self.add(Equation("G_A", result["gain"], "level/LSB", f"at least {self.gain_target:.3f}", {
+                "K_VCO": (result["kvco"] / 1e6, "MHz/V"), "start-up code": (result["startup_code"], ""),
+                "gm/I_D": (result["gm_id"], "1/V")}, name))
+            self.add(Equation("A_cm", result["advance_cm"], "level", "I_CM plus the disabled units' leakage", {
+                "f_cm": (result["f_icm"] / 1e6, "MHz"), "rail": (result["rail_icm"], "V")}, name))
+            self.add(Equation("PHI3 edge charge", result["edge_charge"] * 1e15, "fC/LSB",
+                              "into the rail as each enabled LSB turns on; T is still held at VB then",
+                              {"T step if T floated": (result["t_kick"] * 1e15, "fC/LSB")}, name))
+
+    def cells(self):
+        kit, plan = self.kit, self.chosen
+        logic = snap(max(kit.w_min_um, 2 * kit.l_min_um))
+        stage = {device: {"w": size["w"], "l": size["l"]} for device, size in self.stage.items()}
+        return {
+            "ring_stage": stage,
+            "tail_unit": {
+                "source": {"w": plan["width"], "l": plan["length"]},
+                "switch": dict(plan["switch"]),
+                "gate_n": {"w": logic, "l": kit.l_min_um},
+                "gate_p": {"w": logic, "l": kit.l_min_um},
+                "units": plan["units"],
+            },
+        }
+
+    def result(self):
+        plan = self.chosen
+        corners = {}
+        for name, result in plan["corners"].items():
+            corners[name] = {
+                "startup_code": result["startup_code"],
+                "vb_v": result["vb_v"],
+                "rail_icm_v": result["rail_icm"],
+                "f_icm_mhz": result["f_icm"] / 1e6,
+                "f_code_mhz": {str(code): value[1] / 1e6 for code, value in result["codes"].items()},
+                "rail_code_v": {str(code): value[2] for code, value in result["codes"].items()},
+                "kvco_mhz_per_v": result["kvco"] / 1e6,
+                "f_startup_mhz": result["f_3"] / 1e6,
+                "rail_startup_v": result["rail_3"],
+                "advance_levels": result["advance"],
+                "advance_cm_levels": result["advance_cm"],
+                "levels_per_lsb": result["gain"],
+                "lsb_mv": result["lsb"] * 1000.0,
+                "span_excursion_levels": result["excursion"],
+                "half_step_levels": result["half_step"],
+                "mismatch_levels": result["mismatch"],
+                "phase_budget_levels": result["budget"].result,
+                "switch_drop_v": result["drop"],
+                "edge_charge_fc": result["edge_charge"] * 1e15,
+            }
+        return {
+            "kit": self.kit.name,
+            "counter_bits": plan["counter_bits"],
+            "window_levels": plan["window"],
+            "centre_levels": plan["centre"],
+            "least_gain": self.least_gain,
+            "gain_target": self.gain_target,
+            "dac": {"c_unit_ff": self.c_unit, "c_dac_pf": self.c_dac, "c_par_pf": self.c_par,
+                    "c_in_pf": plan["c_in"], "vcm_ratio": self.vcm_ratio},
+            "bias": {"ibias_ua": plan["ibias"] * 1e6, "density_na_um": plan["density"] * 1e9,
+                     "replica": {"w": plan["width"], "l": plan["length"], "m": plan["replica"], "flavour": "pmos"}},
+            "icm": {"current_ua": self.icm_nominal * 1e6},
+            "trim": {"bits": self.design["vco"]["trim_bits"], "base_units": plan["base"],
+                     "headroom_ss_cold": self.headroom},
+            "level_shifter": {"c_f_pf": plan["c_f"], "c_t_pf": plan["c_t"], "g_ls": plan["g_ls"]},
+            "cells": self.cells(),
+            "corners": corners,
+            "equations": [equation.record() for equation in self.equations],
+        }

@@ -1,0 +1,597 @@
+import argparse
+import hashlib
+import json
+import math
+import os
+import re
+import subprocess
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+from string import Template
+
+from kawcap import kits
+
+ROOT = Path(__file__).resolve().parent.parent
+TEMPLATE = ROOT / "benches" / "ring" / "ring.sp"
+
+TRIM_BITS = 6
+CODES = (0, 32, 63)
+TUNE_STEP_V = 0.005
+AGREEMENT_PCT = 1.0
+
+# The stop time allows the ring to run this much slower than predicted and
+# still give the full cycle count.
+LENGTH_MARGIN = 1.4
+
+SETTLE_CYCLES = {"icm": 2, "tail": 3}
+MEASURED_CYCLES = {"icm": 5, "tail": 10}
+
+# Time step from the timing study on schematic rings at 100 to 140 MHz
+STEP_CONTROL = {
+    "sky130": {"options": ".option trtol=2", "max_step": None},
+    "sg13g2": {"options": "", "max_step": 100e-12},
+}
+
+# The slow I_CM ring read 14 % fast at trtol=2 without a step limit, so its
+# step is also held to a fraction of the predicted period.
+ICM_STEPS_PER_CYCLE = 200
+
+PORTS = (["VDD", "VSS", "T", "PHI3"] + [f"TRIM{bit}" for bit in range(TRIM_BITS)] + ["RAIL"]
+         + [f"OUT{stage}{side}" for stage in range(7) for side in "PN"])
+
+FIGURES = [
+    # name, heading, unit, in the table
+    ("f_icm", "f at I_CM", "MHz", True),
+    ("rail_icm", "rail at I_CM", "V", True),
+    ("f_code0", "f code 0", "MHz", True),
+    ("f_code32", "f code 32", "MHz", True),
+    ("f_code63", "f code 63", "MHz", True),
+    ("kvco", "K_VCO", "MHz/V", True),
+    ("rail_code0", "rail code 0", "V", False),
+    ("rail_code32", "rail code 32", "V", False),
+    ("rail_code63", "rail code 63", "V", False),
+]
+
+
+class VerifyError(ValueError):
+    pass
+
+
+class DeckTemplate(Template):
+    delimiter = "@"
+
+
+@dataclass(frozen=True)
+class Point:
+    name: str
+    phi3: bool
+    code: int
+    tune_v: float
+    frequency_mhz: float
+    settle_cycles: int
+    measured_cycles: int
+
+
+@dataclass(frozen=True)
+class Measurement:
+    frequency_mhz: float
+    rail_v: float
+    cycles: int
+
+
+# SIZING
+
+def _field(data, path):
+    value = data
+    for key in path.split("."):
+        if not isinstance(value, dict) or key not in value:
+            raise VerifyError(f"sizing: {path}: missing field")
+        value = value[key]
+    return value
+
+
+def _number(data, path, positive=True):
+    value = _field(data, path)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise VerifyError(f"sizing: {path}: {value!r} is not a finite number")
+    if positive and value <= 0:
+        raise VerifyError(f"sizing: {path}: {value!r} must be above zero")
+    if not positive and value == 0:
+        raise VerifyError(f"sizing: {path}: must not be zero")
+    return float(value)
+
+
+def _integer(data, path, least, greatest=None):
+    value = _field(data, path)
+    if isinstance(value, bool) or not isinstance(value, int):
+        raise VerifyError(f"sizing: {path}: {value!r} is not a whole number")
+    if value < least or (greatest is not None and value > greatest):
+        raise VerifyError(f"sizing: {path}: {value} is outside {least} to {greatest}")
+    return value
+
+
+def load_sizing(path, kit_name, corner_names):
+    path = Path(path)
+    if not path.is_file():
+        raise VerifyError(f"no sizing at {path} (kawcap size writes it)")
+    try:
+        data = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise VerifyError(f"sizing {path} is not valid JSON: {error}") from None
+    if not isinstance(data, dict):
+        raise VerifyError(f"sizing {path} is not a JSON object")
+
+    if _field(data, "kit") != kit_name:
+        raise VerifyError(f"sizing: kit: {data['kit']!r}, expected {kit_name!r}")
+    bits = _integer(data, "trim.bits", 1)
+    if bits != TRIM_BITS:
+        raise VerifyError(f"sizing: trim.bits: {bits}, the ring check drives {TRIM_BITS}")
+    sizing = {
+        "kit": kit_name,
+        "base_units": _integer(data, "trim.base_units", 1),
+        "ibias_ua": _number(data, "bias.ibias_ua"),
+        "replica": {
+            "w": _number(data, "bias.replica.w"),
+            "l": _number(data, "bias.replica.l"),
+            "m": _integer(data, "bias.replica.m", 1),
+            "flavour": _field(data, "bias.replica.flavour"),
+        },
+        "icm_ua": _number(data, "icm.current_ua"),
+        "corners": {},
+    }
+
+    for name in corner_names:
+        prefix = f"corners.{name}"
+        predicted = {
+            "startup_code": _integer(data, f"{prefix}.startup_code", 0, 2 ** TRIM_BITS - 1),
+            "f_icm": _number(data, f"{prefix}.f_icm_mhz"),
+            "rail_icm": _number(data, f"{prefix}.rail_icm_v"),
+            "kvco": _number(data, f"{prefix}.kvco_mhz_per_v", positive=False),
+        }
+        for code in CODES:
+            predicted[f"f_code{code}"] = _number(data, f"{prefix}.f_code_mhz.{code}")
+            predicted[f"rail_code{code}"] = _number(data, f"{prefix}.rail_code_v.{code}")
+        sizing["corners"][name] = predicted
+    return sizing
+
+
+def check_netlist(path):
+    path = Path(path)
+    if not path.is_file():
+        raise VerifyError(f"no ring_check netlist at {path} (kawcap build writes it)")
+    lines = path.read_text(errors="replace").splitlines()
+    for index, line in enumerate(lines):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == "ring_check":
+            ports = words[2:]
+            for following in lines[index + 1:]:
+                if not following.startswith("+"):
+                    break
+                ports += following[1:].split()
+            ports = [port for port in ports if "=" not in port]
+            if [port.upper() for port in ports] != PORTS:
+                raise VerifyError(f"{path}: ring_check ports {' '.join(ports)}, "
+                                  f"expected {' '.join(PORTS)}")
+            return path
+    raise VerifyError(f"{path}: no subcircuit ring_check")
+
+
+# POINTS
+
+def startup_frequency(predicted, code):
+    # Tail current grows about linearly with the code, so interpolate between the predicted codes
+    for low, high in zip(CODES, CODES[1:]):
+        if low <= code <= high:
+            low_f, high_f = predicted[f"f_code{low}"], predicted[f"f_code{high}"]
+            return low_f + (high_f - low_f) * (code - low) / (high - low)
+    raise VerifyError(f"start-up code {code} outside {CODES[0]} to {CODES[-1]}")
+
+
+def points(predicted):
+    tail = (SETTLE_CYCLES["tail"], MEASURED_CYCLES["tail"])
+    result = [Point("icm", False, 0, 0.0, predicted["f_icm"],
+                    SETTLE_CYCLES["icm"], MEASURED_CYCLES["icm"])]
+    for code in CODES:
+        result.append(Point(f"code{code}", True, code, 0.0, predicted[f"f_code{code}"], *tail))
+    code = predicted["startup_code"]
+    frequency = startup_frequency(predicted, code)
+    result.append(Point("kvco_up", True, code, TUNE_STEP_V, frequency, *tail))
+    result.append(Point("kvco_down", True, code, -TUNE_STEP_V, frequency, *tail))
+    return result
+
+
+# DECK
+
+def deck(kit, corner, sizing, netlist, point):
+    from kawcap.kits import models
+
+    vdd = float(corner["vdd"])
+    period = 1e-6 / point.frequency_mhz
+    stop_time = LENGTH_MARGIN * (point.settle_cycles + point.measured_cycles + 1) * period
+    step = STEP_CONTROL[kit.name]
+    max_step = step["max_step"] or stop_time
+    if not point.phi3:
+        max_step = min(max_step, period / ICM_STEPS_PER_CYCLE)
+
+    replica = sizing["replica"]
+    device = models.instance(kit, "xreplica", "vb", "vb", "vdd", "vdd", replica["flavour"],
+                             replica["w"], replica["l"])
+    device = re.sub(r"\s+m=1$", "", device) + f" m={replica['m']}"
+
+    values = {
+        "point": point.name,
+        "corner": corner["name"],
+        "kit": kit.name,
+        "header": "\n".join(models.header(kit, corner["process"])),
+        "netlist": str(Path(netlist).resolve()),
+        "temp": f"{float(corner['temp']):g}",
+        "options": step["options"],
+        "vdd": f"{vdd:g}",
+        "phi3": f"{vdd if point.phi3 else 0.0:g}",
+        "ibias_ua": f"{sizing['ibias_ua'] * float(corner['params']['ibias_scale']):.6g}",
+        "replica": device,
+        "tune_v": f"{point.tune_v:g}",
+        "icm_ua": f"{sizing['icm_ua']:.6g}",
+        "print_step": f"{period / 100:.4g}",
+        "stop_time": f"{stop_time:.6g}",
+        "max_step": f"{max_step:.4g}",
+        "first_rise": str(point.settle_cycles + 1),
+        "last_rise": str(point.settle_cycles + 1 + point.measured_cycles),
+        "measured_cycles": str(point.measured_cycles),
+    }
+    for bit in range(TRIM_BITS):
+        on = point.phi3 and (point.code >> bit) & 1
+        values[f"trim{bit}"] = f"{vdd if on else 0.0:g}"
+    return DeckTemplate(TEMPLATE.read_text()).substitute(values)
+
+
+# MEASUREMENT
+
+def rising_crossings(times, values):
+    # A crossing counts only after the difference has been below a tenth of
+    # its peak, so a step that grazes zero cannot add a cycle.
+    peak = max(abs(value) for value in values)
+    if peak == 0:
+        return []
+    armed, crossings = False, []
+    for index in range(1, len(times)):
+        before, after = values[index - 1], values[index]
+        if before < -0.1 * peak:
+            armed = True
+        if armed and before < 0 <= after:
+            fraction = -before / (after - before)
+            crossings.append(times[index - 1] + fraction * (times[index] - times[index - 1]))
+            armed = False
+    return crossings
+
+
+def _interpolate(times, values, at):
+    for index in range(1, len(times)):
+        if times[index] >= at:
+            span = times[index] - times[index - 1]
+            fraction = (at - times[index - 1]) / span if span > 0 else 1.0
+            return values[index - 1] + fraction * (values[index] - values[index - 1])
+    return values[-1]
+
+
+def mean_between(times, values, start, end):
+    inside = [(t, v) for t, v in zip(times, values) if start < t < end]
+    samples = ([(start, _interpolate(times, values, start))] + inside
+               + [(end, _interpolate(times, values, end))])
+    area = sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(samples, samples[1:]))
+    return area / (end - start)
+
+
+def measure(times, difference, rail, settle_cycles, measured_cycles):
+    if len(times) < 2 or not len(times) == len(difference) == len(rail):
+        raise VerifyError("waveform has fewer than two samples or unequal columns")
+    if any(not math.isfinite(value) for column in (times, difference, rail) for value in column):
+        raise VerifyError("waveform holds a NaN or infinite sample")
+    crossings = rising_crossings(times, difference)
+    seen = len(crossings) - settle_cycles - 1
+    if seen < measured_cycles:
+        raise VerifyError(f"{max(seen, 0)} whole cycles after {settle_cycles} settling cycles, "
+                          f"{measured_cycles} needed")
+    start, end = crossings[settle_cycles], crossings[settle_cycles + measured_cycles]
+    return Measurement(measured_cycles / (end - start) / 1e6,
+                       mean_between(times, rail, start, end), measured_cycles)
+
+
+def read_waveform(path):
+    path = Path(path)
+    if not path.is_file():
+        raise VerifyError(f"no waveform {path}")
+    lines = path.read_text(errors="replace").splitlines()
+    if not lines or lines[0].split() != ["time", "ring_difference", "v(rail)"]:
+        raise VerifyError(f"{path}: unexpected header {lines[0] if lines else ''!r}")
+    columns = ([], [], [])
+    for number, line in enumerate(lines[1:], start=2):
+        words = line.split()
+        try:
+            row = [float(word) for word in words]
+        except ValueError:
+            row = []
+        if len(row) != 3:
+            raise VerifyError(f"{path}:{number}: unparsed line {line!r}")
+        for column, value in zip(columns, row):
+            column.append(value)
+    return columns
+
+
+def read_log(text):
+    if "ring_done" not in text:
+        raise VerifyError("ngspice stopped before the end of the deck")
+    errors = [line.strip() for line in text.splitlines() if re.match(r"\s*error\b", line, re.I)]
+    if errors:
+        raise VerifyError(f"ngspice: {errors[0]}")
+    found = {}
+    for name in ("ring_period", "ring_rail"):
+        match = re.search(rf"^\s*{name}\s*=\s*(\S+)", text, re.M)
+        if not match:
+            raise VerifyError(f"ngspice log has no {name}")
+        try:
+            found[name] = float(match.group(1))
+        except ValueError:
+            raise VerifyError(f"ngspice log: {name} = {match.group(1)!r}") from None
+        if not math.isfinite(found[name]) or (name == "ring_period" and found[name] <= 0):
+            raise VerifyError(f"ngspice log: {name} = {found[name]}")
+    return 1e-6 / found["ring_period"], found["ring_rail"]
+
+
+# RUNS
+
+def run_point(folder, deck_text, spiceinit, point):
+    folder.mkdir(parents=True, exist_ok=True)
+    for name in ("ring.log", "ring.dat"):
+        (folder / name).unlink(missing_ok=True)
+    (folder / "ring.sp").write_text(deck_text)
+    (folder / ".spiceinit").write_text(spiceinit)
+
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    started = time.monotonic()
+    try:
+        result = subprocess.run(["ngspice", "-b", "ring.sp"], cwd=folder, env=environment,
+                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                                errors="replace")
+    except FileNotFoundError:
+        raise VerifyError("ngspice is not on PATH") from None
+    seconds = time.monotonic() - started
+    (folder / "ring.log").write_text(result.stdout)
+    if result.returncode != 0:
+        raise VerifyError(f"ngspice exit code {result.returncode}, see {folder / 'ring.log'}")
+
+    meas_frequency, meas_rail = read_log(result.stdout)
+    measured = measure(*read_waveform(folder / "ring.dat"),
+                       point.settle_cycles, point.measured_cycles)
+    if abs(measured.frequency_mhz - meas_frequency) > AGREEMENT_PCT / 100 * meas_frequency:
+        raise VerifyError(f"crossing count {measured.frequency_mhz:.4g} MHz and ngspice meas "
+                          f"{meas_frequency:.4g} MHz disagree")
+    return {
+        "frequency_mhz": measured.frequency_mhz,
+        "rail_v": measured.rail_v,
+        "meas_frequency_mhz": meas_frequency,
+        "meas_rail_v": meas_rail,
+        "cycles": measured.cycles,
+        "predicted_frequency_mhz": point.frequency_mhz,
+        "seconds": round(seconds, 2),
+    }
+
+
+def simulated_figures(results):
+    figures = {
+        "f_icm": results["icm"]["frequency_mhz"],
+        "rail_icm": results["icm"]["rail_v"],
+        "kvco": (results["kvco_down"]["frequency_mhz"] - results["kvco_up"]["frequency_mhz"])
+        / (2 * TUNE_STEP_V),
+    }
+    for code in CODES:
+        figures[f"f_code{code}"] = results[f"code{code}"]["frequency_mhz"]
+        figures[f"rail_code{code}"] = results[f"code{code}"]["rail_v"]
+    return figures
+
+
+def error_pct(simulated, predicted):
+    return 100.0 * (simulated - predicted) / predicted
+
+
+def compare(predicted, simulated):
+    figures = {}
+    for name, *_ in FIGURES:
+        value = simulated.get(name)
+        figures[name] = {
+            "predicted": predicted[name],
+            "simulated": value,
+            "error_pct": None if value is None else error_pct(value, predicted[name]),
+        }
+    return figures
+
+
+def largest_errors(corners):
+    # Largest error magnitude of each figure; the first corner wins a tie
+    largest = {}
+    for corner, figures in corners.items():
+        for name, figure in figures.items():
+            error = figure["error_pct"]
+            if error is None:
+                continue
+            if name not in largest or abs(error) > abs(largest[name]["error_pct"]):
+                largest[name] = {"corner": corner, "error_pct": error}
+    return largest
+
+
+# REPORT
+
+def _cell(figure, unit):
+    digits = 3 if unit == "V" else 4
+    predicted = f"{figure['predicted']:.{digits}g}"
+    if figure["simulated"] is None:
+        return f"{predicted} / failed"
+    return f"{predicted} / {figure['simulated']:.{digits}g} ({figure['error_pct']:+.1f} %)"
+
+
+def table(corners):
+    shown = [(name, heading, unit) for name, heading, unit, in_table in FIGURES if in_table]
+    lines = ["| corner | " + " | ".join(f"{heading} ({unit})" for _, heading, unit in shown) + " |",
+             "|---" * (len(shown) + 1) + "|"]
+    for corner, figures in corners.items():
+        lines.append(f"| {corner} | "
+                     + " | ".join(_cell(figures[name], unit) for name, _, unit in shown) + " |")
+    return lines
+
+
+def largest_lines(largest):
+    lines = []
+    for name, heading, unit, _ in FIGURES:
+        if name in largest:
+            entry = largest[name]
+            lines.append(f"- {heading}: {entry['error_pct']:+.1f} % at {entry['corner']}")
+    return lines
+
+
+def _digest(path):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()[:16]
+
+
+def _shown(path):
+    path = Path(path).resolve()
+    try:
+        return str(path.relative_to(Path.cwd()))
+    except ValueError:
+        return str(path)
+
+
+def markdown(kit_name, report):
+    lines = [
+        f"# Ring check, {kit_name}",
+        "",
+        f"Predictions of {report['sizing']} (sha256 {report['sizing_sha256']}) against ngspice "
+        f"on the schematic netlist {report['netlist']} (sha256 {report['netlist_sha256']}). "
+        "Each cell gives the predicted and simulated value and the error (sim - predicted) / "
+        "predicted. K_VCO is -df/dV_T at the start-up code from T moved by "
+        f"+/-{TUNE_STEP_V * 1000:g} mV.",
+        "",
+    ]
+    lines += table(report["figures"])
+    lines += ["", "Largest errors:", ""] + largest_lines(report["largest"])
+    if report["failures"]:
+        lines += ["", "Failed runs:", ""] + [f"- {failure}" for failure in report["failures"]]
+    return "\n".join(lines) + "\n"
+
+
+# COMMAND
+
+def add_arguments(parser):
+    parser.add_argument("--kit", required=True, help="kit name (sky130 or sg13g2)")
+    parser.add_argument("--build", default="build", help="build folder (default build)")
+    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1,
+                        help="ngspice runs at once (default: every core)")
+    parser.add_argument("--corners", help="comma-separated corner names (default: all seven)")
+
+
+def select_corners(kit_name, wanted):
+    from kawcap.kits import models
+
+    corners = models.corners(kit_name)
+    if not wanted:
+        return corners
+    names = [name.strip() for name in wanted.split(",") if name.strip()]
+    known = {corner["name"]: corner for corner in corners}
+    unknown = [name for name in names if name not in known]
+    if unknown or not names:
+        raise VerifyError(f"unknown corner {', '.join(unknown) or wanted!r}: "
+                          f"known corners are {', '.join(known)}")
+    return [known[name] for name in names]
+
+
+def run(args):
+    from kawcap.kits import models
+
+    kit = kits.get(args.kit)
+    if kit.name not in STEP_CONTROL:
+        raise VerifyError(f"no time step setting for kit {kit.name!r}")
+    if args.jobs < 1:
+        raise VerifyError(f"--jobs {args.jobs}: must be at least 1")
+    build = Path(args.build) / kit.name
+    corners = select_corners(kit.name, args.corners)
+    sizing_path = build / "sizing.json"
+    sizing = load_sizing(sizing_path, kit.name, [corner["name"] for corner in corners])
+    netlist = check_netlist(build / "netlist" / "ring_check.spice")
+    flavours = models.flavours(kit)
+    if sizing["replica"]["flavour"] not in flavours:
+        raise VerifyError(f"sizing: bias.replica.flavour: {sizing['replica']['flavour']!r} "
+                          f"is not one of {', '.join(flavours)}")
+    spiceinit = "\n".join(models.spiceinit(kit)) + "\n"
+
+    jobs = []
+    for corner in corners:
+        for point in points(sizing["corners"][corner["name"]]):
+            text = deck(kit, corner, sizing, netlist, point)
+            folder = build / "verify" / corner["name"] / point.name
+            jobs.append((corner["name"], point, folder, text, spiceinit))
+
+    def attempt(job):
+        corner_name, point, folder, text, spiceinit = job
+        try:
+            result = run_point(folder, text, spiceinit, point)
+        except VerifyError as error:
+            print(f"kawcap verify: {corner_name}/{point.name} failed: {error}", flush=True)
+            return job, None, str(error)
+        print(f"kawcap verify: {corner_name}/{point.name} {result['seconds']:.1f} s, "
+              f"{result['frequency_mhz']:.4g} MHz, rail {result['rail_v']:.3f} V", flush=True)
+        return job, result, None
+
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        outcomes = list(pool.map(attempt, jobs))
+
+    results, failures = {corner["name"]: {} for corner in corners}, []
+    for (corner_name, point, *_), result, error in outcomes:
+        if error is None:
+            results[corner_name][point.name] = result
+        else:
+            failures.append(f"{corner_name}/{point.name}: {error}")
+
+    figures = {}
+    for corner in corners:
+        name = corner["name"]
+        done = results[name]
+        simulated = {}
+        if len(done) == len(points(sizing["corners"][name])):
+            simulated = simulated_figures(done)
+        figures[name] = compare(sizing["corners"][name], simulated)
+
+    report = {
+        "kit": kit.name,
+        "status": "fail" if failures else "pass",
+        "sizing": _shown(sizing_path),
+        "sizing_sha256": _digest(sizing_path),
+        "netlist": _shown(netlist),
+        "netlist_sha256": _digest(netlist),
+        "tune_step_v": TUNE_STEP_V,
+        "figures": figures,
+        "largest": largest_errors(figures),
+        "points": results,
+        "failures": failures,
+    }
+    (build / "verify.json").write_text(json.dumps(report, indent=2) + "\n")
+    text = markdown(kit.name, report)
+    (build / "verify.md").write_text(text)
+    print("\n".join(table(figures)))
+    print("\nLargest errors:")
+    print("\n".join(largest_lines(report["largest"])))
+    if failures:
+        print(f"kawcap verify: {len(failures)} of {len(jobs)} runs failed")
+        return 1
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="kawcap verify")
+    add_arguments(parser)
+    args = parser.parse_args(argv)
+    try:
+        return run(args)
+    except (VerifyError, kits.KitError) as error:
+        print(f"kawcap verify: {error}")
+        return 1

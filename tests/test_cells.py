@@ -1,0 +1,197 @@
+import copy
+import json
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from kawcap import cells, kits
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "sizing"
+
+
+def fixture(kit):
+    return json.loads((CASES / f"{kit}.json").read_text())
+
+
+# REGISTRY
+
+def test_registry_ports():
+    sizing = cells.load(CASES / "sky130.json")
+    assert cells.ports("ring_stage", sizing) == ["VDD", "VSS", "RAIL", "INP", "INN", "OUTP", "OUTN"]
+    assert cells.ports("tail_unit", sizing) == ["VDD", "VSS", "T", "PHI3", "TRIM", "RAIL"]
+    assert cells.ports("ring_check", sizing) == (
+        ["VDD", "VSS", "T", "PHI3"] + [f"TRIM{bit}" for bit in range(6)] + ["RAIL"]
+        + [f"OUT{stage}{side}" for stage in range(7) for side in "PN"])
+    assert cells.laid_out() == ["ring_stage", "tail_unit"]
+
+
+def test_device_bodies_are_ports():
+    for name in cells.SIZED:
+        cell = cells.CELLS[name]
+        ports = {port for port, _ in cell.PORTS}
+        for device in cell.DEVICES:
+            assert device.body in ports
+            assert device.kind in ("n", "p")
+
+
+@pytest.mark.parametrize("python, absent", [(sys.executable, "hdl21"),
+                                            (ROOT / ".venv-hdl21" / "bin" / "python", "klayout")])
+def test_cell_modules_import_in_both_environments(python, absent):
+    script = ("import sys\nfrom kawcap import cells\nfrom kawcap.cells import ring_check, ring_stage, tail_unit\n"
+              f"assert {absent!r} not in sys.modules\nprint(sorted(cells.CELLS))")
+    run = subprocess.run([str(python), "-c", script], capture_output=True, text=True, cwd=ROOT)
+    assert run.returncode == 0, run.stderr
+    assert run.stdout.split() == ["['ring_check',", "'ring_stage',", "'tail_unit']"]
+
+
+# SIZES
+
+def test_fixtures_are_accepted_and_read_back_unchanged():
+    for kit in ("sky130", "sg13g2"):
+        sizing = cells.check(fixture(kit))
+        assert sizing["kit"] == kit
+        assert sizing["trim"] == {"bits": 6, "base_units": 40}
+        assert cells.check(copy.deepcopy(sizing)) == sizing
+
+
+def test_flavour_defaults_to_the_kind():
+    sizing = cells.check(fixture("sky130"))
+    tail = sizing["cells"]["tail_unit"]
+    assert tail["switch"]["flavour"] == "pmos_hvt"
+    assert tail["source"]["flavour"] == "pmos"
+    assert tail["gate_n"]["flavour"] == "nmos"
+
+
+@pytest.mark.parametrize("kit, key, least", [("sky130", "w", 0.42), ("sky130", "l", 0.15),
+                                             ("sg13g2", "w", 0.15), ("sg13g2", "l", 0.13)])
+def test_minimum_is_accepted_and_just_below_refused(kit, key, least):
+    data = fixture(kit)
+    data["cells"]["ring_stage"]["driver_n"][key] = least
+    assert cells.check(data)["cells"]["ring_stage"]["driver_n"][key] == least
+    data["cells"]["ring_stage"]["driver_n"][key] = round(least - 0.001, 3)
+    with pytest.raises(cells.SizeError, match=rf"cells\.ring_stage\.driver_n\.{key} = .* below the kit minimum "
+                                              rf"of {least:g} um"):
+        cells.check(data)
+
+
+@pytest.mark.parametrize("value, snapped", [(0.4224, 0.42), (0.4226, 0.425), (0.4225, 0.425),
+                                            (0.4201, 0.42), (1.0013, 1.0), (2.9976, 3.0)])
+def test_off_grid_sizes_snap_to_the_nearest_point(value, snapped):
+    data = fixture("sky130")
+    data["cells"]["ring_stage"]["keeper_p"]["w"] = value
+    assert cells.check(data)["cells"]["ring_stage"]["keeper_p"]["w"] == snapped
+
+
+def test_widest_drawable_size():
+    kit = kits.get("sky130")
+    assert kit.w_max_um == pytest.approx(13.0)
+    data = fixture("sky130")
+    data["cells"]["tail_unit"]["source"]["w"] = 13.0
+    assert cells.check(data)["cells"]["tail_unit"]["source"]["w"] == 13.0
+    data["cells"]["tail_unit"]["source"]["w"] = 13.001
+    with pytest.raises(cells.SizeError, match=r"cells\.tail_unit\.source\.w = 13\.001 um is above 13 um, "
+                                              r"the widest device the sky130 layout can draw"):
+        cells.check(data)
+
+
+def test_longest_size():
+    data = fixture("sg13g2")
+    data["cells"]["tail_unit"]["source"]["l"] = 20.0
+    cells.check(data)
+    data["cells"]["tail_unit"]["source"]["l"] = 20.001
+    with pytest.raises(cells.SizeError, match=r"cells\.tail_unit\.source\.l = 20\.001 um is above 20 um"):
+        cells.check(data)
+
+
+@pytest.mark.parametrize("value", [float("nan"), float("inf"), "0.5", True, None, [0.5]])
+def test_size_that_is_no_finite_number_is_refused(value):
+    data = fixture("sky130")
+    data["cells"]["tail_unit"]["gate_p"]["l"] = value
+    with pytest.raises(cells.SizeError, match=r"cells\.tail_unit\.gate_p\.l must be a finite number"):
+        cells.check(data)
+
+
+@pytest.mark.parametrize("value, accepted", [(1, 1), (2.0, 2), (256, 256), (0, None), (257, None),
+                                             (1.5, None), (True, None), ("2", None)])
+def test_units(value, accepted):
+    data = fixture("sky130")
+    data["cells"]["tail_unit"]["units"] = value
+    if accepted is None:
+        with pytest.raises(cells.SizeError, match=r"cells\.tail_unit\.units"):
+            cells.check(data)
+    else:
+        assert cells.check(data)["cells"]["tail_unit"]["units"] == accepted
+
+
+def test_trim_bits():
+    data = fixture("sky130")
+    data["trim"]["bits"] = 10
+    assert cells.check(data)["trim"]["bits"] == 10
+    for bits in (0, 11):
+        data["trim"]["bits"] = bits
+        with pytest.raises(cells.SizeError, match=r"trim\.bits"):
+            cells.check(data)
+
+
+def test_hvt_flavour_is_refused_on_sg13g2():
+    with pytest.raises(cells.SizeError, match=r"cells\.tail_unit\.switch\.flavour: 'pmos_hvt' is not a flavour "
+                                              r"of sg13g2 \(known: nmos, pmos\)"):
+        cells.load(CASES / "hvt_on_sg13g2.json")
+
+
+@pytest.mark.parametrize("flavour", ["lvt", ["pmos"], None])
+def test_unknown_flavour_is_refused(flavour):
+    data = fixture("sky130")
+    data["cells"]["tail_unit"]["switch"]["flavour"] = flavour
+    with pytest.raises(cells.SizeError, match=r"cells\.tail_unit\.switch\.flavour"):
+        cells.check(data)
+
+
+def test_flavour_of_the_wrong_kind_is_refused():
+    data = fixture("sky130")
+    data["cells"]["ring_stage"]["driver_n"]["flavour"] = "pmos_hvt"
+    with pytest.raises(cells.SizeError, match=r"cells\.ring_stage\.driver_n\.flavour: 'pmos_hvt' is a p-channel"):
+        cells.check(data)
+
+
+@pytest.mark.parametrize("change, field", [
+    (lambda data: data["cells"]["ring_stage"].pop("keeper_p"), r"cells\.ring_stage\.keeper_p is missing"),
+    (lambda data: data["cells"]["ring_stage"]["keeper_p"].pop("l"), r"cells\.ring_stage\.keeper_p\.l is missing"),
+    (lambda data: data["cells"]["ring_stage"]["keeper_p"].update(width=1), r"cells\.ring_stage\.keeper_p\.width"),
+    (lambda data: data["cells"]["tail_unit"].update(spare={}), r"cells\.tail_unit\.spare"),
+    (lambda data: data["cells"].update(bias={}), r"cells\.bias is not a known field"),
+    (lambda data: data["cells"].pop("tail_unit"), r"cells\.tail_unit is missing"),
+    (lambda data: data["cells"].update(ring_stage=[]), r"cells\.ring_stage must be a table"),
+    (lambda data: data.pop("kit"), r"kit is missing"),
+    (lambda data: data["trim"].pop("base_units"), r"trim\.base_units is missing"),
+])
+def test_missing_or_unknown_field_is_named(change, field):
+    data = fixture("sky130")
+    change(data)
+    with pytest.raises(cells.SizeError, match=field):
+        cells.check(data)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("garbled.json", r"cannot read .*garbled\.json"),
+    ("missing.json", r"cannot read .*missing\.json"),
+    ("nokit.json", r"kit: unknown kit 'nokit'"),
+    ("not_finite.json", r"cells\.tail_unit\.source\.w must be a finite number, not nan"),
+    ("above_drawable.json", r"cells\.ring_stage\.driver_p\.w = 13\.005 um is above 13 um"),
+    ("below_minimum.json", r"cells\.tail_unit\.switch\.l = 0\.145 um is below the kit minimum of 0\.15 um"),
+    ("units_fraction.json", r"cells\.tail_unit\.units must be a whole number"),
+    ("no_trim.json", r"trim is missing"),
+])
+def test_refused_sizing_files(case, message):
+    with pytest.raises(cells.SizeError, match=message):
+        cells.load(CASES / case)
+
+
+def test_sizing_that_is_not_an_object_is_refused(tmp_path):
+    path = tmp_path / "sizing.json"
+    path.write_text("[1, 2]")
+    with pytest.raises(cells.SizeError, match="must be a table"):
+        cells.load(path)
