@@ -41,22 +41,27 @@ signoff/pending until it is.
      - serious
      - The ring runs on a small I_CM in phi1 and phi2, so about 18 of 21 levels accrue in phi3. The
        tool refuses a gm/I_D target above the 125 C table value.
-     - Not built yet: the sizing test just above the 125 C bound and the pre-layout
-       kawcap verify run.
+     - kawcap size refuses a gm/I_D target above the 125 C table's ceiling and names it
+       (tests/test_sizing.py, a target either side of the ceiling); on the default description
+       N = 1 and 2 are refused this way on both kits. kawcap verify runs the ring check at all
+       seven corners before layout.
    * - Four trim bits over a 2.93 times range left half a step of 1.56 levels, and the phase sum
        reached 7.56 levels against 7.
      - serious
      - The tool checks span + half a step + 3 sigma mismatch + 1 level against 7 levels at every
        corner and the predicted code. The trim has six bits (designs/cdc.toml, vco.trim_bits).
-     - Not built yet: sizing tests either side of the 7-level sum and the
-       overflow_mismatch_extremes row.
+     - kawcap size checks the sum against W/2 at every corner and the start-up code, and names
+       the failing term (tests/test_equations.py and tests/test_sizing.py, either side of W/2,
+       both orders of corners and terms). Not built yet: the overflow_mismatch_extremes row.
    * - V_ring rises with current, so df/dI lies 5 to 15 % below f/I and the K_VCO prediction could
        not hold 15 %.
      - serious
      - f(I) uses V_ring(I) from the device tables, K_VCO comes from two current points with gm at
        the tail's real V_DS after the switch drop. The tail unit draws that switch in series with
        the source.
-     - Not built yet: the kvco_prediction row and the hand calculation of K_VCO at tt.
+     - The hand calculation of K_VCO at tt against the sizing's own figure
+       (tests/test_sizing.py, within 5 %) and kawcap verify against the schematic ring at
+       every corner. Not built yet: the kvco_prediction row on the extracted block.
    * - 24 runs of 2 minutes per kit could not fit a 60-minute CI on 2 cores.
      - serious
      - One transient per run holds the search and the residue sequence, each run within 45 s,
@@ -95,8 +100,9 @@ signoff/pending until it is.
    * - The SG13G2 range bound is 4.4 times the matching bound, and a pair carries sqrt(2).
      - minor
      - The equations say so. The coefficients are read from the kits' mismatch models.
-     - tests/test_kits.py reads 0.47 %um (SKY130) and 1 %um (SG13G2). The bounds are not
-       built yet.
+     - tests/test_kits.py reads 0.47 %um (SKY130) and 1 %um (SG13G2). kawcap size prints all
+       three C_u bounds; tests/test_equations.py checks them by hand and either side of the
+       point where the matching bound takes over.
    * - A whole sign-off takes tens of minutes per kit.
      - minor
      - One issue per cell and kit, with signoff run --only and signoff sim while designing.
@@ -128,8 +134,10 @@ signoff/pending under the next-release row it belongs to.
        precharged to that level), and the quantizer bench drives VIN over the whole phi2 swing.
        The reset level changes the architecture, so it goes to a fresh review with the level
        shifter.
-     - ngspice -b benches/review/x_above_vdd.sp. Not built yet: the level shifter, the VIN
-       switch and the full-swing bench (cdc:top:x_within_rails).
+     - ngspice -b benches/review/x_above_vdd.sp. kawcap size now places VCM to centre the X
+       excursion and refuses a design within 3 % of VDD of a rail at any corner
+       (tests/test_equations.py, by hand and either side of the margin). Not built yet: the
+       level shifter, the VIN switch and the input_leakage row (cdc:top:x_within_rails).
    * - Nothing sets a least VCO gain. For a constant input the OSR-3 mean telescopes to
        (q2[n] - q2[n-3]) / (3 G_D), so a low-gain ring adds no resolution and still passes
        every row.
@@ -139,8 +147,11 @@ signoff/pending under the next-release row it belongs to.
        the window allows at most about 0.71. Rule: the sizing engine derives a least gain from
        a target resolution at OSR 3, a row checks it at every corner, and a cycle counter is
        added if the window cannot hold that gain.
-     - python3 benches/review/least_gain.py (fixed seed 1, 20,000 trials a gain). Not built
-       yet: the least-gain row and the target resolution (cdc:top:least_gain).
+     - python3 benches/review/least_gain.py (fixed seed 1, 20,000 trials a gain). The
+       description now holds the target (64.2 dB at OSR 3 over 5 pF), kawcap size derives
+       1.65 level/LSB from it (tests/test_equations.py by hand) and holds the predicted G_A
+       above the larger of that and the specification's 1.7, plus the 15 % prediction error,
+       at every corner. Not built yet: the least_gain row on the extracted block.
    * - d_out = d1 + d2 / G_D divides the 21-level centre by G_D. G changes with C_SENSE (G_A
        from 0.41 at 5 pF to 0.63 at 1 pF), so the offset moves from 51 to 33 LSB as the averages
        settle, and a 5 % drift of the phi3 frequency reads as 2.2 LSB.
@@ -160,3 +171,90 @@ signoff/pending under the next-release row it belongs to.
        bench search uses only the block's ports.
      - Not built yet: the start-up search and the quantizer bench
        (cdc:calibration:startup_search).
+
+Third review
+------------
+
+The third review moved the reset and compare level of X to VCM, added a cycle counter and made
+the gain a sizing output. The findings below name what covers each one now. The figures quoted
+from the sizing come from `make build` on the default description (build/<kit>/sizing.json),
+and those from the ring check from `make verify`.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - Two free-running counters power up with an unknown offset, and ngspice starts both from
+       its operating point, so a bench would pass what silicon fails.
+     - serious
+     - B is a register that copies A on the pass through phase index 7.
+     - Not built yet: the counters, the decode tests on each side of both exclusion zones and a
+       bench start with unequal counter states (SKY130 quantizer issue).
+   * - The level restorer was checked at the slowest corner, but the I_CM rail is lowest at
+       ff_hot (0.54 V on SKY130 and 0.30 V on SG13G2 in the review's ring).
+     - serious
+     - kawcap size predicts the rail at I_CM at every corner and refuses a rail below 6 n U_T,
+       the full switching of the restorer's pfet pair, with n from that corner's table. The
+       default sizing puts the lowest rail at ff_hot on both kits.
+     - The "rail at I_CM" rows of kawcap size, and the rail at I_CM that kawcap verify measures
+       on the schematic ring at every corner. Not built yet: the restorer and decode_errors.
+   * - A 500-transistor block over about 5 us of bench projects to 15 to 25 minutes a run.
+     - serious
+     - The ring core is timed after extraction before the block is drawn.
+     - Not built yet: the ring core's timing run (SKY130 ring core issue).
+   * - Mode 2 counted a whole period of I_CM, but normal operation has only 233 ns of it.
+     - serious
+     - A_cm = f_cm (T - T_phi3), and a last normal-operation step corrects the code.
+     - kawcap size computes A_cm that way at every corner. Not built yet: the search and its
+       unit test.
+   * - A disabled minimum-length tail switch leaked a fifth of its on current into the rail at
+       125 C.
+     - serious
+     - The switch is sized by kawcap size: the shortest length (and, where a plain pfet cannot
+       hold it, a high-threshold one on SKY130) whose disabled units add at most half the
+       phase budget's margin to A_cm at every corner, with a drop under 0.1 V. A_cm includes
+       what remains. On the default description both kits take a plain pfet of 0.5 um
+       (SKY130) and 1 um (SG13G2); the SKY130 high-threshold flavour is drawn and tested but
+       starves at the cold corners.
+     - The "tail switch" row of kawcap size, the high-threshold layout and LVS in
+       tests/test_cells.py and signoff, and the I_CM point of kawcap verify, run with PHI3 low so
+       every unit leaks as it will.
+   * - The switched tail dumps charge on the rail and kicks node T at the PHI3 edges.
+     - serious
+     - kawcap size predicts the charge each enabled LSB gives the rail and counts its levels in
+       the advance; it also prints the step T would take if it floated. The tail units are
+       enabled on PHI3 itself, so the level shifter must release T after PHI3 rises.
+     - The "PHI3 edge charge" rows of kawcap size. Not built yet: the level-shifter bench and
+       kvco_prediction on the extracted block.
+   * - The hand sizes gave 0.35 to 0.52 level/LSB.
+     - serious
+     - G_A is a sizing output held above the gain target at every corner.
+     - The "G_A" rows of kawcap size, tests/test_sizing.py (either side of the target, both
+       orders), and kawcap verify's K_VCO at the start-up code. Not built yet: least_gain on the
+       extracted block.
+   * - VB carries C_F and the tail gates, not a few hundred fF.
+     - minor
+     - VB gets its own decoupling capacitor.
+     - kawcap size prints C_T and C_F. Not built yet: the bias cell.
+   * - C_node from the device tables alone misses 2 to 3 fF of wiring per ring node.
+     - minor
+     - The ring model adds 2.5 fF to every node.
+     - kawcap verify compares the predicted frequency with the schematic ring, which has no
+       wiring either, so the estimate is checked only after extraction.
+   * - The halved-tail fault fails only while the trim headroom at ss_cold stays below about
+       1.5 times.
+     - minor
+     - kawcap size prints the headroom; the design is not changed for the fault.
+     - The "trim headroom" row of kawcap size. Not built yet: the fault.
+   * - At N = 3 the supply current comes to about 10 uA at tt.
+     - minor
+     - supply_current is a stretch row.
+     - Not built yet: the quantizer bench.
+   * - The hand column of the least-gain review script assumed independent phase errors.
+     - minor
+     - Above 1 level/LSB the difference is under 2 %, so the bound of 1.7 stands.
+     - python3 benches/review/least_gain.py.

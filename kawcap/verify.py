@@ -21,22 +21,26 @@ CODES = (0, 32, 63)
 TUNE_STEP_V = 0.005
 AGREEMENT_PCT = 1.0
 
-# The stop time allows the ring to run this much slower than predicted and
-# still give the full cycle count.
-LENGTH_MARGIN = 1.4
+# The stop time still gives the full cycle count when the ring runs at half
+# the predicted frequency.
+LENGTH_MARGIN = 2.0
 
-SETTLE_CYCLES = {"icm": 2, "tail": 3}
-MEASURED_CYCLES = {"icm": 5, "tail": 10}
+SETTLE_CYCLES = {"icm": 2, "tail": 15}
+MEASURED_CYCLES = {"icm": 6, "tail": 10}
 
-# Time step from the timing study on schematic rings at 100 to 140 MHz
+# The two halves of the measured cycles must agree this closely
+SETTLED_PCT = 0.3
+
+# The timing study found trtol=2 without a step limit good on SKY130 at tt, but
+# at ff_cold it read the ring 28 % fast. Every point therefore also holds the
+# step to a fraction of the predicted period, which keeps K_VCO within 0.3 % of
+# a 5 ps run on both kits. The I_CM ring's edges are slow, so the SG13G2 limit
+# is not applied to it.
 STEP_CONTROL = {
     "sky130": {"options": ".option trtol=2", "max_step": None},
     "sg13g2": {"options": "", "max_step": 100e-12},
 }
-
-# The slow I_CM ring read 14 % fast at trtol=2 without a step limit, so its
-# step is also held to a fraction of the predicted period.
-ICM_STEPS_PER_CYCLE = 200
+STEPS_PER_CYCLE = 200
 
 PORTS = (["VDD", "VSS", "T", "PHI3"] + [f"TRIM{bit}" for bit in range(TRIM_BITS)] + ["RAIL"]
          + [f"OUT{stage}{side}" for stage in range(7) for side in "PN"])
@@ -70,6 +74,7 @@ class Point:
     code: int
     tune_v: float
     frequency_mhz: float
+    rail_v: float
     settle_cycles: int
     measured_cycles: int
 
@@ -180,25 +185,26 @@ def check_netlist(path):
 
 # POINTS
 
-def startup_frequency(predicted, code):
+def at_code(predicted, figure, code):
     # Tail current grows about linearly with the code, so interpolate between the predicted codes
     for low, high in zip(CODES, CODES[1:]):
         if low <= code <= high:
-            low_f, high_f = predicted[f"f_code{low}"], predicted[f"f_code{high}"]
-            return low_f + (high_f - low_f) * (code - low) / (high - low)
+            low_value, high_value = predicted[f"{figure}{low}"], predicted[f"{figure}{high}"]
+            return low_value + (high_value - low_value) * (code - low) / (high - low)
     raise VerifyError(f"start-up code {code} outside {CODES[0]} to {CODES[-1]}")
 
 
 def points(predicted):
     tail = (SETTLE_CYCLES["tail"], MEASURED_CYCLES["tail"])
-    result = [Point("icm", False, 0, 0.0, predicted["f_icm"],
+    result = [Point("icm", False, 0, 0.0, predicted["f_icm"], predicted["rail_icm"],
                     SETTLE_CYCLES["icm"], MEASURED_CYCLES["icm"])]
     for code in CODES:
-        result.append(Point(f"code{code}", True, code, 0.0, predicted[f"f_code{code}"], *tail))
+        result.append(Point(f"code{code}", True, code, 0.0, predicted[f"f_code{code}"],
+                            predicted[f"rail_code{code}"], *tail))
     code = predicted["startup_code"]
-    frequency = startup_frequency(predicted, code)
-    result.append(Point("kvco_up", True, code, TUNE_STEP_V, frequency, *tail))
-    result.append(Point("kvco_down", True, code, -TUNE_STEP_V, frequency, *tail))
+    frequency, rail = at_code(predicted, "f_code", code), at_code(predicted, "rail_code", code)
+    result.append(Point("kvco_up", True, code, TUNE_STEP_V, frequency, rail, *tail))
+    result.append(Point("kvco_down", True, code, -TUNE_STEP_V, frequency, rail, *tail))
     return result
 
 
@@ -211,9 +217,9 @@ def deck(kit, corner, sizing, netlist, point):
     period = 1e-6 / point.frequency_mhz
     stop_time = LENGTH_MARGIN * (point.settle_cycles + point.measured_cycles + 1) * period
     step = STEP_CONTROL[kit.name]
-    max_step = step["max_step"] or stop_time
-    if not point.phi3:
-        max_step = min(max_step, period / ICM_STEPS_PER_CYCLE)
+    max_step = period / STEPS_PER_CYCLE
+    if point.phi3 and step["max_step"]:
+        max_step = min(max_step, step["max_step"])
 
     replica = sizing["replica"]
     device = models.instance(kit, "xreplica", "vb", "vb", "vdd", "vdd", replica["flavour"],
@@ -229,6 +235,7 @@ def deck(kit, corner, sizing, netlist, point):
         "temp": f"{float(corner['temp']):g}",
         "options": step["options"],
         "vdd": f"{vdd:g}",
+        "rail_start": f"{point.rail_v:.4g}",
         "phi3": f"{vdd if point.phi3 else 0.0:g}",
         "ibias_ua": f"{sizing['ibias_ua'] * float(corner['params']['ibias_scale']):.6g}",
         "replica": device,
@@ -293,8 +300,14 @@ def measure(times, difference, rail, settle_cycles, measured_cycles):
     seen = len(crossings) - settle_cycles - 1
     if seen < measured_cycles:
         raise VerifyError(f"{max(seen, 0)} whole cycles after {settle_cycles} settling cycles, "
-                          f"{measured_cycles} needed")
+                          f"{measured_cycles} needed ({len(crossings)} rising crossings in all)")
     start, end = crossings[settle_cycles], crossings[settle_cycles + measured_cycles]
+    middle = crossings[settle_cycles + measured_cycles // 2]
+    first = (measured_cycles // 2) / (middle - start)
+    second = (measured_cycles - measured_cycles // 2) / (end - middle)
+    if abs(second - first) > SETTLED_PCT / 100 * first:
+        raise VerifyError(f"not settled: {first / 1e6:.5g} MHz then {second / 1e6:.5g} MHz "
+                          f"over the measured cycles")
     return Measurement(measured_cycles / (end - start) / 1e6,
                        mean_between(times, rail, start, end), measured_cycles)
 
@@ -362,9 +375,11 @@ def run_point(folder, deck_text, spiceinit, point):
     if result.returncode != 0:
         raise VerifyError(f"ngspice exit code {result.returncode}, see {folder / 'ring.log'}")
 
-    meas_frequency, meas_rail = read_log(result.stdout)
+    if "ring_done" not in result.stdout:
+        raise VerifyError(f"ngspice stopped before the end of the deck, see {folder / 'ring.log'}")
     measured = measure(*read_waveform(folder / "ring.dat"),
                        point.settle_cycles, point.measured_cycles)
+    meas_frequency, meas_rail = read_log(result.stdout)
     if abs(measured.frequency_mhz - meas_frequency) > AGREEMENT_PCT / 100 * meas_frequency:
         raise VerifyError(f"crossing count {measured.frequency_mhz:.4g} MHz and ngspice meas "
                           f"{meas_frequency:.4g} MHz disagree")
@@ -380,15 +395,18 @@ def run_point(folder, deck_text, spiceinit, point):
 
 
 def simulated_figures(results):
-    figures = {
-        "f_icm": results["icm"]["frequency_mhz"],
-        "rail_icm": results["icm"]["rail_v"],
-        "kvco": (results["kvco_down"]["frequency_mhz"] - results["kvco_up"]["frequency_mhz"])
-        / (2 * TUNE_STEP_V),
-    }
+    # Figures whose runs all passed
+    figures = {}
+    if "icm" in results:
+        figures["f_icm"] = results["icm"]["frequency_mhz"]
+        figures["rail_icm"] = results["icm"]["rail_v"]
     for code in CODES:
-        figures[f"f_code{code}"] = results[f"code{code}"]["frequency_mhz"]
-        figures[f"rail_code{code}"] = results[f"code{code}"]["rail_v"]
+        if f"code{code}" in results:
+            figures[f"f_code{code}"] = results[f"code{code}"]["frequency_mhz"]
+            figures[f"rail_code{code}"] = results[f"code{code}"]["rail_v"]
+    if "kvco_up" in results and "kvco_down" in results:
+        figures["kvco"] = ((results["kvco_down"]["frequency_mhz"]
+                            - results["kvco_up"]["frequency_mhz"]) / (2 * TUNE_STEP_V))
     return figures
 
 
@@ -473,6 +491,8 @@ def markdown(kit_name, report):
         f"+/-{TUNE_STEP_V * 1000:g} mV.",
         "",
     ]
+    if report["netlist_older_than_sizing"]:
+        lines += ["The netlist is older than the sizing, so the build may not match it.", ""]
     lines += table(report["figures"])
     lines += ["", "Largest errors:", ""] + largest_lines(report["largest"])
     if report["failures"]:
@@ -518,6 +538,9 @@ def run(args):
     sizing_path = build / "sizing.json"
     sizing = load_sizing(sizing_path, kit.name, [corner["name"] for corner in corners])
     netlist = check_netlist(build / "netlist" / "ring_check.spice")
+    stale = netlist.stat().st_mtime < sizing_path.stat().st_mtime
+    if stale:
+        print(f"kawcap verify: warning: {netlist} is older than {sizing_path}", flush=True)
     flavours = models.flavours(kit)
     if sizing["replica"]["flavour"] not in flavours:
         raise VerifyError(f"sizing: bias.replica.flavour: {sizing['replica']['flavour']!r} "
@@ -555,11 +578,7 @@ def run(args):
     figures = {}
     for corner in corners:
         name = corner["name"]
-        done = results[name]
-        simulated = {}
-        if len(done) == len(points(sizing["corners"][name])):
-            simulated = simulated_figures(done)
-        figures[name] = compare(sizing["corners"][name], simulated)
+        figures[name] = compare(sizing["corners"][name], simulated_figures(results[name]))
 
     report = {
         "kit": kit.name,
@@ -568,6 +587,7 @@ def run(args):
         "sizing_sha256": _digest(sizing_path),
         "netlist": _shown(netlist),
         "netlist_sha256": _digest(netlist),
+        "netlist_older_than_sizing": stale,
         "tune_step_v": TUNE_STEP_V,
         "figures": figures,
         "largest": largest_errors(figures),
@@ -586,12 +606,15 @@ def run(args):
     return 0
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="kawcap verify")
-    add_arguments(parser)
-    args = parser.parse_args(argv)
+def handle(args):
     try:
         return run(args)
     except (VerifyError, kits.KitError) as error:
-        print(f"kawcap verify: {error}")
+        print(f"kawcap verify: {error}", flush=True)
         return 1
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="kawcap verify")
+    add_arguments(parser)
+    return handle(parser.parse_args(argv))

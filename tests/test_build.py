@@ -219,3 +219,17 @@ def test_generator_fails_on_bad_request(tmp_path, text):
     assert run.returncode != 0
     assert run.stderr.strip().splitlines()[-1].startswith("generators: ")
     assert not (tmp_path / "netlist").exists()
+
+
+def test_ring_check_counts_devices_per_lsb(tmp_path):
+    # a tail unit of two devices doubles every variant: the base of 40 LSBs holds 80 devices
+    sizing = json.loads((CASES / "sky130.json").read_text())
+    sizing["cells"]["tail_unit"]["units"] = 2
+    path = tmp_path / "sizing.json"
+    path.write_text(json.dumps(sizing))
+    build(path, tmp_path / "out")
+    text = netlist(tmp_path / "out" / "sky130", "ring_check")
+    found = instances(text, "ring_check")
+    assert found["base"][1] == "tail_unit_x80"
+    assert [found[f"trim{bit}"][1] for bit in range(6)] == [f"tail_unit_x{2 ** (bit + 1)}" for bit in range(6)]
+    assert devices(text, "tail_unit_x80")["msrc"][4] == "80"

@@ -28,8 +28,9 @@ iicm vdd rail @{icm_ua}u
 xring vdd vss t phi3 trim0 trim1 trim2 trim3 trim4 trim5 rail
 + out0p out0n out1p out1n out2p out2n out3p out3n out4p out4n out5p out5n out6p out6n ring_check
 
-* Start from a skewed stage 0, so the ring leaves its metastable operating point at once.
-.ic v(out0p)=0 v(out0n)=@{vdd}
+* Skew stage 0 so that the ring leaves its metastable operating point at once,
+* and start the rail at its predicted mean to shorten the settling.
+.ic v(out0p)=0 v(out0n)=@{vdd} v(rail)=@{rail_start}
 
 .control
 set num_threads=1

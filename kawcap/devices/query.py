@@ -80,6 +80,9 @@ class Table:
         if corner_name is not None and self.corner["name"] != corner_name:
             raise TableError(f"{source}: table of corner {self.corner['name']!r}, {corner_name!r} was asked for")
         self.ngspice = data.get("ngspice")
+        self.width_um = data.get("width_um")
+        if not isinstance(self.width_um, (int, float)) or not self.width_um > 0:
+            raise TableError(f"{source}: no width_um")
 
         self.flavours = data.get("flavours")
         if not isinstance(self.flavours, dict) or not self.flavours:

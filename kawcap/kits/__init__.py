@@ -64,21 +64,24 @@ class Kit:
 
     def cap_matching_pct_um(self):
         # sigma(C)/C of one capacitor times sqrt(area), read from the kit's own mismatch model
-        path = self.root() / self.matching_file
-        if not path.is_file():
-            raise KitError(f"{self.name}: mismatch model {path} is missing")
-        found = re.search(self.matching_pattern, path.read_text(errors="replace"))
-        if not found:
-            raise KitError(f"{self.name}: no capacitor mismatch coefficient in {path}")
-        try:
-            value = float(found.group(1))
-        except ValueError:
-            raise KitError(f"{self.name}: unreadable capacitor mismatch coefficient "
-                           f"{found.group(1)!r} in {path}") from None
-        if not 0 < value < 0.1:
-            raise KitError(f"{self.name}: capacitor mismatch coefficient {value} in {path} "
-                           "is outside (0, 0.1)")
-        return 100.0 * value
+        return 100.0 * coefficient(self, self.matching_file, self.matching_pattern, "capacitor mismatch coefficient")
+
+
+def coefficient(kit, relative, pattern, what):
+    """A number read at run time from one of the kit's model files, in (0, 0.1)."""
+    path = kit.root() / relative
+    if not path.is_file():
+        raise KitError(f"{kit.name}: mismatch model {path} is missing")
+    found = re.search(pattern, path.read_text(errors="replace"))
+    if not found:
+        raise KitError(f"{kit.name}: no {what} in {path}")
+    try:
+        value = float(found.group(1))
+    except ValueError:
+        raise KitError(f"{kit.name}: unreadable {what} {found.group(1)!r} in {path}") from None
+    if not 0 < value < 0.1:
+        raise KitError(f"{kit.name}: {what} {value} in {path} is outside (0, 0.1)")
+    return value
 
 
 def get(name):

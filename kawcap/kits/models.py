@@ -2,7 +2,7 @@ import re
 import tomllib
 from pathlib import Path
 
-from kawcap.kits import KitError
+from kawcap.kits import KitError, coefficient
 
 SIGNOFF = Path(__file__).resolve().parent.parent.parent / "signoff"
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
@@ -187,21 +187,8 @@ def instance(kit, name, drain, gate, source, bulk, flavour, w_um, l_um, fingers=
 def vt_matching_mv_um(kit, flavour):
     device = model(kit, flavour)
     relative, pattern = MISMATCH[kit.name]
-    path = kit.root() / relative
-    if not path.is_file():
-        raise KitError(f"{kit.name}: mismatch model {path} is missing")
     kind = "pmos" if polarity(flavour) < 0 else "nmos"
     key = pattern.format(model=re.escape(device), kind=kind)
-    found = re.search(key, path.read_text(errors="replace"))
-    if not found:
-        raise KitError(f"{kit.name}: no threshold mismatch coefficient for {device} in {path}")
-    try:
-        value = float(found.group(1))
-    except ValueError:
-        raise KitError(f"{kit.name}: unreadable threshold mismatch coefficient {found.group(1)!r} "
-                       f"for {device} in {path}") from None
-    if not 0 < value < 0.1:
-        raise KitError(f"{kit.name}: threshold mismatch coefficient {value} V.um for {device} in {path} "
-                       "is outside (0, 0.1)")
+    value = coefficient(kit, relative, key, f"threshold mismatch coefficient for {device}")
     # sky130 scales it by mismatch_factor, which is 1 in every corner of the library
     return 1000.0 * value

@@ -12,7 +12,6 @@ ROOT = Path(__file__).resolve().parent.parent.parent
 # which the device tables miss (third review: 2 to 3 fF, 15 to 20 % of frequency).
 SMALLEST_CAP_SIDE_UM = {"sky130": 1.0, "sg13g2": 1.14}
 RING_WIRING_FF = 2.5
-DEVICE_WIDTH_MAX_UM = 10.0
 
 
 def specification(kit_name, root=ROOT):
@@ -49,7 +48,6 @@ def facts(kit):
         "cap_matching_pct_um": kit.cap_matching_pct_um(),
         "smallest_cap_ff": side * side * kit.cap_density_ff_um2,
         "wiring_ff": RING_WIRING_FF,
-        "width_max_um": DEVICE_WIDTH_MAX_UM,
         "vt_matching_mv_um": {flavour: models.vt_matching_mv_um(kit, flavour) for flavour in flavours},
     }
 

@@ -18,7 +18,34 @@ IBIAS_TARGET_A = 1e-6
 KEEPER_RATIO = 0.25  # a keeper carries at most a quarter of the driver it opposes
 SWITCH_DROP_V = 0.1
 ESTIMATED_DROP_V = 0.05  # switch drop taken before the switch is sized
+AC_VDS_LOW = 0.05  # the tables' lowest drain voltage for capacitances, where a disabled drain node sits
 STEP_V = 5e-3  # gate step for the K_VCO difference
+
+
+def gm_id_refusal(needed, ceiling, corner, length):
+    """Why a gm/I_D target is refused, or "" when the 125 C table allows it."""
+    if needed > ceiling:
+        return (f"gm/I_D of {needed:.2f} /V at {corner} needed for the least gain, above the 125 C table's "
+                f"{ceiling:.2f} /V at L = {length} um")
+    return ""
+
+
+def budget_refusal(corners, window_levels):
+    """The first corner whose phase budget passes W/2, with its largest term, or ""."""
+    for name, result in corners.items():
+        if result["budget"].result > window_levels / 2:
+            largest = max(result["terms"], key=result["terms"].get)
+            return (f"phase budget at {name}: {result['budget'].result:.2f} levels against W/2 = "
+                    f"{window_levels / 2:g}, largest term {largest} ({result['terms'][largest]:.2f})")
+    return ""
+
+
+def gain_refusal(gains, target):
+    """The weakest corner's G_A when it falls below the target, or ""."""
+    weakest = min(gains, key=gains.get)
+    if gains[weakest] < target:
+        return f"least gain at {weakest}: G_A {gains[weakest]:.3f} level/LSB below the target {target:.3f}"
+    return ""
 
 
 def snap(value):
@@ -210,18 +237,20 @@ class Design:
 
     # TAIL
 
-    def tail_targets(self, centre, c_in_pf):
-        """Per corner: the phi3 current that puts the zero-residue advance at the centre, with its rail and log slope."""
+    def tail_targets(self, centre, c_in_pf, edge=None):
+        """Per corner: the phi3 current that puts the zero-residue advance at the centre, with its rail and
+        log slope. edge holds each corner's levels from the PHI3 edge charge of an earlier pass."""
+        edge = edge or {}
         targets = {}
         for name in self.corners:
             ring = self.rings[name]
             icm = self.icm_current(name)
             f_cm, _ = ring.frequency(icm)
             advance_cm = self.levels_per_cycle * f_cm * self.rest
-            f_3 = (centre - advance_cm) / (self.levels_per_cycle * self.phi3)
+            f_3 = (centre - advance_cm - edge.get(name, 0.0)) / (self.levels_per_cycle * self.phi3)
             if f_3 <= 0:
-                raise SizingError(f"I_CM at {name}: {advance_cm:.1f} levels in phi1 and phi2 already pass the "
-                                  f"centre of {centre:g} levels")
+                raise SizingError(f"phi3 at {name}: I_CM ({advance_cm:.1f} levels) and the PHI3 edge charge "
+                                  f"({edge.get(name, 0.0):.1f} levels) leave nothing of the centre of {centre:g} levels")
             total = self.current_for(name, f_3)
             up = ring.frequency(total * 1.01)[0]
             down = ring.frequency(total / 1.01)[0]
@@ -230,8 +259,21 @@ class Design:
             rail_slope = (ring.rail(total * 1.01) - ring.rail(total / 1.01)) / (2 * math.log(1.01))
             targets[name] = {"f_3": f_3, "current": total - icm, "rail": rail, "slope": slope,
                              "rail_slope": rail_slope, "share": (total - icm) / total,
-                             "advance_cm": advance_cm, "lsb": self.lsb_volts(name, c_in_pf)}
+                             "advance_cm": advance_cm, "edge": edge.get(name, 0.0),
+                             "lsb": self.lsb_volts(name, c_in_pf)}
         return targets
+
+    def edge_levels(self, targets, density, length, needs):
+        """Levels that the drain nodes of the enabled tail add as they fall from VDD at the PHI3 edge."""
+        levels = {}
+        for name, target in targets.items():
+            table, ring = self.tables[name], self.rings[name]
+            top = table.corner["vdd"]
+            vsg = self.gate_drive(name, density, length)
+            middle = target["rail"] + ESTIMATED_DROP_V
+            per_um = 2 * table.cdd("pmos", length, vsg, AC_VDS_LOW) * (top - middle)
+            levels[name] = needs[name] * per_um / (ring.node_capacitance(target["rail"]) * target["rail"])
+        return levels
 
     def gate_drive(self, name, density, length):
         """|V_GS| of the diode-connected replica at the corner's bias current density."""
@@ -285,12 +327,13 @@ class Design:
                 high = middle
         return math.exp(low)
 
-    def gm_id_bound(self, targets, length):
+    def gm_id_bound(self, targets, length, correction=None):
         """The gm/I_D the gain target needs at its weakest corner, against the 125 C table's ceiling."""
+        correction = correction or {}
         needed = {}
         for name, target in targets.items():
             per_gm_id = self.levels_per_cycle * self.phi3 * target["f_3"] * target["slope"] * self.shifter * target["lsb"]
-            needed[name] = self.gain_target / per_gm_id
+            needed[name] = self.gain_target / (per_gm_id * correction.get(name, 1.0))
         worst = max(needed, key=needed.get)
         hot = [name for name in self.corners if self.corner[name]["temp"] >= 125.0] or [worst]
         ceiling = min(self.tables[name].gm_id_max("pmos", length, self.tables[name].corner["vdd"] / 2) for name in hot)
@@ -322,15 +365,15 @@ class Design:
                 "spread": spread}
 
     def devices(self, trim, density, length):
-        """Split the LSB into drawable devices, choose the switch, and size the replica."""
-        kit = self.kit
-        lsb_width = trim["lsb_width"]
-        units = max(1, math.ceil(lsb_width / self.facts["width_max_um"]))
-        width = snap(lsb_width / units)
-        if width < kit.w_min_um:
-            return None, f"an LSB of {lsb_width:.3f} um is narrower than the kit's {kit.w_min_um} um"
+        """Draw the LSB as whole devices of the tables' own width, where their per-um figures hold
+        (a single wider or narrower finger carries up to a seventh more or less per um), and size
+        the replica from the same device."""
+        width = snap(self.tables[self.corners[0]].width_um)
+        units = max(1, round(trim["lsb_width"] / width))
+        lsb_width = units * width
+        base = max(1, math.floor(min(trim["needs"].values()) / trim["spread"] / lsb_width))
         replica = max(1, round(IBIAS_TARGET_A / (density * width)))
-        return {"units": units, "width": width, "replica": replica,
+        return {"units": units, "width": width, "replica": replica, "base": base,
                 "ibias": replica * width * density}, ""
 
     def switch(self, tail, density, length, targets):
@@ -342,7 +385,8 @@ class Design:
         flavours = [flavour for flavour in ("pmos", "pmos_hvt") if flavour in self.tables[self.corners[0]].flavours]
         total = (tail["base"] + self.trim_codes - 1) * tail["units"]
         source = {"w": tail["width"], "l": length, "flavour": "pmos"}
-        widths = sorted({snap(kit.w_min_um * factor) for factor in (1, 2, 4)} | {tail["width"]})
+        widths = sorted({snap(kit.w_min_um * factor) for factor in (1, 2, 4, 8)}
+                        | {snap(tail["width"] * factor) for factor in (1, 2, 4)})
         worst = None
         for flavour, switch_length in ((flavour, length) for flavour in flavours for length in SWITCH_LENGTHS_UM):
             for width in widths:
@@ -468,16 +512,20 @@ class Design:
         """Size the tail and level shifter for one counter length; returns the plan or the reason it fails."""
         offset = self.design["vco"]["window_offset"]
         window_levels, centre = eq.window(counter_bits, self.stages, offset)
-        c_in, reasons = 0.0, []
-        for _ in range(3):
-            targets = self.tail_targets(centre, c_in)
+        c_in, edge, reasons = 0.0, {}, []
+        for _ in range(4):
+            targets = self.tail_targets(centre, c_in, edge)
             chosen = None
             for length in SOURCE_LENGTHS_UM:
+                worst, needed, ceiling = self.gm_id_bound(targets, length, correction)
+                refusal = gm_id_refusal(needed, ceiling, worst, length)
+                if refusal:
+                    reasons.append(refusal)
+                    continue
                 density = self.density_for(targets, length, correction)
                 if density is None:
-                    worst, needed, ceiling = self.gm_id_bound(targets, length)
-                    reasons.append(f"gm/I_D of {needed:.1f} /V at {worst} needed for the least gain, above the "
-                                   f"125 C table's {ceiling:.1f} /V at L = {length} um")
+                    reasons.append(f"L = {length} um: no bias density in the tables gives the gain target at "
+                                   "every corner once the output conductance is counted")
                     continue
                 trim = self.trim(targets, density, length)
                 devices, why = self.devices(trim, density, length)
@@ -492,32 +540,33 @@ class Design:
             typical = self.tables[self.corners[0]]
             vsg = self.gate_drive(self.corners[0], density, length)
             vds = typical.corner["vdd"] - targets[self.corners[0]]["rail"]
-            gates = (trim["base"] + self.trim_codes - 1) * devices["units"] * devices["width"]
+            gates = (devices["base"] + self.trim_codes - 1) * devices["units"] * devices["width"]
             c_t = gates * typical.cgg("pmos", length, vsg, vds) * (1 + WIRING_SHARE) * 1e12
             c_f = c_t * self.shifter / (1 - self.shifter)
             updated = self.shifter * c_t
-            if abs(updated - c_in) < 1e-3 * max(updated, 1e-6):
+            # the source and an equal switch drain each hang one drain capacitance on the node
+            moved = self.edge_levels(targets, density, length, trim["needs"])
+            settled = all(abs(moved[name] - edge.get(name, 0.0)) < 0.05 for name in moved)
+            if abs(updated - c_in) < 1e-3 * max(updated, 1e-6) and settled:
                 break
-            c_in = updated
+            c_in, edge = updated, moved
         plan = {"counter_bits": counter_bits, "window": window_levels, "centre": centre, "length": length,
-                "density": density, "base": trim["base"], "units": devices["units"], "width": devices["width"],
+                "density": density, "base": devices["base"], "units": devices["units"], "width": devices["width"],
                 "replica": devices["replica"], "ibias": devices["ibias"], "trim": trim, "targets": targets,
                 "c_t": c_t, "c_f": c_f, "c_in": c_in, "g_ls": self.shifter}
-        plan["switch"] = self.switch({**devices, "base": trim["base"]}, density, length, targets)
+        plan["switch"] = self.switch(devices, density, length, targets)
         plan["corners"] = {name: self.evaluate(name, plan, centre, window_levels) for name in self.corners}
         plan["closes"] = False
+        refusal = budget_refusal(plan["corners"], window_levels)
+        if refusal:
+            return None, refusal
         for name, result in plan["corners"].items():
-            if result["budget"].result > window_levels / 2:
-                largest = max(result["terms"], key=result["terms"].get)
-                return None, (f"phase budget at {name}: {result['budget'].result:.2f} levels against W/2 = "
-                              f"{window_levels / 2:g}, largest term {largest} ({result['terms'][largest]:.2f})")
             if not result["lowest"] < centre < result["highest"]:
                 return None, f"trim at {name}: codes 0 to {self.trim_codes - 1} give {result['lowest']:.1f} to " \
                              f"{result['highest']:.1f} levels, not the centre {centre:g}"
-        weakest = min(plan["corners"], key=lambda name: plan["corners"][name]["gain"])
-        gain = plan["corners"][weakest]["gain"]
-        if gain < self.gain_target:
-            return plan, f"least gain at {weakest}: G_A {gain:.3f} level/LSB below the target {self.gain_target:.3f}"
+        refusal = gain_refusal({name: result["gain"] for name, result in plan["corners"].items()}, self.gain_target)
+        if refusal:
+            return plan, refusal
         plan["closes"] = True
         return plan, ""
 
@@ -594,18 +643,41 @@ class Design:
             },
         }
 
+    def ring_check(self, name, wiring_ff):
+        """What the ring check bench should read at one corner: the ring at I_CM with every unit
+        disabled, at codes 0, 32 and 63, and K_VCO at the start-up code, for a given node wiring."""
+        plan, result = self.chosen, self.chosen["corners"][name]
+        table = self.tables[name]
+        ring = Ring(table, self.stage, self.stages, wiring_ff)
+        source = {"w": plan["width"], "l": plan["length"], "flavour": "pmos"}
+        tail = Tail(table, source, plan["switch"], plan["units"])
+        vsg, drop, icm = result["vsg"], result["drop"], self.icm_current(name)
+        base, top = plan["base"], self.trim_codes - 1
+        f_icm, rail_icm, _ = operating_point(ring, tail, vsg, 0, base + top, icm, drop)
+        codes = {code: operating_point(ring, tail, vsg, base + code, top - code, icm, drop)
+                 for code in (0, self.trim_codes // 2, top)}
+        code = result["startup_code"]
+        up = operating_point(ring, tail, vsg + STEP_V, base + code, top - code, icm, drop)[0]
+        down = operating_point(ring, tail, vsg - STEP_V, base + code, top - code, icm, drop)[0]
+        return {
+            "rail_icm_v": rail_icm,
+            "f_icm_mhz": f_icm / 1e6,
+            "f_code_mhz": {str(code): value[0] / 1e6 for code, value in codes.items()},
+            "rail_code_v": {str(code): value[1] for code, value in codes.items()},
+            "kvco_mhz_per_v": (up - down) / (2 * STEP_V) / 1e6,
+        }
+
     def result(self):
         plan = self.chosen
         corners = {}
         for name, result in plan["corners"].items():
+            # The ring check runs on the schematic, which has no wiring, so its figures lead; the
+            # same figures with the wiring estimate are what the extracted block should read.
             corners[name] = {
                 "startup_code": result["startup_code"],
                 "vb_v": result["vb_v"],
-                "rail_icm_v": result["rail_icm"],
-                "f_icm_mhz": result["f_icm"] / 1e6,
-                "f_code_mhz": {str(code): value[1] / 1e6 for code, value in result["codes"].items()},
-                "rail_code_v": {str(code): value[2] for code, value in result["codes"].items()},
-                "kvco_mhz_per_v": result["kvco"] / 1e6,
+                **self.ring_check(name, 0.0),
+                "with_wiring": self.ring_check(name, self.facts["wiring_ff"]),
                 "f_startup_mhz": result["f_3"] / 1e6,
                 "rail_startup_v": result["rail_3"],
                 "advance_levels": result["advance"],

@@ -1,0 +1,167 @@
+import copy
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from kawcap import description, kits
+from kawcap import sizing
+from kawcap.sizing import quantizer
+from kawcap.sizing.equations import Equation, SizingError
+from kawcap.sizing.ring import Ring, Tail, operating_point
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+# REFUSALS
+
+@pytest.mark.parametrize("needed, refused", [(20.39, False), (20.41, True)])
+def test_gm_id_target_either_side_of_the_hot_ceiling(needed, refused):
+    reason = quantizer.gm_id_refusal(needed, 20.40, "ss_hot", 1.0)
+    assert bool(reason) is refused
+    if refused:
+        assert "above the 125 C table's 20.40 /V" in reason
+
+
+def result(budget, terms):
+    equation, _ = Equation("phase budget", budget, "level", ""), None
+    return {"budget": equation, "terms": terms}
+
+
+@pytest.mark.parametrize("order", [("tt", "ss_cold"), ("ss_cold", "tt")])
+def test_phase_budget_names_the_failing_corner_in_either_order(order):
+    corners = {"tt": result(27.9, {"span excursion": 20.0}),
+               "ss_cold": result(28.1, {"span excursion": 22.0, "3 sigma mismatch residue": 5.1})}
+    reason = quantizer.budget_refusal({name: corners[name] for name in order}, 56)
+    assert reason.startswith("phase budget at ss_cold: 28.10 levels")
+    assert "largest term span excursion" in reason
+
+
+@pytest.mark.parametrize("terms", [{"span excursion": 25.0, "half trim step": 2.0},
+                                   {"half trim step": 2.0, "span excursion": 25.0}])
+def test_phase_budget_names_the_largest_term_in_either_order(terms):
+    assert "largest term span excursion (25.00)" in quantizer.budget_refusal({"tt": result(29.0, terms)}, 56)
+
+
+def test_phase_budget_at_half_window_passes():
+    assert quantizer.budget_refusal({"tt": result(28.0, {"span excursion": 28.0})}, 56) == ""
+
+
+@pytest.mark.parametrize("gains", [{"tt": 2.7, "ss_hot": 1.954}, {"ss_hot": 1.954, "tt": 2.7}])
+def test_least_gain_names_the_weakest_corner_in_either_order(gains):
+    assert quantizer.gain_refusal(gains, 1.955).startswith("least gain at ss_hot: G_A 1.954")
+
+
+def test_least_gain_just_inside_passes():
+    assert quantizer.gain_refusal({"tt": 2.7, "ss_hot": 1.956}, 1.955) == ""
+
+
+# SPECIFICATION INPUT
+
+def limits(tmp_path, text):
+    folder = tmp_path / "signoff"
+    folder.mkdir()
+    (folder / "vco_quantizer_sky130.limits.toml").write_text(text)
+    return tmp_path
+
+
+def test_specification_reads_corners_and_least_gain():
+    spec = sizing.specification("sky130")
+    assert [corner["name"] for corner in spec["corners"]][:2] == ["tt", "ss_cold"]
+    assert spec["least_gain"] == 1.7
+
+
+def test_missing_limits_file_fails(tmp_path):
+    with pytest.raises(SizingError, match="No such file"):
+        sizing.specification("sky130", tmp_path)
+
+
+def test_garbled_limits_file_fails(tmp_path):
+    with pytest.raises(SizingError, match="not valid TOML"):
+        sizing.specification("sky130", limits(tmp_path, "[[corner]\nname = 'tt'\n"))
+
+
+def test_limits_without_least_gain_fail(tmp_path):
+    text = (ROOT / "signoff" / "vco_quantizer_sky130.limits.toml").read_text().replace('"least_gain"', '"gain"')
+    with pytest.raises(SizingError, match="no least_gain row"):
+        sizing.specification("sky130", limits(tmp_path, text))
+
+
+def test_corner_without_span_fails(tmp_path):
+    text = (ROOT / "signoff" / "vco_quantizer_sky130.limits.toml").read_text()
+    text = text.replace("params = {ibias_scale = 1.0, vres_span_mv = 16}", "params = {ibias_scale = 1.0}")
+    with pytest.raises(SizingError, match="tt has no params.vres_span_mv"):
+        sizing.specification("sky130", limits(tmp_path, text))
+
+
+def test_missing_device_tables_fail(tmp_path):
+    design = description.load(ROOT / "designs" / "cdc.toml")
+    with pytest.raises(SizingError, match="make tables builds them"):
+        sizing.size(design, "sky130", tmp_path)
+
+
+def test_kit_outside_the_description_is_refused(tmp_path):
+    design = description.load(ROOT / "designs" / "cdc.toml")
+    design["kits"] = ["sky130"]
+    with pytest.raises(SizingError, match="'sg13g2' is not in the description's kits"):
+        sizing.size(design, "sg13g2", tmp_path)
+
+
+def test_size_command_refuses_without_writing(tmp_path):
+    run = subprocess.run([sys.executable, "-m", "kawcap.cli", "size", str(ROOT / "designs" / "cdc.toml"),
+                          "--kit", "sky130", "--build", str(tmp_path)], capture_output=True, text=True, cwd=ROOT)
+    assert run.returncode != 0
+    assert "kawcap: sizing sky130: device table" in run.stderr
+    assert not (tmp_path / "sky130" / "sizing.json").exists()
+
+
+# TWO CORNERS ON THE KIT'S OWN TABLES
+# One corner alone gives the trim no spread to cover, so the weakest corner comes along.
+
+@pytest.fixture(scope="module")
+def typical(tmp_path_factory):
+    build = tmp_path_factory.mktemp("tables")
+    subprocess.run([sys.executable, "-m", "kawcap.devices", "--kit", "sky130", "--out", str(build),
+                    "--corners", "tt,ss_hot", "--jobs", "2"], check=True, cwd=ROOT, capture_output=True)
+    design = description.load(ROOT / "designs" / "cdc.toml")
+    spec = sizing.specification("sky130")
+    spec = {**spec, "corners": [corner for corner in spec["corners"] if corner["name"] in ("tt", "ss_hot")]}
+    kit = kits.get("sky130")
+    tables = sizing.load_tables("sky130", spec["corners"], build)
+    return quantizer.Design(design, kit, sizing.facts(kit), tables, spec).run()
+
+
+def test_typical_sizing_closes(typical):
+    assert typical.chosen["counter_bits"] in (2, 3, 4)
+    record = typical.result()
+    assert record["cells"]["tail_unit"]["units"] >= 1
+    assert record["corners"]["tt"]["levels_per_lsb"] >= typical.gain_target
+
+
+def test_kvco_at_tt_by_hand(typical):
+    # K_VCO = s f (gm of the enabled tail) / I, with s = d ln f / d ln I from two ring currents
+    plan, result = typical.chosen, typical.chosen["corners"]["tt"]
+    table, ring = typical.tables["tt"], typical.rings["tt"]
+    source = {"w": plan["width"], "l": plan["length"], "flavour": "pmos"}
+    tail = Tail(table, source, plan["switch"], plan["units"])
+    enabled = plan["base"] + result["startup_code"]
+    vsg = result["vsg"]
+    frequency, rail, current = operating_point(ring, tail, vsg, enabled, 63 - result["startup_code"],
+                                               typical.icm_current("tt"), result["drop"])
+    slope = math.log(ring.frequency(current * 1.02)[0] / ring.frequency(current / 1.02)[0]) / (2 * math.log(1.02))
+    width = enabled * plan["units"] * plan["width"]
+    gm = width * table.gm("pmos", plan["length"], vsg, 1.8 - rail - result["drop"])
+    gds = width * table.gds("pmos", plan["length"], vsg, 1.8 - rail - result["drop"])
+    rail_slope = (ring.rail(current * 1.02) - ring.rail(current / 1.02)) / (2 * math.log(1.02)) / current
+    hand = slope * frequency / current * gm / (1 + gds * rail_slope)
+    assert result["kvco"] == pytest.approx(hand, rel=0.05)
+    # and the gain from it: 14 levels x 100 ns x K_VCO x G_LS x LSB
+    assert result["gain"] == pytest.approx(14 * 100e-9 * result["kvco"] * plan["g_ls"] * result["lsb"], rel=1e-9)
+
+
+def test_icm_at_tt_by_hand(typical):
+    # 3 levels in 233.3 ns is 0.918 MHz; the ring model at I_CM gives it back
+    frequency, _ = typical.rings["tt"].frequency(typical.icm_nominal)
+    assert frequency == pytest.approx(3.0 / (14 * (1e-6 / 3 - 100e-9)), rel=1e-3)

@@ -2,50 +2,96 @@
 
 kawcap sizes the hybrid SAR plus ring-VCO capacitance-to-digital converter of "A 55fJ/conv-step
 Hybrid SAR-VCO ΔΣ Capacitance-to-Digital Converter in 40nm CMOS" (Sections II and III) on SKY130
-and SG13G2 from one description, designs/cdc.toml. It writes Hdl21 netlists and KLayout layouts of
-each cell and checks them with the `signoff` command.
+and SG13G2 from one description, designs/cdc.toml. It sizes the VCO quantizer from equations and
+the kits' own device tables, writes Hdl21 netlists and KLayout layouts of each cell, checks the
+predictions in ngspice and signs the cells off with the `signoff` command.
 
 ## Set-up and use
 
-    make demo    # reads designs/cdc.toml, writes build/sky130/ netlists and layouts
+    make demo    # device tables, sizing, netlists and layouts of both kits from designs/cdc.toml
     make test    # runs the tests
 
-Both commands make their own virtual environments on first use: `.venv` (kawcap, klayout,
-pytest) and `.venv-hdl21` (hdl21, sky130-hdl21 and ihp-hdl21 7.0.0, all served by PyPI under
-those names). Python 3.11, ngspice, Magic, Netgen, KLayout and the kits under `$PDK_ROOT`
+Both commands make their own virtual environments on first use: `.venv` (kawcap, numpy,
+klayout, pytest) and `.venv-hdl21` (hdl21, sky130-hdl21 and ihp-hdl21 7.0.0, all served by PyPI
+under those names). Python 3.11, ngspice, Magic, Netgen, KLayout and the kits under `$PDK_ROOT`
 (sky130A, ihp-sg13g2) must be on the machine. `.ci/run` installs what is missing and runs the
-whole flow as CI does.
+whole flow as CI does. `make demo` runs these steps for each kit:
+
+    python -m kawcap.devices --kit sky130          # build/sky130/devices/<corner>.json
+    kawcap size designs/cdc.toml --kit sky130      # prints the equations, writes build/sky130/sizing.json
+    kawcap build build/sky130/sizing.json          # cells.json, netlist/, gds/ (SKY130 only)
+    kawcap verify --kit sky130                     # make verify: the ring check at every corner
 
 The project needs the `signoff` command for sign-off. A cell or block is signed off only when
 the last line of `signoff run signoff/vco_quantizer_sky130.toml` is SIGNOFF PASS. Until then the
 run ends SIGNOFF OPEN, and signoff/pending lists every row that is not met, with its reason.
 
+## Sizing
+
+`kawcap size` prints every equation with its inputs, its result and the bound that decided it,
+and refuses a design that does not close, naming the failing term. It takes the seven corners
+and the least-gain bound from the kit's locked limits file in signoff/.
+
+- C_u is the largest of the range, matching and smallest-capacitor bounds, with the kit's σ(C)/C
+  read from its mismatch model. G, C_X and the LSB follow at the largest C_SENSE and each corner's
+  VDD, and VCM is placed to centre the X excursion, which must stay 3 % of VDD inside both rails.
+- The least gain comes from the target SNR at the OSR (1.65 level/LSB for 64.2 dB over 5 pF).
+  The design holds the larger of it and the specification's 1.7 level/LSB, plus the 15 %
+  prediction error, at every corner.
+- The counter length N is the smallest that closes the phase budget (span excursion, half a trim
+  step, 3σ trim mismatch and the margin within W/2) and the gain at every corner. A gm/I_D target
+  above what the 125 °C table allows is refused for that N.
+- The ring frequency comes from the device tables: the stage delay C V / (2 I_eff) with the
+  effective current of Na et al. net of the opposing keeper, the pfet body effect, the static
+  leakage and a wiring estimate of 2.5 fF per node. Each operating point solves the rail where the
+  ring takes I_CM, the enabled tail and the leakage of the disabled units. K_VCO is the frequency
+  difference of two such points 10 mV apart on T.
+- I_CM gives the description's levels in φ1 and φ2 at tt; its rail at every corner must reach
+  6 n U_T, the full switching of the level restorer's pfet pair. The tail switch is the shortest
+  (plain pfet first, then high-threshold) whose disabled units add at most half the phase margin
+  to A_cm. The charge that each LSB's drain node gives the rail at the PHI3 edge is counted in the
+  advance.
+- The tail is drawn in devices of the tables' own width (1 µm), because a single wider or
+  narrower finger carries up to a seventh more or less current per µm than the tables say.
+
+sizing.json holds the cell sizes, the trim, bias and level-shifter values and, per corner, the
+start-up code, the advance and budget terms, G_A, and the figures the ring check should read on
+the schematic (no wiring) and, under `with_wiring`, on the extracted block.
+
 ## What is drawn
 
-| cell | kit | contents | state |
+| cell | kits | contents | state |
 |---|---|---|---|
-| ring_stage | SKY130 | two current-starved inverters on the tail rail and a weak cross-coupled pair | netlist, layout, DRC, LVS, extraction |
-| tail_unit | SKY130 | PMOS source with its gate on T, series PMOS switch, NAND of PHI3 and TRIM | netlist, layout, DRC, LVS, extraction |
+| ring_stage | SKY130, SG13G2 | two current-starved inverters on the tail rail and a weak cross-coupled pair | SKY130: netlist, layout, DRC, LVS, extraction; SG13G2: netlist |
+| tail_unit | SKY130, SG13G2 | `units` pfet sources with their gates on T, each with its series switch, and the NAND of PHI3 and TRIM | SKY130: netlist, layout, DRC, LVS, extraction; SG13G2: netlist |
+| ring_check | SKY130, SG13G2 | seven ring stages in a loop on a base tail and six binary trim tails, for the ring check bench only | netlist |
 
 The ring stage's ports are VDD, VSS, RAIL (the tail rail), INP, INN, OUTP and OUTN. The tail
-unit's ports are VDD, VSS, T, PHI3, TRIM and RAIL. The tail unit's `units` setting puts that
-many source and switch devices in parallel, so the trim weights are made of equal devices.
+unit's ports are VDD, VSS, T, PHI3, TRIM and RAIL. Each cell is one module under kawcap/cells/
+with its ports, devices, Hdl21 generator and layout plan. Sizes are checked and snapped to the
+kit's grid once, into build/<kit>/cells.json, which both the netlist and the layout read.
 
-Every netlist comes from Hdl21 through sky130-hdl21. No plain-deck fallback is in use on SKY130,
-and `kawcap build` names the netlister of each cell as it writes it. The sizes of both cells are
-hand values from designs/cdc.toml until the sizing engine replaces them.
+Every netlist comes from Hdl21 through the kit's own package (sky130-hdl21 or ihp-hdl21). No
+plain-deck fallback is in use on either kit, and `kawcap build` names the netlister of each cell
+as it writes it. SG13G2 layouts are not drawn yet: the kit has no technology table in
+kawcap/kits/ yet, and `kawcap build` says so.
 
 ## The description
 
 designs/cdc.toml holds the sensing range, C_REF, sample rate and phase lengths, OSR, SAR
-resolution, VCO stage count and decode window, LFSR length, temperature range, supply and bias
-tolerances, the comparator offset budget and, for now, the hand sizes of each kit's cells. Kit
-facts (devices, supplies, model files, the capacitor matching coefficient, the residue span) live
+resolution, the target SNR with its capacitance range and quantization share, VCO stage count,
+the decode window offset, I_CM levels, margin, trim bits and prediction error, LFSR length,
+temperature range, supply and bias tolerances and the comparator offset budget. Kit facts live
 in kawcap/kits/. A description with an unknown kit, a missing or unknown field, a value out of
 range or invalid TOML is refused with a message that names the field, and nothing is written.
 
     kawcap check designs/cdc.toml
-    kawcap build designs/cdc.toml --kit sky130
+
+## Budgets
+
+`benches/budget/tables.sh KIT` times a full rebuild of one kit's device tables on one core
+(budget 2 minutes), and `benches/budget/sizing.sh KIT` times `kawcap size` once the tables exist
+(budget 10 s). Neither is a test.
 
 ## Review runs
 
@@ -55,8 +101,7 @@ benches/review/ holds the short runs that checked the cases of the plan's second
 
 ## Not built yet
 
-The bias replica, level shifter, ring core, samplers, the whole vco_quantizer block, its benches
-and the halved-tail fault are not drawn yet, so every specification row stands on signoff/pending.
-The two stretch rows, centre_prediction and supply_current, are not measured yet. SG13G2 has its
-kit facts but no cells. The comparator, DAC array, SAR logic, calibration and whole CDC belong
-to the next release.
+The bias replica, level shifter, restorer, ring core, samplers, counters, the whole vco_quantizer
+block, its benches and the halved-tail fault are not drawn yet, so every specification row stands
+on signoff/pending. SG13G2 has sizes and netlists but no layouts and no sign-off configuration.
+The comparator, DAC array, SAR logic, calibration and whole CDC belong to the next release.
