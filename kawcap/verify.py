@@ -1,4 +1,5 @@
 import argparse
+import fcntl
 import hashlib
 import json
 import math
@@ -7,6 +8,7 @@ import re
 import subprocess
 import time
 from concurrent.futures import ThreadPoolExecutor
+from contextlib import contextmanager
 from dataclasses import dataclass
 from pathlib import Path
 from string import Template
@@ -214,6 +216,10 @@ def deck(kit, corner, sizing, netlist, point):
     from kawcap.kits import models
 
     vdd = float(corner["vdd"])
+    scale = corner.get("params", {}).get("ibias_scale")
+    if isinstance(scale, bool) or not isinstance(scale, (int, float)) or not scale > 0:
+        raise VerifyError(f"corner {corner['name']}: params.ibias_scale {scale!r} "
+                          "is not a positive number")
     period = 1e-6 / point.frequency_mhz
     stop_time = LENGTH_MARGIN * (point.settle_cycles + point.measured_cycles + 1) * period
     step = STEP_CONTROL[kit.name]
@@ -224,6 +230,7 @@ def deck(kit, corner, sizing, netlist, point):
     replica = sizing["replica"]
     device = models.instance(kit, "xreplica", "vb", "vb", "vdd", "vdd", replica["flavour"],
                              replica["w"], replica["l"])
+    # The kit line carries m=1 on SG13G2 and no m on SKY130
     device = re.sub(r"\s+m=1$", "", device) + f" m={replica['m']}"
 
     values = {
@@ -237,7 +244,7 @@ def deck(kit, corner, sizing, netlist, point):
         "vdd": f"{vdd:g}",
         "rail_start": f"{point.rail_v:.4g}",
         "phi3": f"{vdd if point.phi3 else 0.0:g}",
-        "ibias_ua": f"{sizing['ibias_ua'] * float(corner['params']['ibias_scale']):.6g}",
+        "ibias_ua": f"{sizing['ibias_ua'] * scale:.6g}",
         "replica": device,
         "tune_v": f"{point.tune_v:g}",
         "icm_ua": f"{sizing['icm_ua']:.6g}",
@@ -353,6 +360,12 @@ def read_log(text):
     return 1e-6 / found["ring_period"], found["ring_rail"]
 
 
+def check_agreement(frequency_mhz, meas_frequency_mhz):
+    if abs(frequency_mhz - meas_frequency_mhz) > AGREEMENT_PCT / 100 * meas_frequency_mhz:
+        raise VerifyError(f"crossing count {frequency_mhz:.5g} MHz and ngspice meas "
+                          f"{meas_frequency_mhz:.5g} MHz disagree")
+
+
 # RUNS
 
 def run_point(folder, deck_text, spiceinit, point):
@@ -380,9 +393,7 @@ def run_point(folder, deck_text, spiceinit, point):
     measured = measure(*read_waveform(folder / "ring.dat"),
                        point.settle_cycles, point.measured_cycles)
     meas_frequency, meas_rail = read_log(result.stdout)
-    if abs(measured.frequency_mhz - meas_frequency) > AGREEMENT_PCT / 100 * meas_frequency:
-        raise VerifyError(f"crossing count {measured.frequency_mhz:.4g} MHz and ngspice meas "
-                          f"{meas_frequency:.4g} MHz disagree")
+    check_agreement(measured.frequency_mhz, meas_frequency)
     return {
         "frequency_mhz": measured.frequency_mhz,
         "rail_v": measured.rail_v,
@@ -427,7 +438,7 @@ def compare(predicted, simulated):
 
 
 def largest_errors(corners):
-    # Largest error magnitude of each figure; the first corner wins a tie
+    # Largest error magnitude of each figure, the first corner winning a tie
     largest = {}
     for corner, figures in corners.items():
         for name, figure in figures.items():
@@ -510,6 +521,18 @@ def add_arguments(parser):
     parser.add_argument("--corners", help="comma-separated corner names (default: all seven)")
 
 
+@contextmanager
+def exclusive(folder):
+    # Two runs in one build folder would overwrite each other's waveforms
+    folder.mkdir(parents=True, exist_ok=True)
+    with (folder / ".lock").open("w") as lock:
+        try:
+            fcntl.flock(lock, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            raise VerifyError(f"another kawcap verify is running in {folder}") from None
+        yield
+
+
 def select_corners(kit_name, wanted):
     from kawcap.kits import models
 
@@ -525,7 +548,7 @@ def select_corners(kit_name, wanted):
     return [known[name] for name in names]
 
 
-def run(args):
+def verify_kit(args):
     from kawcap.kits import models
 
     kit = kits.get(args.kit)
@@ -565,7 +588,7 @@ def run(args):
               f"{result['frequency_mhz']:.4g} MHz, rail {result['rail_v']:.3f} V", flush=True)
         return job, result, None
 
-    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+    with exclusive(build / "verify"), ThreadPoolExecutor(max_workers=args.jobs) as pool:
         outcomes = list(pool.map(attempt, jobs))
 
     results, failures = {corner["name"]: {} for corner in corners}, []
@@ -608,10 +631,16 @@ def run(args):
 
 def handle(args):
     try:
-        return run(args)
+        return verify_kit(args)
     except (VerifyError, kits.KitError) as error:
         print(f"kawcap verify: {error}", flush=True)
         return 1
+
+
+def run(args):
+    code = handle(args)
+    if code:
+        raise SystemExit(code)
 
 
 def main(argv=None):

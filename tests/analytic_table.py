@@ -11,6 +11,9 @@ class AnalyticTable:
         self.corner = {"name": name, "process": "tt", "vdd": vdd, "temp": temp}
         self.kit = "nokit"
         self.flavours = {flavour: flavour for flavour in flavours}
+        self.lengths = {flavour: [0.1, 10.0] for flavour in flavours}
+        self.width_um = 1.0
+        self.widths = {flavour: 1.0 for flavour in flavours}
         self.vt = vt
         self.slope = slope
         self.beta = beta  # A/V^2 per um of width at 1 um of length

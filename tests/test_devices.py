@@ -80,6 +80,31 @@ def test_id_scales_with_fingers(built, tmp_path, kit_name, flavour, l, vgs, vds,
     assert table == pytest.approx(direct, rel=0.02, abs=0)
 
 
+NARROW_POINTS = [
+    ("sky130", "nmos", 0.42, 0.15, 0.75, 0.9, 0.0, 1.8),
+    ("sky130", "pmos", 0.42, 0.5, 0.8, 0.9, 0.6, 1.8),
+    ("sg13g2", "nmos", 0.15, 0.13, 0.5, 0.6, 0.0, 1.2),
+    ("sg13g2", "pmos", 0.15, 1.0, 0.6, 0.6, 0.3, 1.2),
+]
+
+
+@pytest.mark.parametrize("kit_name, flavour, w, l, vgs, vds, vsb, vdd", NARROW_POINTS)
+def test_narrow_flavour_against_a_narrow_device(built, tmp_path, kit_name, flavour, w, l, vgs, vds, vsb, vdd):
+    # the narrow sweep per um against one device of the kit's narrowest width, simulated apart
+    if models.polarity(flavour) > 0:
+        source, bulk = 0.3, 0.3 - vsb
+        gate, drain = source + vgs, source + vds
+    else:
+        source, bulk = vdd, vdd + vsb
+        gate, drain = source - vgs, source - vds
+    body = [f"vs s 0 {source}", f"vb b 0 {bulk}", f"vg g 0 {gate}", f"vd d 0 {drain}",
+            device(kit_name, "x1", "d", "g", "s", "b", flavour, w, l)]
+    plot = simulate(tmp_path, kit_name, "tt", 27, body, ["op"])[0]
+    direct = abs(tables.column(plot, "i(vd)")[0]) / w
+    table = load(kit_name, "tt", built)
+    assert table.id(flavour + "_narrow", l, vgs, vds, vsb) == pytest.approx(direct, rel=0.02, abs=0)
+
+
 @pytest.mark.parametrize("kit_name, flavour, l, vgs, vds", [("sky130", "nmos", 0.15, 0.7, 0.8),
                                                             ("sg13g2", "pmos", 0.13, 0.55, 0.6)])
 def test_gm_and_gds_against_finite_differences(built, tmp_path, kit_name, flavour, l, vgs, vds):
@@ -169,8 +194,13 @@ def test_fast_header_matches_combined_library(tmp_path):
 
 # QUERIES ON THE BUILT TABLES
 def test_built_table_carries_its_facts(sky130, sg13g2):
-    assert sky130.flavours == models.FLAVOURS["sky130"]
+    assert {flavour: model for flavour, model in sky130.flavours.items()
+            if not flavour.endswith("_narrow")} == models.FLAVOURS["sky130"]
+    assert sky130.flavours["nmos_narrow"] == models.FLAVOURS["sky130"]["nmos"]
     assert sky130.lengths["pmos_hvt"] == [0.15, 0.25, 0.5, 1.0, 2.0, 4.0]
+    assert sky130.lengths["pmos_narrow"] == [0.15, 0.25, 0.5, 1.0]
+    assert sky130.widths["nmos_narrow"] == 0.42 and sg13g2.widths["pmos_narrow"] == 0.15
+    assert sky130.widths["nmos"] == 1.0
     assert sky130.corner["vdd"] == 1.8 and sky130.corner["process"] == "tt"
     assert sg13g2.lengths["nmos"][0] == 0.13
     assert sg13g2.ngspice.startswith("ngspice-")

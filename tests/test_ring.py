@@ -4,7 +4,7 @@ import pytest
 
 from analytic_table import AnalyticTable
 from kawcap.sizing.equations import SizingError
-from kawcap.sizing.ring import Ring, Tail, operating_point
+from kawcap.sizing.ring import Ring, Tail, by_width, operating_point
 
 STAGE = {
     "driver_n": {"w": 0.42, "l": 0.15, "flavour": "nmos"},
@@ -87,3 +87,32 @@ def test_kvco_by_chain_rule(table, ring):
     hand = slope * frequency / supplied * gm
     assert numeric > 0
     assert numeric == pytest.approx(hand, rel=0.05)
+
+
+class TwoWidths(AnalyticTable):
+    """An analytic table with a narrow sweep at 0.4 um that carries half the current per um."""
+
+    def __init__(self):
+        super().__init__(flavours=("nmos", "pmos", "nmos_narrow"))
+        self.lengths["nmos_narrow"] = [0.15, 1.0]
+        self.widths = {"nmos": 1.0, "pmos": 1.0, "nmos_narrow": 0.4}
+
+    def id(self, flavour, l, vgs, vds, vsb=0.0):
+        scale = 0.5 if flavour.endswith("_narrow") else 1.0
+        return scale * super().id(flavour, l, vgs, vds, vsb)
+
+    def cgg(self, flavour, l, vgs, vds):
+        return 2e-15 if flavour.endswith("_narrow") else 1e-15
+
+
+def test_width_interpolation_by_hand():
+    table = TwoWidths()
+    wide = table.id("nmos", 0.15, 0.8, 0.9)
+    # log-linear in width: at sqrt(0.4) um, halfway in log, the current is 1/sqrt(2) of the wide one
+    assert by_width(table, "id", "nmos", 0.15, math.sqrt(0.4), 0.8, 0.9) == pytest.approx(wide / math.sqrt(2))
+    assert by_width(table, "cgg", "nmos", 0.15, math.sqrt(0.4), 0.8, 0.9) == pytest.approx(1.5e-15)
+    assert by_width(table, "id", "nmos", 0.15, 0.3, 0.8, 0.9) == pytest.approx(wide / 2)
+    assert by_width(table, "id", "nmos", 0.15, 2.0, 0.8, 0.9) == pytest.approx(wide)
+    # a length the narrow sweep lacks, or a flavour without one, takes the wide sweep
+    assert by_width(table, "id", "nmos", 2.0, 0.4, 0.8, 0.9) == pytest.approx(table.id("nmos", 2.0, 0.8, 0.9))
+    assert by_width(table, "id", "pmos", 0.15, 0.4, 0.8, 0.9) == pytest.approx(table.id("pmos", 0.15, 0.8, 0.9))

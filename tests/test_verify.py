@@ -1,3 +1,4 @@
+import argparse
 import dataclasses
 import json
 import math
@@ -13,22 +14,26 @@ from kawcap.kits import models
 CASES = Path(__file__).parent / "cases" / "verify"
 
 
-def sine(frequency_hz, stop_s, seed=7):
-    # Uneven steps, as an adaptive transient gives them
+def sine(frequency_hz, last_crossing, second_frequency_hz=None, switch_crossing=None, seed=7):
+    # Rising crossing k of the difference lies at phase 2 pi k + 0.5. The
+    # frequency may step at one crossing, and the steps are uneven, as an
+    # adaptive transient gives them.
+    second_frequency_hz = second_frequency_hz or frequency_hz
+    switch = (switch_crossing if switch_crossing is not None else last_crossing) + 0.5 / (2 * math.pi)
+    stop_phase = 2 * math.pi * (last_crossing + 0.3) + 0.5
     rng = random.Random(seed)
     times, difference, rail = [], [], []
-    t = 0.0
-    while t <= stop_s:
+    t, phase = 0.0, 0.0
+    while phase <= stop_phase:
         times.append(t)
-        phase = 2 * math.pi * frequency_hz * t
         difference.append(1.2 * math.sin(phase - 0.5))
         rail.append(0.7 + 0.05 * math.sin(phase + 1.0))
         t += rng.uniform(0.2, 1.8) / frequency_hz / 60
+        cycles = t * frequency_hz
+        if cycles > switch:
+            cycles = switch + (t - switch / frequency_hz) * second_frequency_hz
+        phase = 2 * math.pi * cycles
     return times, difference, rail
-
-
-def rise_time(frequency_hz, index):
-    return (index + 0.5 / (2 * math.pi)) / frequency_hz
 
 
 def copy_inputs(tmp_path):
@@ -42,25 +47,30 @@ def copy_inputs(tmp_path):
 # MEASUREMENT
 
 def test_frequency_and_rail_of_uneven_sine():
-    frequency = 37.3e6
-    settle, measured = 3, 10
-    # Stop between crossing 13 and 14 (counted from 0), so exactly 14 rising crossings are seen
-    stop = rise_time(frequency, settle + measured) + 0.3 / frequency
-    found = verify.measure(*sine(frequency, stop), settle, measured)
-    assert found.cycles == measured
+    found = verify.measure(*sine(37.3e6, last_crossing=13), 3, 10)
+    assert found.cycles == 10
     assert found.frequency_mhz == pytest.approx(37.3, rel=1e-4)
     assert found.rail_v == pytest.approx(0.7, abs=2e-4)
 
 
 def test_one_cycle_too_few_fails():
-    frequency = 37.3e6
-    stop = rise_time(frequency, 12) + 0.3 / frequency
     with pytest.raises(verify.VerifyError, match="9 whole cycles"):
-        verify.measure(*sine(frequency, stop), 3, 10)
+        verify.measure(*sine(37.3e6, last_crossing=12), 3, 10)
+
+
+@pytest.mark.parametrize("step, settled", [(1.002, True), (1.004, False)])
+def test_frequency_step_inside_the_window(step, settled):
+    waveform = sine(37.3e6, 13, 37.3e6 * step, switch_crossing=8)
+    if settled:
+        found = verify.measure(*waveform, 3, 10)
+        assert found.frequency_mhz == pytest.approx(37.3 * 2 / (1 + 1 / step), rel=1e-4)
+    else:
+        with pytest.raises(verify.VerifyError, match="not settled"):
+            verify.measure(*waveform, 3, 10)
 
 
 def test_nan_sample_fails():
-    times, difference, rail = sine(37.3e6, 1e-6)
+    times, difference, rail = sine(37.3e6, 20)
     rail[100] = float("nan")
     with pytest.raises(verify.VerifyError, match="NaN"):
         verify.measure(times, difference, rail, 3, 10)
@@ -94,8 +104,8 @@ def test_largest_error_in_both_orders(order):
 
 def test_sizing_fixture_loads():
     sizing = verify.load_sizing(CASES / "sky130_sizing.json", "sky130", ["tt", "ss_cold"])
-    assert sizing["corners"]["tt"]["f_code32"] == 559.0
-    assert sizing["replica"]["m"] == 4
+    assert sizing["corners"]["tt"]["f_code32"] == 262.0
+    assert sizing["replica"]["m"] == 2
 
 
 @pytest.mark.parametrize("name, message", [
@@ -124,6 +134,21 @@ def test_log_with_error_fails():
         verify.read_log(text)
 
 
+def test_log_with_nan_period_fails():
+    text = "ring_period = nan\nring_rail = 1.19\nring_done\n"
+    with pytest.raises(verify.VerifyError, match="ring_period"):
+        verify.read_log(text)
+
+
+@pytest.mark.parametrize("meas, agrees", [(100.9, True), (101.1, False), (99.0, False)])
+def test_crossing_count_against_meas(meas, agrees):
+    if agrees:
+        verify.check_agreement(100.0, meas)
+    else:
+        with pytest.raises(verify.VerifyError, match="disagree"):
+            verify.check_agreement(100.0, meas)
+
+
 def test_garbled_waveform_fails():
     with pytest.raises(verify.VerifyError, match="unparsed line"):
         verify.read_waveform(CASES / "garbled.dat")
@@ -139,15 +164,16 @@ def test_deck_drives_code_and_tune():
     kit = kits.get("sky130")
     corner = next(corner for corner in models.corners("sky130") if corner["name"] == "ss_cold")
     sizing = verify.load_sizing(CASES / "sky130_sizing.json", "sky130", ["ss_cold"])
-    points = {point.name: point for point in verify.points(sizing["corners"]["ss_cold"])}
+    predicted = sizing["corners"]["ss_cold"]
+    points = {point.name: point for point in verify.points(predicted)}
     text = verify.deck(kit, corner, sizing, CASES / "ring_check_sky130.spice", points["kvco_up"])
     assert "vtune t vb 0.005" in text
-    assert "ibias vb 0 1.8u" in text
-    # start-up code 30 is 011110
-    assert [f"vtrim{bit} trim{bit} 0 {'1.62' if (30 >> bit) & 1 else '0'}" in text
-            for bit in range(6)] == [True] * 6
+    assert "ibias vb 0 1.107u" in text
+    code = predicted["startup_code"]
+    for bit in range(6):
+        assert f"vtrim{bit} trim{bit} 0 {'1.62' if (code >> bit) & 1 else '0'}\n" in text
     text = verify.deck(kit, corner, sizing, CASES / "ring_check_sky130.spice", points["icm"])
-    assert "vphi3 phi3 0 0" in text and "vtrim5 trim5 0 0" in text
+    assert "vphi3 phi3 0 0\n" in text and "vtrim5 trim5 0 0\n" in text
 
 
 # NGSPICE
@@ -157,7 +183,7 @@ def test_code32_run_against_meas(tmp_path):
     corner = next(corner for corner in models.corners("sky130") if corner["name"] == "tt")
     sizing = verify.load_sizing(CASES / "sky130_sizing.json", "sky130", ["tt"])
     point = next(point for point in verify.points(sizing["corners"]["tt"]) if point.name == "code32")
-    point = dataclasses.replace(point, settle_cycles=2, measured_cycles=4)
+    point = dataclasses.replace(point, measured_cycles=4)
     text = verify.deck(kit, corner, sizing, CASES / "ring_check_sky130.spice", point)
     spiceinit = "\n".join(models.spiceinit(kit)) + "\n"
     result = verify.run_point(tmp_path / "code32", text, spiceinit, point)
@@ -165,7 +191,7 @@ def test_code32_run_against_meas(tmp_path):
     assert result["cycles"] == 4
     assert result["frequency_mhz"] == pytest.approx(result["meas_frequency_mhz"], rel=0.01)
     assert result["rail_v"] == pytest.approx(result["meas_rail_v"], abs=0.002)
-    assert result["frequency_mhz"] == pytest.approx(559.0, rel=0.3)
+    assert result["frequency_mhz"] == pytest.approx(262.0, rel=0.3)
 
 
 def test_verify_command_at_tt(tmp_path, capsys):
@@ -197,3 +223,21 @@ def test_unknown_corner_fails(tmp_path, capsys):
     copy_inputs(tmp_path)
     assert verify.main(["--kit", "sky130", "--build", str(tmp_path), "--corners", "nokit"]) == 1
     assert "unknown corner" in capsys.readouterr().out
+
+
+def test_second_run_in_same_folder_fails(tmp_path):
+    with verify.exclusive(tmp_path / "verify"):
+        with pytest.raises(verify.VerifyError, match="another kawcap verify"):
+            with verify.exclusive(tmp_path / "verify"):
+                pass
+    with verify.exclusive(tmp_path / "verify"):
+        pass
+
+
+def test_run_exits_non_zero_on_failure(tmp_path):
+    build = copy_inputs(tmp_path)
+    (build / "sizing.json").write_text("{")
+    args = argparse.Namespace(kit="sky130", build=str(tmp_path), jobs=1, corners="tt")
+    with pytest.raises(SystemExit) as exit_info:
+        verify.run(args)
+    assert exit_info.value.code == 1

@@ -83,6 +83,9 @@ class Table:
         self.width_um = data.get("width_um")
         if not isinstance(self.width_um, (int, float)) or not self.width_um > 0:
             raise TableError(f"{source}: no width_um")
+        self.widths = data.get("widths_um", {})
+        if not isinstance(self.widths, dict):
+            raise TableError(f"{source}: widths_um is not a table")
 
         self.flavours = data.get("flavours")
         if not isinstance(self.flavours, dict) or not self.flavours:

@@ -19,6 +19,13 @@ LENGTHS_UM = {
     "sky130": [0.15, 0.25, 0.5, 1.0, 2.0, 4.0],
     "sg13g2": [0.13, 0.25, 0.5, 1.0, 2.0, 4.0],
 }
+# Narrow devices carry a different current per um than 1 um ones, so each polarity is also swept
+# at the kit's narrowest width over the short lengths that ring stages and switches use.
+NARROW_LENGTHS_UM = {
+    "sky130": [0.15, 0.25, 0.5, 1.0],
+    "sg13g2": [0.13, 0.25, 0.5, 1.0],
+}
+NARROW = "_narrow"
 VGS_STEP = 0.01
 VDS_LIST = [0.025, 0.05, 0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.6, 0.8, 1.0, 1.2, 1.4, 1.6, 1.8]
 VSB_LIST = [0.0, 0.3, 0.6, 0.9, 1.2, 1.5]  # a ring pfet's body sits up to VDD above its source
@@ -70,12 +77,16 @@ def grids(corner):
     }
 
 
-def devices(kit):
-    found = []
-    for flavour in models.flavours(kit):
-        for length in LENGTHS_UM[kit.name]:
-            found.append((flavour, length))
+def table_flavours(kit):
+    """Table flavour: (the kit flavour it instances, width per finger, lengths)."""
+    found = {flavour: (flavour, WIDTH_UM, LENGTHS_UM[kit.name]) for flavour in models.flavours(kit)}
+    for flavour in ("nmos", "pmos"):
+        found[flavour + NARROW] = (flavour, kit.w_min_um, NARROW_LENGTHS_UM[kit.name])
     return found
+
+
+def devices(kit):
+    return [(flavour, length) for flavour, (_, _, lengths) in table_flavours(kit).items() for length in lengths]
 
 
 # DECK
@@ -105,12 +116,14 @@ def deck(kit, corner, grid):
         "",
     ]
     saved = []
+    flavours = table_flavours(kit)
     for index, (flavour, length) in enumerate(devices(kit)):
         side = "p" if models.polarity(flavour) < 0 else "n"
+        instanced, width, _ = flavours[flavour]
         lines.append(f"vd{index} d{side} d{index} 0")
         lines.append(f"vg{index} g{side} g{index} 0")
-        lines.append(models.instance(kit, f"x{index}", f"d{index}", f"g{index}", "0", f"b{side}", flavour,
-                                     WIDTH_UM, length))
+        lines.append(models.instance(kit, f"x{index}", f"d{index}", f"g{index}", "0", f"b{side}", instanced,
+                                     width, length))
         saved += [f"i(vd{index})", f"i(vg{index})"]
 
     lines += ["", ".control", "set num_threads=1", "set filetype=binary", "set appendwrite",
@@ -231,15 +244,15 @@ def expect_plots(plots, titles, what):
 
 
 def parse(kit, grid, dc_plots, ac_plots, temp):
-    flavour_list = list(models.flavours(kit))
-    lengths = LENGTHS_UM[kit.name]
+    flavours = table_flavours(kit)
+    flavour_list = list(flavours)
     device_index = {device: index for index, device in enumerate(devices(kit))}
     vgs = np.array(grid["vgs"])
 
     # DC
     expect_plots(dc_plots, [title_dc(vds, vsb) for vsb in grid["vsb"] for vds in grid["vds"]], "dc sweeps")
-    shape = (len(lengths), len(grid["vsb"]), len(grid["vds"]), len(vgs))
-    current = {flavour: np.empty(shape) for flavour in flavour_list}
+    current = {flavour: np.empty((len(flavours[flavour][2]), len(grid["vsb"]), len(grid["vds"]), len(vgs)))
+               for flavour in flavour_list}
     plot_iter = iter(dc_plots)
     for b, vsb in enumerate(grid["vsb"]):
         for d, vds in enumerate(grid["vds"]):
@@ -251,16 +264,17 @@ def parse(kit, grid, dc_plots, ac_plots, temp):
                 raise DeviceError(f"plot {plot[0]!r}: drain or body bias differs from its title")
             for flavour in flavour_list:
                 sign = models.polarity(flavour)
+                _, width, lengths = flavours[flavour]
                 for k, length in enumerate(lengths):
                     index = device_index[(flavour, length)]
-                    current[flavour][k, b, d] = sign * column(plot, f"i(vd{index})") / WIDTH_UM
+                    current[flavour][k, b, d] = sign * column(plot, f"i(vd{index})") / width
 
     # AC
     titles = [title_ac(drive, gate, drain) for drain in grid["ac_vds"] for gate in grid["ac_vgs"]
               for drive in ("gate", "drain")]
     expect_plots(ac_plots, titles, "ac points")
-    shape = (len(lengths), len(grid["ac_vds"]), len(grid["ac_vgs"]))
-    caps = {name: {flavour: np.empty(shape) for flavour in flavour_list} for name in ("cgg", "cdd", "cgd")}
+    caps = {name: {flavour: np.empty((len(flavours[flavour][2]), len(grid["ac_vds"]), len(grid["ac_vgs"])))
+                   for flavour in flavour_list} for name in ("cgg", "cdd", "cgd")}
     plot_iter = iter(ac_plots)
     omega = 2 * math.pi * np.array(FREQUENCIES_HZ)
     for d in range(len(grid["ac_vds"])):
@@ -272,6 +286,7 @@ def parse(kit, grid, dc_plots, ac_plots, temp):
                     raise DeviceError(f"plot {plot[0]!r}: frequencies {frequency} differ from {FREQUENCIES_HZ}")
             for flavour in flavour_list:
                 sign = models.polarity(flavour)
+                _, width, lengths = flavours[flavour]
                 for k, length in enumerate(lengths):
                     index = device_index[(flavour, length)]
                     values = {
@@ -284,7 +299,7 @@ def parse(kit, grid, dc_plots, ac_plots, temp):
                             raise DeviceError(f"{name} of {flavour} L={length:g} at plot {gate_plot[0]!r}: "
                                               f"{pair[0]:.4g} F at {FREQUENCIES_HZ[0]:g} Hz but "
                                               f"{pair[1]:.4g} F at {FREQUENCIES_HZ[1]:g} Hz")
-                        caps[name][flavour][k, d, g] = pair[0] / WIDTH_UM
+                        caps[name][flavour][k, d, g] = pair[0] / width
     check(grid, current, caps, temp)
     return current, caps
 
@@ -330,7 +345,9 @@ def rounded(array):
 
 
 def table(kit, corner, grid, current, caps, version):
-    flavour_map = models.flavours(kit)
+    flavours = table_flavours(kit)
+    kit_models = models.flavours(kit)
+    flavour_map = {flavour: kit_models[instanced] for flavour, (instanced, _, _) in flavours.items()}
     return {
         "format": FORMAT,
         "kit": kit.name,
@@ -339,7 +356,8 @@ def table(kit, corner, grid, current, caps, version):
         "width_um": WIDTH_UM,
         "frequency_hz": FREQUENCIES_HZ[0],
         "flavours": flavour_map,
-        "lengths_um": {flavour: list(LENGTHS_UM[kit.name]) for flavour in flavour_map},
+        "lengths_um": {flavour: list(lengths) for flavour, (_, _, lengths) in flavours.items()},
+        "widths_um": {flavour: width for flavour, (_, width, _) in flavours.items()},
         "grid": grid,
         "id": {flavour: rounded(array) for flavour, array in current.items()},
         **{name: {flavour: rounded(array) for flavour, array in per_flavour.items()}

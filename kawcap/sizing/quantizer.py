@@ -144,7 +144,6 @@ class Design:
         # The keeper is held to its share over the phi3 rails, which lie above half VDD. At the low
         # I_CM rails the ring model itself weighs keeper against driver, and a ring that it finds
         # stalled there has no I_CM operating point.
-        self.stage = self.stage_sizes(width_n, width_p, KEEPER_LENGTHS_UM[1])
         lowest = {name: 0.5 * self.corner[name]["vdd"] for name in self.corners}
         keeper = None
         for length in KEEPER_LENGTHS_UM:
@@ -153,10 +152,11 @@ class Design:
                 table = self.tables[name]
                 top = table.corner["vdd"]
                 for v in np.linspace(lowest[name], top, 5):
-                    keeper_n = kit.w_min_um * drain_current(table, "nmos", length, v / 2, v / 2)
-                    driver_p = width_p * drain_current(table, "pmos", kit.l_min_um, v, v / 2, top - v)
-                    keeper_p = kit.w_min_um * drain_current(table, "pmos", length, v / 2, v / 2, top - v)
-                    driver_n = width_n * drain_current(table, "nmos", kit.l_min_um, v, v / 2)
+                    keeper_n = kit.w_min_um * drain_current(table, "nmos", length, v / 2, v / 2, 0.0, kit.w_min_um)
+                    driver_p = width_p * drain_current(table, "pmos", kit.l_min_um, v, v / 2, top - v, width_p)
+                    keeper_p = kit.w_min_um * drain_current(table, "pmos", length, v / 2, v / 2, top - v,
+                                                            kit.w_min_um)
+                    driver_n = width_n * drain_current(table, "nmos", kit.l_min_um, v, v / 2, 0.0, width_n)
                     worst = max(worst, keeper_n / driver_p, keeper_p / driver_n)
             if worst <= KEEPER_RATIO:
                 keeper = length
@@ -210,25 +210,44 @@ class Design:
 
     # I_CM
 
+    def restorer_need(self, name):
+        """The rail at which the level restorer's pfet pair switches fully: 6 n U_T at that corner."""
+        table = self.tables[name]
+        ceiling = table.gm_id_max("pmos", 0.5, table.corner["vdd"] / 2)
+        return 6.0 / ceiling, ceiling
+
     def icm(self):
+        """I_CM as the larger of the description's levels at tt and the current that holds every
+        corner's rail at the restorer's need; hot leakage of the ring can claim most of it."""
         vco = self.design["vco"]
         typical = self.corners[0]
         frequency = vco["icm_levels"] / (self.levels_per_cycle * self.rest)
-        self.icm_nominal = self.current_for(typical, frequency)
-        self.add(Equation("I_CM", self.icm_nominal * 1e6, "uA", f"{vco['icm_levels']:g} levels in phi1 and phi2 at "
-                          "the typical corner", {"f_cm": (frequency / 1e6, "MHz"),
-                                                 "time at I_CM": (self.rest * 1e9, "ns")}))
+        levels_bound = self.current_for(typical, frequency)
+        rail_bound, decided = 0.0, typical
+        for name in self.corners:
+            ring = self.rings[name]
+            need, _ = self.restorer_need(name)
+            if need < ring.volts[0]:
+                continue
+            current = ring.total_at(need) / self.corner[name]["params"]["ibias_scale"]
+            if current > rail_bound:
+                rail_bound, decided = current, name
+        self.icm_nominal = max(levels_bound, rail_bound)
+        bound = (f"{vco['icm_levels']:g} levels in phi1 and phi2 at the typical corner"
+                 if levels_bound >= rail_bound else f"the restorer's rail at {decided}")
+        self.add(Equation("I_CM", self.icm_nominal * 1e6, "uA", bound, {
+            "levels bound": (levels_bound * 1e6, "uA"), "rail bound": (rail_bound * 1e6, "uA"),
+            "f_cm at tt": (frequency / 1e6, "MHz"), "time at I_CM": (self.rest * 1e9, "ns")}))
         self.icm_rail = {}
         for name in self.corners:
-            table, ring = self.tables[name], self.rings[name]
+            ring = self.rings[name]
             current = self.icm_current(name)
             frequency, rail = ring.frequency(current)
-            ceiling = table.gm_id_max("pmos", 0.5, table.corner["vdd"] / 2)
-            need = 6.0 / ceiling
+            need, ceiling = self.restorer_need(name)
             self.icm_rail[name] = rail
             self.add(Equation("rail at I_CM", rail, "V", f"at least 6 n U_T = {need:.3f} V for the restorer's pfet pair",
                               {"I_CM": (current * 1e6, "uA"), "gm/I_D ceiling": (ceiling, "1/V")}, name))
-            if rail < need:
+            if rail < need * (1 - 1e-6):
                 raise SizingError(f"rail at I_CM at {name}: {rail:.3f} V is below the {need:.3f} V that the "
                                   "level restorer's pfet pair needs to switch fully")
 
@@ -398,7 +417,8 @@ class Design:
                     drops.append(Tail(table, source, switch, tail["units"]).switch_drop(vsg, targets[name]["rail"]))
                     icm = self.icm_current(name)
                     rail = self.icm_rail[name]
-                    leak = total * width * drain_current(table, flavour, switch_length, 0.0, table.corner["vdd"] - rail)
+                    leak = total * width * drain_current(table, flavour, switch_length, 0.0, table.corner["vdd"] - rail,
+                                                         0.0, width)
                     advance = self.levels_per_cycle * ring.frequency(icm + leak)[0] * self.rest
                     levels.append(advance * leak / (icm + leak))
                 if max(drops) > SWITCH_DROP_V:
@@ -442,7 +462,7 @@ class Design:
         edge_charge = node * (top - middle)
         kick = plan["units"] * plan["width"] * table.cgd("pmos", length, vsg, top - middle) * (top - middle)
 
-        idle_f, idle_rail, _ = operating_point(ring, tail, vsg, 0, base + codes - 1, icm, drop)
+        idle_f, idle_rail, idle_current = operating_point(ring, tail, vsg, 0, base + codes - 1, icm, drop)
         advance_cm = self.levels_per_cycle * idle_f * self.rest
 
         def point(code, gate):
@@ -453,6 +473,9 @@ class Design:
         advances = [point(code, vsg)[0] for code in range(codes)]
         code = int(np.argmin([abs(value - centre) for value in advances]))
         advance, f_3, rail = point(code, vsg)
+        busy_current = operating_point(ring, tail, vsg, base + code, codes - 1 - code, icm, drop)[2]
+        ibias = plan["ibias"] * self.corner[name]["params"]["ibias_scale"]
+        supply = (busy_current * self.phi3 + idle_current * self.rest) / self.period + ibias
         neighbour = code + 1 if code + 1 < codes else code - 1
         half_step = abs(advances[neighbour] - advance) / 2
         kvco = (point(code, vsg + STEP_V)[1] - point(code, vsg - STEP_V)[1]) / (2 * STEP_V)
@@ -476,7 +499,7 @@ class Design:
             "half_step": half_step, "mismatch": mismatch, "budget": budget, "terms": terms,
             "f_icm": idle_f, "rail_icm": idle_rail, "drop": drop, "gm_id": gm_id,
             "edge_charge": edge_charge, "t_kick": kick, "codes": codes_seen, "lowest": advances[0],
-            "highest": advances[-1],
+            "highest": advances[-1], "supply": supply,
         }
 
     # COUNTER LENGTH
@@ -622,6 +645,9 @@ class Design:
             self.add(Equation("G_A", result["gain"], "level/LSB", f"at least {self.gain_target:.3f}", {
                 "K_VCO": (result["kvco"] / 1e6, "MHz/V"), "start-up code": (result["startup_code"], ""),
                 "gm/I_D": (result["gm_id"], "1/V")}, name))
+            self.add(Equation("ring core supply", result["supply"] * 1e6, "uA",
+                              "mean of the phi3 and I_CM rail currents plus I_BIAS; restorer and counters not built",
+                              {}, name))
             self.add(Equation("A_cm", result["advance_cm"], "level", "I_CM plus the disabled units' leakage", {
                 "f_cm": (result["f_icm"] / 1e6, "MHz"), "rail": (result["rail_icm"], "V")}, name))
             self.add(Equation("PHI3 edge charge", result["edge_charge"] * 1e15, "fC/LSB",
@@ -648,7 +674,7 @@ class Design:
         disabled, at codes 0, 32 and 63, and K_VCO at the start-up code, for a given node wiring."""
         plan, result = self.chosen, self.chosen["corners"][name]
         table = self.tables[name]
-        ring = Ring(table, self.stage, self.stages, wiring_ff)
+        ring = self.rings[name].rewired(wiring_ff)
         source = {"w": plan["width"], "l": plan["length"], "flavour": "pmos"}
         tail = Tail(table, source, plan["switch"], plan["units"])
         vsg, drop, icm = result["vsg"], result["drop"], self.icm_current(name)
@@ -679,6 +705,7 @@ class Design:
                 **self.ring_check(name, 0.0),
                 "with_wiring": self.ring_check(name, self.facts["wiring_ff"]),
                 "f_startup_mhz": result["f_3"] / 1e6,
+                "ring_supply_ua": result["supply"] * 1e6,
                 "rail_startup_v": result["rail_3"],
                 "advance_levels": result["advance"],
                 "advance_cm_levels": result["advance_cm"],

@@ -1,3 +1,4 @@
+import copy
 import math
 
 import numpy as np
@@ -10,12 +11,34 @@ STEP_V = 0.02
 VDS_FLOOR = 0.025  # the tables' first drain voltage
 
 
-def drain_current(table, flavour, length, vgs, vds, vsb=0.0):
-    """Table current with V_GS and V_SB kept in range; below the first V_DS the channel is resistive."""
+NARROW = "_narrow"
+
+
+def by_width(table, figure, flavour, length, width, *bias):
+    """A per-um figure of a device of this finger width: between the tables' narrow and full-width
+    sweeps, log-linear in width for currents and linear for capacitances, and outside them the
+    nearer sweep."""
+    narrow = flavour + NARROW
+    wide = getattr(table, figure)(flavour, length, *bias)
+    lengths = table.lengths.get(narrow)
+    if width is None or width >= table.width_um or not lengths or not lengths[0] <= length <= lengths[-1]:
+        return wide
+    thin = getattr(table, figure)(narrow, length, *bias)
+    smallest = table.widths[narrow]
+    if width <= smallest:
+        return thin
+    share = math.log(width / smallest) / math.log(table.width_um / smallest)
+    if figure == "id":
+        return math.exp((1 - share) * math.log(max(thin, 1e-30)) + share * math.log(max(wide, 1e-30)))
+    return (1 - share) * thin + share * wide
+
+
+def drain_current(table, flavour, length, vgs, vds, vsb=0.0, width=None):
+    """Table current per um with V_GS and V_SB kept in range; below the first V_DS the channel is resistive."""
     vgs, vsb = min(max(vgs, 0.0), table.corner["vdd"]), max(vsb, 0.0)
     if vds >= VDS_FLOOR:
-        return table.id(flavour, length, vgs, vds, vsb)
-    return table.id(flavour, length, vgs, VDS_FLOOR, vsb) * max(vds, 0.0) / VDS_FLOOR
+        return by_width(table, "id", flavour, length, width, vgs, vds, vsb)
+    return by_width(table, "id", flavour, length, width, vgs, VDS_FLOOR, vsb) * max(vds, 0.0) / VDS_FLOOR
 
 
 def log_interp(x, xs, ys):
@@ -39,9 +62,9 @@ class Ring:
         self.vdd = vdd = table.corner["vdd"]
         self.wiring = wiring_ff * 1e-15
         self.volts = np.arange(0.1, vdd + 1e-9, STEP_V)
+        self.capacitance = np.array([self._node(v) for v in self.volts])
         self.dynamic = np.array([self._dynamic(v) for v in self.volts])
         self.static = np.array([self._static(v) for v in self.volts])
-        self.capacitance = np.array([self._node(v) for v in self.volts])
         # Near a dead ring the picoampere currents wobble; the model starts where the rail current
         # rises steadily, and an operating point below that start is refused.
         total = self.dynamic + self.static
@@ -56,7 +79,7 @@ class Ring:
 
     def _current(self, device, vgs, vds, vsb=0.0):
         size = self.stage[device]
-        return size["w"] * drain_current(self.table, size["flavour"], size["l"], vgs, vds, vsb)
+        return size["w"] * drain_current(self.table, size["flavour"], size["l"], vgs, vds, vsb, size["w"])
 
     def _effective(self, device, v, vsb=0.0):
         high = self._current(device, v, v / 2, vsb)
@@ -64,13 +87,13 @@ class Ring:
         return (high + low) / 2
 
     def _dynamic(self, v):
+        # C V / t_d with t_d = (C V / 4)(1 / I_rise + 1 / I_fall), so the node capacitance cancels
         body = self.vdd - v
         rising = self._effective("driver_p", v, body) - self._current("keeper_n", v / 2, v / 2)
         falling = self._effective("driver_n", v) - self._current("keeper_p", v / 2, v / 2, body)
         if rising <= 0 or falling <= 0:
             return 1e-30
-        delay = self._node(v) * v / 4 * (1 / rising + 1 / falling)
-        return self._node(v) * v / delay
+        return 4 / (1 / rising + 1 / falling)
 
     def _static(self, v):
         # Each stage holds one node high (its nfets off) and one low (its pfets off)
@@ -84,9 +107,9 @@ class Ring:
         flavour, length = size["flavour"], size["l"]
         cgg = cdd = cgd = 0.0
         for vgs in (0.0, v):
-            cgg += table.cgg(flavour, length, vgs, v / 2) / 2
-            cdd += table.cdd(flavour, length, vgs, v / 2) / 2
-            cgd += table.cgd(flavour, length, vgs, v / 2) / 2
+            cgg += by_width(table, "cgg", flavour, length, size["w"], vgs, v / 2) / 2
+            cdd += by_width(table, "cdd", flavour, length, size["w"], vgs, v / 2) / 2
+            cgd += by_width(table, "cgd", flavour, length, size["w"], vgs, v / 2) / 2
         return size["w"] * cgg, size["w"] * cdd, size["w"] * cgd
 
     def _node(self, v):
@@ -97,6 +120,13 @@ class Ring:
             # this node; each gate-drain pair swings both ends, so it counts twice
             total += cdd + cgg + 2 * cgd
         return total
+
+    def rewired(self, wiring_ff):
+        """The same ring with another wiring estimate: only the node capacitance moves."""
+        other = copy.copy(self)
+        other.capacitance = self.capacitance + (wiring_ff * 1e-15 - self.wiring)
+        other.wiring = wiring_ff * 1e-15
+        return other
 
     # OPERATING POINT
 
@@ -136,9 +166,10 @@ class Tail:
         low, high = rail, vdd
         for _ in range(30):
             middle = (low + high) / 2
-            pushed = source["w"] * drain_current(table, source["flavour"], source["l"], vsg, vdd - middle)
+            pushed = source["w"] * drain_current(table, source["flavour"], source["l"], vsg, vdd - middle,
+                                                 0.0, source["w"])
             passed = switch["w"] * drain_current(table, switch["flavour"], switch["l"], middle, middle - rail,
-                                                 vdd - middle)
+                                                 vdd - middle, switch["w"])
             if pushed > passed:
                 low = middle
             else:
@@ -149,13 +180,13 @@ class Tail:
         """Current of one LSB of tail at gate drive vsg; the source sees VDD - rail - drop."""
         source = self.source
         return self.units * source["w"] * drain_current(self.table, source["flavour"], source["l"], vsg,
-                                                         self.vdd - rail - drop)
+                                                         self.vdd - rail - drop, 0.0, source["w"])
 
     def leak(self, rail):
         """Current of one disabled LSB: its switch off, the drain node pulled to VDD."""
         switch = self.switch
         return self.units * switch["w"] * drain_current(self.table, switch["flavour"], switch["l"], 0.0,
-                                                        self.vdd - rail)
+                                                        self.vdd - rail, 0.0, switch["w"])
 
     def curves(self, volts, vsg, drop):
         """LSB current and leakage over a grid of rail voltages, kept for each gate drive."""

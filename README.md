@@ -46,13 +46,17 @@ and the least-gain bound from the kit's locked limits file in signoff/.
   leakage and a wiring estimate of 2.5 fF per node. Each operating point solves the rail where the
   ring takes I_CM, the enabled tail and the leakage of the disabled units. K_VCO is the frequency
   difference of two such points 10 mV apart on T.
-- I_CM gives the description's levels in φ1 and φ2 at tt; its rail at every corner must reach
-  6 n U_T, the full switching of the level restorer's pfet pair. The tail switch is the shortest
+- I_CM is the larger of the current that gives the description's levels in φ1 and φ2 at tt and
+  the one that holds the rail at every corner at 6 n U_T, the full switching of the level
+  restorer's pfet pair. On SG13G2 the second decides, at ff_hot, where the ring's own leakage
+  takes most of I_CM. The tail switch is the shortest
   (plain pfet first, then high-threshold) whose disabled units add at most half the phase margin
   to A_cm. The charge that each LSB's drain node gives the rail at the PHI3 edge is counted in the
   advance.
-- The tail is drawn in devices of the tables' own width (1 µm), because a single wider or
-  narrower finger carries up to a seventh more or less current per µm than the tables say.
+- The device tables sweep every polarity at 1 µm and, over short lengths, at the kit's narrowest
+  width; a device between the two is interpolated in width, because a narrow finger carries a
+  different current and capacitance per µm. The tail is drawn in 1 µm devices, where the tables
+  hold exactly.
 
 sizing.json holds the cell sizes, the trim, bias and level-shifter values and, per corner, the
 start-up code, the advance and budget terms, G_A, and the figures the ring check should read on
