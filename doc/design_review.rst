@@ -197,10 +197,12 @@ and those from the ring check from `make verify`.
    * - The level restorer was checked at the slowest corner, but the I_CM rail is lowest at
        ff_hot (0.54 V on SKY130 and 0.30 V on SG13G2 in the review's ring).
      - serious
-     - kawcap size predicts the rail at I_CM at every corner and raises I_CM until every rail
-       reaches 6 n U_T, the full switching of the restorer's pfet pair, with n from that
-       corner's table. The default sizing puts the lowest rail at ff_hot on both kits, and on
-       SG13G2 that corner sets I_CM, because the ring's own leakage takes most of it there.
+     - kawcap size predicts the rail at I_CM at every corner, raises I_CM until every predicted
+       rail is 1.6 times 6 n U_T (the full switching of the restorer's pfet pair, with n from
+       that corner's table) and refuses a rail below 6 n U_T. The factor covers the model, which
+       read the hot low-current rails up to 38 % high against the ring check. The default
+       sizing puts the lowest rail at ff_hot on both kits, and on SG13G2 that corner sets I_CM,
+       because the ring's own leakage takes most of it there.
      - The "rail at I_CM" rows of kawcap size, and the rail at I_CM that kawcap verify measures
        on the schematic ring at every corner. Not built yet: the restorer and decode_errors.
    * - A 500-transistor block over about 5 us of bench projects to 15 to 25 minutes a run.

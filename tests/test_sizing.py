@@ -165,3 +165,118 @@ def test_icm_at_tt_by_hand(typical):
     # 3 levels in 233.3 ns is 0.918 MHz; the ring model at I_CM gives it back
     frequency, _ = typical.rings["tt"].frequency(typical.icm_nominal)
     assert frequency == pytest.approx(3.0 / (14 * (1e-6 / 3 - 100e-9)), rel=1e-3)
+
+
+# WORST-CORNER PICKS
+
+class Ceiling:
+    def __init__(self, temp, ceiling):
+        self.corner = {"vdd": 1.8, "temp": temp}
+        self.ceiling = ceiling
+
+    def gm_id_max(self, flavour, length, vds):
+        return self.ceiling
+
+
+def bare(corners):
+    design = quantizer.Design.__new__(quantizer.Design)
+    design.corners = [name for name, _ in corners]
+    design.corner = {name: {"name": name, "temp": temp, "vdd": 1.8, "params": {"ibias_scale": 1.0}}
+                     for name, temp in corners}
+    design.levels_per_cycle, design.phi3, design.shifter, design.gain_target = 14, 100e-9, 0.8, 2.0
+    return design
+
+
+@pytest.mark.parametrize("order", [("tt", "ss_hot"), ("ss_hot", "tt")])
+def test_gm_id_bound_takes_the_neediest_corner_in_either_order(order):
+    temps = {"tt": 27.0, "ss_hot": 125.0}
+    design = bare([(name, temps[name]) for name in order])
+    design.tables = {"tt": Ceiling(27.0, 30.0), "ss_hot": Ceiling(125.0, 20.0)}
+    # the same phase and LSB, but ss_hot has the lower log slope, so it needs the larger gm/I_D
+    targets = {"tt": {"f_3": 120e6, "slope": 0.9, "lsb": 1.8e-3}, "ss_hot": {"f_3": 120e6, "slope": 0.6, "lsb": 1.8e-3}}
+    worst, needed, ceiling = design.gm_id_bound({name: targets[name] for name in order}, 1.0)
+    assert worst == "ss_hot"
+    assert needed == pytest.approx(2.0 / (14 * 100e-9 * 120e6 * 0.6 * 0.8 * 1.8e-3))
+    assert ceiling == 20.0
+
+
+class Leaky:
+    """A ring whose rail current at a given rail is fixed by hand."""
+
+    def __init__(self, at_need):
+        self.volts = [0.1, 1.8]
+        self.at_need = at_need
+
+    def total_at(self, rail):
+        return self.at_need
+
+    def frequency(self, current):
+        return 1e6, 0.3
+
+
+@pytest.mark.parametrize("order", [("tt", "ff_hot"), ("ff_hot", "tt")])
+def test_icm_rail_bound_takes_the_leakiest_corner_in_either_order(order, monkeypatch):
+    design = bare([(name, 27.0) for name in order])
+    design.design = {"vco": {"icm_levels": 3.0}}
+    design.rest, design.equations = 233e-9, []
+    design.rings = {"tt": Leaky(20e-9), "ff_hot": Leaky(150e-9)}
+    monkeypatch.setattr(design, "current_for", lambda name, frequency: 50e-9, raising=False)
+    monkeypatch.setattr(design, "restorer_need", lambda name: (0.27, 22.0), raising=False)
+    monkeypatch.setattr(design, "icm_current", lambda name: design.icm_nominal, raising=False)
+    design.icm()
+    assert design.icm_nominal == pytest.approx(150e-9)
+    assert design.equations[0].bound == "the restorer's rail at ff_hot"
+
+
+@pytest.mark.parametrize("rail, refused", [(0.2701, False), (0.2699, True)])
+def test_rail_at_icm_either_side_of_the_restorer_need(rail, refused, monkeypatch):
+    design = bare([("ff_hot", 125.0)])
+    design.design = {"vco": {"icm_levels": 3.0}}
+    design.rest, design.equations = 233e-9, []
+    ring = Leaky(150e-9)
+    monkeypatch.setattr(ring, "frequency", lambda current: (1e6, rail))
+    design.rings = {"ff_hot": ring}
+    monkeypatch.setattr(design, "current_for", lambda name, frequency: 50e-9, raising=False)
+    monkeypatch.setattr(design, "restorer_need", lambda name: (0.27, 22.0), raising=False)
+    if refused:
+        with pytest.raises(SizingError, match="rail at I_CM at ff_hot: 0.270 V is below the 0.270 V"):
+            design.icm()
+    else:
+        design.icm()
+
+
+def test_level_shifter_at_tt_by_hand(typical):
+    # C_T is every tail gate at the typical bias plus a tenth for wiring; C_F = G_LS / (1 - G_LS) C_T
+    plan = typical.chosen
+    table = typical.tables["tt"]
+    vsg = typical.gate_drive("tt", plan["density"], plan["length"])
+    vds = 1.8 - plan["targets"]["tt"]["rail"]
+    gates = (plan["base"] + 63) * plan["units"] * plan["width"]
+    c_t = gates * table.cgg("pmos", plan["length"], vsg, vds) * 1.1 * 1e12
+    assert plan["c_t"] == pytest.approx(c_t, rel=1e-6)
+    assert plan["c_f"] == pytest.approx(c_t * plan["g_ls"] / (1 - plan["g_ls"]), rel=1e-6)
+    # C_in is the value the last pass sized with, which the loop holds within 1e-3 of G_LS C_T
+    assert plan["c_in"] == pytest.approx(plan["g_ls"] * c_t, rel=1e-3)
+
+
+def test_edge_charge_at_tt_by_hand(typical):
+    # each LSB's drain node (source and switch drains) falls from VDD to the rail plus the switch drop
+    plan, result = typical.chosen, typical.chosen["corners"]["tt"]
+    table = typical.tables["tt"]
+    switch = plan["switch"]
+    node = plan["units"] * (plan["width"] * table.cdd("pmos", plan["length"], result["vsg"], 0.05)
+                            + switch["w"] * table.cdd(switch["flavour"], switch["l"], 0.0, 0.05))
+    middle = plan["targets"]["tt"]["rail"] + result["drop"]
+    assert result["edge_charge"] == pytest.approx(node * (1.8 - middle), rel=1e-6)
+    assert 0.05e-15 < result["edge_charge"] < 20e-15
+
+
+def test_ring_supply_at_tt_by_hand(typical):
+    # the rail current weighted by the phase lengths of one 333 ns period, plus I_BIAS
+    plan, result = typical.chosen, typical.chosen["corners"]["tt"]
+    ring, table = typical.rings["tt"], typical.tables["tt"]
+    tail = Tail(table, {"w": plan["width"], "l": plan["length"], "flavour": "pmos"}, plan["switch"], plan["units"])
+    code, icm = result["startup_code"], typical.icm_current("tt")
+    busy = operating_point(ring, tail, result["vsg"], plan["base"] + code, 63 - code, icm, result["drop"])[2]
+    idle = operating_point(ring, tail, result["vsg"], 0, plan["base"] + 63, icm, result["drop"])[2]
+    assert result["supply"] == pytest.approx((busy * 100 + idle * 233.333) / 333.333 + plan["ibias"], rel=1e-4)

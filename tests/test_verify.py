@@ -125,7 +125,7 @@ def test_sizing_of_other_kit_fails():
 
 def test_log_without_measurement_fails():
     with pytest.raises(verify.VerifyError, match="no ring_period"):
-        verify.read_log((CASES / "no_measurement.log").read_text())
+        verify.read_log((CASES / "no_measurement.txt").read_text())
 
 
 def test_log_with_error_fails():

@@ -17,6 +17,7 @@ WIRING_SHARE = 0.1  # wiring of node T against the tail gates
 IBIAS_TARGET_A = 1e-6
 KEEPER_RATIO = 0.25  # a keeper carries at most a quarter of the driver it opposes
 SWITCH_DROP_V = 0.1
+RAIL_MARGIN = 1.6  # I_CM aims the rail this far above the restorer's need: the ring check read hot low-current rails up to 38 % below the model
 ESTIMATED_DROP_V = 0.05  # switch drop taken before the switch is sized
 AC_VDS_LOW = 0.05  # the tables' lowest drain voltage for capacitances, where a disabled drain node sits
 STEP_V = 5e-3  # gate step for the K_VCO difference
@@ -218,7 +219,7 @@ class Design:
 
     def icm(self):
         """I_CM as the larger of the description's levels at tt and the current that holds every
-        corner's rail at the restorer's need; hot leakage of the ring can claim most of it."""
+        corner's rail RAIL_MARGIN times the restorer's need; hot leakage of the ring can claim most of it."""
         vco = self.design["vco"]
         typical = self.corners[0]
         frequency = vco["icm_levels"] / (self.levels_per_cycle * self.rest)
@@ -227,9 +228,9 @@ class Design:
         for name in self.corners:
             ring = self.rings[name]
             need, _ = self.restorer_need(name)
-            if need < ring.volts[0]:
+            if RAIL_MARGIN * need < ring.volts[0]:
                 continue
-            current = ring.total_at(need) / self.corner[name]["params"]["ibias_scale"]
+            current = ring.total_at(RAIL_MARGIN * need) / self.corner[name]["params"]["ibias_scale"]
             if current > rail_bound:
                 rail_bound, decided = current, name
         self.icm_nominal = max(levels_bound, rail_bound)

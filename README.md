@@ -47,9 +47,10 @@ and the least-gain bound from the kit's locked limits file in signoff/.
   ring takes I_CM, the enabled tail and the leakage of the disabled units. K_VCO is the frequency
   difference of two such points 10 mV apart on T.
 - I_CM is the larger of the current that gives the description's levels in φ1 and φ2 at tt and
-  the one that holds the rail at every corner at 6 n U_T, the full switching of the level
-  restorer's pfet pair. On SG13G2 the second decides, at ff_hot, where the ring's own leakage
-  takes most of I_CM. The tail switch is the shortest
+  the one that puts the predicted rail at every corner 1.6 times above 6 n U_T, the full
+  switching of the level restorer's pfet pair. The factor covers the model, which the ring check
+  found to read hot low-current rails up to 38 % high. On SG13G2 the second bound decides, at
+  ff_hot, where the ring's own leakage takes most of I_CM. The tail switch is the shortest
   (plain pfet first, then high-threshold) whose disabled units add at most half the phase margin
   to A_cm. The charge that each LSB's drain node gives the rail at the PHI3 edge is counted in the
   advance.
