@@ -5,7 +5,7 @@ BUILD := build
 DESCRIPTION := designs/cdc.toml
 KITS := sky130 sg13g2
 KAWCAP := $(VENV)/bin/kawcap
-JOBS ?= $(shell nproc)
+JOBS ?= $(shell getconf _NPROCESSORS_ONLN)
 
 .PHONY: demo test venvs tables size build verify signoff clean
 
@@ -27,7 +27,8 @@ $(HDL21_VENV)/.installed:
 		hdl21==7.0.0 sky130-hdl21==7.0.0 ihp-hdl21==7.0.0
 	touch $@
 
-# Device tables are cached per corner and rebuilt when a model, limit or source changes
+# Device tables are cached per corner and rebuilt when a model, limit or source changes.
+# JOBS counts processors with getconf, because nproc follows OMP_NUM_THREADS, which CI sets to 1.
 tables: venvs
 	for kit in $(KITS); do $(VENV)/bin/python -m kawcap.devices --kit $$kit --out $(BUILD) --jobs $(JOBS) || exit 1; done
 

@@ -92,11 +92,13 @@ signoff/pending until it is.
    * - signoff refuses a seed set in a deck.
      - minor
      - Benches set no seed.
-     - Not built yet: no bench exists.
+     - The ring check deck (benches/ring/ring.sp) sets no seed. Not built yet: the quantizer
+       benches.
    * - The plain-deck fallback was only in the README.
      - minor
      - Every run logs which netlister wrote each cell.
-     - kawcap build prints "(hdl21, sky130)" for every netlist. No fallback is in use on SKY130.
+     - kawcap build names the netlister and package of every netlist it writes. No fallback is
+       in use on either kit.
    * - The SG13G2 range bound is 4.4 times the matching bound, and a pair carries sqrt(2).
      - minor
      - The equations say so. The coefficients are read from the kits' mismatch models.

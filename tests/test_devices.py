@@ -52,6 +52,16 @@ def device(kit_name, name, drain, gate, source, bulk, flavour, w, l, fingers=1):
     return models.instance(kits.get(kit_name), name, drain, gate, source, bulk, flavour, w, l, fingers)
 
 
+def natural_bias(flavour, vgs, vds, vsb, vdd):
+    if models.polarity(flavour) > 0:
+        source, bulk = 0.3, 0.3 - vsb
+        gate, drain = source + vgs, source + vds
+    else:
+        source, bulk = vdd, vdd + vsb
+        gate, drain = source - vgs, source - vds
+    return [f"vs s 0 {source}", f"vb b 0 {bulk}", f"vg g 0 {gate}", f"vd d 0 {drain}"]
+
+
 # SECOND SIMULATIONS
 # Natural bias (source off ground, pmos source at the top and body above it) on W = 3 um drawn as three
 # fingers of the table's 1 um. A single 3 um finger differs by up to 14 % (3 times for the sky130 hvt
@@ -66,14 +76,8 @@ OP_POINTS = [
 
 @pytest.mark.parametrize("kit_name, flavour, l, vgs, vds, vsb, vdd", OP_POINTS)
 def test_id_scales_with_fingers(built, tmp_path, kit_name, flavour, l, vgs, vds, vsb, vdd):
-    if models.polarity(flavour) > 0:
-        source, bulk = 0.3, 0.3 - vsb
-        gate, drain = source + vgs, source + vds
-    else:
-        source, bulk = vdd, vdd + vsb
-        gate, drain = source - vgs, source - vds
-    body = [f"vs s 0 {source}", f"vb b 0 {bulk}", f"vg g 0 {gate}", f"vd d 0 {drain}",
-            device(kit_name, "x1", "d", "g", "s", "b", flavour, 3, l, fingers=3)]
+    body = natural_bias(flavour, vgs, vds, vsb, vdd) + [device(kit_name, "x1", "d", "g", "s", "b", flavour, 3, l,
+                                                               fingers=3)]
     plot = simulate(tmp_path, kit_name, "tt", 27, body, ["op"])[0]
     direct = abs(tables.column(plot, "i(vd)")[0]) / 3
     table = load(kit_name, "tt", built).id(flavour, l, vgs, vds, vsb)
@@ -91,14 +95,7 @@ NARROW_POINTS = [
 @pytest.mark.parametrize("kit_name, flavour, w, l, vgs, vds, vsb, vdd", NARROW_POINTS)
 def test_narrow_flavour_against_a_narrow_device(built, tmp_path, kit_name, flavour, w, l, vgs, vds, vsb, vdd):
     # the narrow sweep per um against one device of the kit's narrowest width, simulated apart
-    if models.polarity(flavour) > 0:
-        source, bulk = 0.3, 0.3 - vsb
-        gate, drain = source + vgs, source + vds
-    else:
-        source, bulk = vdd, vdd + vsb
-        gate, drain = source - vgs, source - vds
-    body = [f"vs s 0 {source}", f"vb b 0 {bulk}", f"vg g 0 {gate}", f"vd d 0 {drain}",
-            device(kit_name, "x1", "d", "g", "s", "b", flavour, w, l)]
+    body = natural_bias(flavour, vgs, vds, vsb, vdd) + [device(kit_name, "x1", "d", "g", "s", "b", flavour, w, l)]
     plot = simulate(tmp_path, kit_name, "tt", 27, body, ["op"])[0]
     direct = abs(tables.column(plot, "i(vd)")[0]) / w
     table = load(kit_name, "tt", built)

@@ -6,7 +6,6 @@ from kawcap.sizing import equations as eq
 from kawcap.sizing.equations import Equation, SizingError
 from kawcap.sizing.ring import Ring, Tail, drain_current, operating_point
 
-GRID_UM = 0.005
 COUNTER_BITS_MAX = 4
 SOURCE_LENGTHS_UM = (0.5, 1.0, 2.0, 4.0)
 KEEPER_LENGTHS_UM = (0.5, 1.0, 2.0, 4.0)
@@ -49,12 +48,8 @@ def gain_refusal(gains, target):
     return ""
 
 
-def snap(value):
-    return round(round(value / GRID_UM) * GRID_UM, 6)
-
-
-def thermal_voltage(temp_c):
-    return 8.617333e-5 * (temp_c + 273.15)
+def snap(value, grid):
+    return round(round(value / grid) * grid, 6)
 
 
 class Design:
@@ -78,6 +73,9 @@ class Design:
         self.levels_per_cycle = 2 * self.stages
         self.trim_codes = 2 ** vco["trim_bits"]
         self.prediction = vco["prediction_error_pct"] / 100.0
+
+    def snap(self, value):
+        return snap(value, self.kit.grid_um)
 
     def add(self, equation):
         self.equations.append(equation)
@@ -132,12 +130,12 @@ class Design:
         kit = self.kit
         typical = self.tables[self.corners[0]]
         vdd = typical.corner["vdd"]
-        width_n = snap(max(kit.w_min_um, 2 * kit.l_min_um))
+        width_n = self.snap(max(kit.w_min_um, 2 * kit.l_min_um))
         test = 0.6 * vdd
         ratio = (typical.id("nmos", kit.l_min_um, test, test / 2)
                  / typical.id("pmos", kit.l_min_um, test, test / 2, vdd - test))
         # a chain is fastest for its capacitance with the pfet wider by the root of the current ratio
-        width_p = snap(max(kit.w_min_um, width_n * math.sqrt(ratio)))
+        width_p = self.snap(max(kit.w_min_um, width_n * math.sqrt(ratio)))
         self.add(Equation("ring pfet width", width_p, "um",
                           "nfet width times the root of the n/p current ratio at 0.6 VDD, typical corner",
                           {"nfet": (width_n, "um"), "current ratio n/p": (ratio, ""), "length": (kit.l_min_um, "um")}))
@@ -388,7 +386,7 @@ class Design:
         """Draw the LSB as whole devices of the tables' own width, where their per-um figures hold
         (a single wider or narrower finger carries up to a seventh more or less per um), and size
         the replica from the same device."""
-        width = snap(self.tables[self.corners[0]].width_um)
+        width = self.snap(self.tables[self.corners[0]].width_um)
         units = max(1, round(trim["lsb_width"] / width))
         lsb_width = units * width
         base = max(1, math.floor(min(trim["needs"].values()) / trim["spread"] / lsb_width))
@@ -405,8 +403,8 @@ class Design:
         flavours = [flavour for flavour in ("pmos", "pmos_hvt") if flavour in self.tables[self.corners[0]].flavours]
         total = (tail["base"] + self.trim_codes - 1) * tail["units"]
         source = {"w": tail["width"], "l": length, "flavour": "pmos"}
-        widths = sorted({snap(kit.w_min_um * factor) for factor in (1, 2, 4, 8)}
-                        | {snap(tail["width"] * factor) for factor in (1, 2, 4)})
+        widths = sorted({self.snap(kit.w_min_um * factor) for factor in (1, 2, 4, 8)}
+                        | {self.snap(tail["width"] * factor) for factor in (1, 2, 4)})
         worst = None
         for flavour, switch_length in ((flavour, length) for flavour in flavours for length in SWITCH_LENGTHS_UM):
             for width in widths:
@@ -657,7 +655,7 @@ class Design:
 
     def cells(self):
         kit, plan = self.kit, self.chosen
-        logic = snap(max(kit.w_min_um, 2 * kit.l_min_um))
+        logic = self.snap(max(kit.w_min_um, 2 * kit.l_min_um))
         stage = {device: {"w": size["w"], "l": size["l"]} for device, size in self.stage.items()}
         return {
             "ring_stage": stage,
