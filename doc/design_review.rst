@@ -222,9 +222,9 @@ and those from the ring check from `make verify`.
      - The switch is sized by kawcap size: the shortest length (and, where a plain pfet cannot
        hold it, a high-threshold one on SKY130) whose disabled units add at most half the
        phase budget's margin to A_cm at every corner, with a drop under 0.1 V. A_cm includes
-       what remains. On the default description both kits take a plain pfet of 0.5 um
-       (SKY130) and 1 um (SG13G2); the SKY130 high-threshold flavour is drawn and tested but
-       starves at the cold corners.
+       what remains. The sizing of the default description (make demo) takes a plain pfet on
+       both kits, 4/0.5 um on SKY130 and 0.3/2 um on SG13G2; the SKY130 high-threshold flavour
+       is drawn and tested but starves at the cold corners.
      - The "tail switch" row of kawcap size, the high-threshold layout and LVS in
        tests/test_cells.py and signoff, and the I_CM point of kawcap verify, run with PHI3 low so
        every unit leaks as it will.

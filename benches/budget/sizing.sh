@@ -1,5 +1,4 @@
 #!/bin/sh
-# Times `kawcap size` for one kit, once its device tables exist, against the ten-second budget.
 set -eu
 
 kit=${1:?usage: benches/budget/sizing.sh sky130|sg13g2 [BUILD]}
@@ -26,13 +25,4 @@ if [ "$status" -ne 0 ]; then
 fi
 
 # REPORT
-awk -v kit="$kit" -v budget="$budget_s" -F': ' '
-    /Elapsed \(wall clock\)/ { n = split($2, part, ":"); wall = 0
-                               for (i = 1; i <= n; i++) wall = wall * 60 + part[i] }
-    /User time \(seconds\)/ { user = $2 }
-    /System time \(seconds\)/ { kernel = $2 }
-    END {
-        if (wall == "") { print "sizing.sh: no timing in the output of time -v"; exit 1 }
-        printf "%s sizing: %.1f s wall, %.1f s CPU, budget %d s\n", kit, wall, user + kernel, budget
-        if (wall > budget) { print "sizing.sh: over budget"; exit 1 }
-    }' "$log"
+awk -v what="$kit sizing" -v budget="$budget_s" -f "$root/benches/budget/report.awk" "$log"

@@ -1,5 +1,4 @@
 #!/bin/sh
-# Times a full rebuild of one kit's device tables on one core against the two-minute budget.
 set -eu
 
 kit=${1:?usage: benches/budget/tables.sh sky130|sg13g2 [OUT]}
@@ -26,15 +25,4 @@ if [ "$status" -ne 0 ]; then
 fi
 
 # REPORT
-awk -v kit="$kit" -v budget="$budget_s" -F': ' '
-    /Elapsed \(wall clock\)/ { n = split($2, part, ":"); wall = 0
-                               for (i = 1; i <= n; i++) wall = wall * 60 + part[i] }
-    /User time \(seconds\)/ { user = $2 }
-    /System time \(seconds\)/ { kernel = $2 }
-    /Maximum resident set size/ { rss = $2 }
-    END {
-        if (wall == "") { print "tables.sh: no timing in the output of time -v"; exit 1 }
-        printf "%s tables: %.1f s wall, %.1f s CPU (user %.1f, system %.1f), %.0f MB peak, budget %d s\n",
-               kit, wall, user + kernel, user, kernel, rss / 1024, budget
-        if (wall > budget) { print "tables.sh: over budget"; exit 1 }
-    }' "$log"
+awk -v what="$kit tables" -v budget="$budget_s" -f "$root/benches/budget/report.awk" "$log"

@@ -96,7 +96,8 @@ range or invalid TOML is refused with a message that names the field, and nothin
 
 `benches/budget/tables.sh KIT` times a full rebuild of one kit's device tables on one core
 (budget 2 minutes), and `benches/budget/sizing.sh KIT` times `kawcap size` once the tables exist
-(budget 10 s). Neither is a test.
+(budget 10 s). Neither is a test. On the development machine, with nothing else running, they
+gave 81 s (SKY130) and 38 s (SG13G2) for the tables and 5.4 s and 4.8 s for the sizing.
 
 ## Review runs
 
