@@ -192,8 +192,8 @@ def test_fast_header_matches_combined_library(tmp_path):
 # QUERIES ON THE BUILT TABLES
 def test_built_table_carries_its_facts(sky130, sg13g2):
     assert {flavour: model for flavour, model in sky130.flavours.items()
-            if not flavour.endswith("_narrow")} == models.FLAVOURS["sky130"]
-    assert sky130.flavours["nmos_narrow"] == models.FLAVOURS["sky130"]["nmos"]
+            if not flavour.endswith("_narrow")} == models.flavours(kits.get("sky130"))
+    assert sky130.flavours["nmos_narrow"] == "sky130_fd_pr__nfet_01v8"
     assert sky130.lengths["pmos_hvt"] == [0.15, 0.25, 0.5, 1.0, 2.0, 4.0]
     assert sky130.lengths["pmos_narrow"] == [0.15, 0.25, 0.5, 1.0]
     assert sky130.widths["nmos_narrow"] == 0.42 and sg13g2.widths["pmos_narrow"] == 0.15

@@ -74,7 +74,7 @@ def test_specification_reads_corners_and_least_gain():
 
 
 def test_missing_limits_file_fails(tmp_path):
-    with pytest.raises(SizingError, match="No such file"):
+    with pytest.raises(SizingError, match="no limits file"):
         sizing.specification("sky130", tmp_path)
 
 

@@ -7,15 +7,6 @@ from kawcap.kits import KitError, coefficient
 SIGNOFF = Path(__file__).resolve().parent.parent.parent / "signoff"
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 
-FLAVOURS = {
-    "sky130": {
-        "nmos": "sky130_fd_pr__nfet_01v8",
-        "pmos": "sky130_fd_pr__pfet_01v8",
-        "pmos_hvt": "sky130_fd_pr__pfet_01v8_hvt",
-    },
-    "sg13g2": {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"},
-}
-
 # Run-time init file of each kit, and the ngspice commands kept from it
 SPICEINIT = {
     "sky130": "libs.tech/ngspice/spinit",
@@ -61,9 +52,10 @@ def corners(kit_name, path=None):
 
 
 def flavours(kit):
-    if kit.name not in FLAVOURS:
+    """Flavour: model name, from the kit object."""
+    if not kit.flavours:
         raise KitError(f"{kit.name}: no MOS flavours known")
-    return dict(FLAVOURS[kit.name])
+    return {name: model for name, (_, model) in kit.flavours.items()}
 
 
 def model(kit, flavour):

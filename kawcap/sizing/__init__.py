@@ -16,24 +16,19 @@ RING_WIRING_FF = 2.5
 
 def specification(kit_name, root=ROOT):
     """Corners and the least-gain bound from the kit's locked limits file."""
+    from kawcap.kits import models
+
     path = Path(root) / "signoff" / f"vco_quantizer_{kit_name}.limits.toml"
     try:
-        data = tomllib.loads(path.read_text())
-    except OSError as error:
-        raise SizingError(f"{path}: {error.strerror}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise SizingError(f"{path}: not valid TOML: {error}") from None
-    corners = data.get("corner")
-    if not isinstance(corners, list) or not corners:
-        raise SizingError(f"{path}: no [[corner]] tables")
+        corners = models.corners(kit_name, path)
+    except kits.KitError as error:
+        raise SizingError(str(error)) from None
     for corner in corners:
-        for key in ("name", "process", "vdd", "temp", "params"):
-            if key not in corner:
-                raise SizingError(f"{path}: corner {corner.get('name', '?')} has no {key}")
+        params = corner.get("params")
         for key in ("ibias_scale", "vres_span_mv"):
-            if key not in corner["params"]:
+            if not isinstance(params, dict) or key not in params:
                 raise SizingError(f"{path}: corner {corner['name']} has no params.{key}")
-    rows = {row.get("name"): row for row in data.get("spec", [])}
+    rows = {row.get("name"): row for row in tomllib.loads(path.read_text()).get("spec", [])}
     if "least_gain" not in rows or "min" not in rows["least_gain"]:
         raise SizingError(f"{path}: no least_gain row with a min")
     return {"corners": corners, "least_gain": float(rows["least_gain"]["min"])}

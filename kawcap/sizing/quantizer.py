@@ -2,6 +2,7 @@ import math
 
 import numpy as np
 
+from kawcap.cells import snap
 from kawcap.sizing import equations as eq
 from kawcap.sizing.equations import Equation, SizingError
 from kawcap.sizing.ring import Ring, Tail, drain_current, operating_point
@@ -48,10 +49,6 @@ def gain_refusal(gains, target):
     return ""
 
 
-def snap(value, grid):
-    return round(round(value / grid) * grid, 6)
-
-
 class Design:
     """One kit's quantizer sizing from the description, the kit's device tables and the specification."""
 
@@ -75,6 +72,7 @@ class Design:
         self.prediction = vco["prediction_error_pct"] / 100.0
 
     def snap(self, value):
+        # the build snaps again with the same function, so predictions and drawn sizes agree
         return snap(value, self.kit.grid_um)
 
     def add(self, equation):
