@@ -7,9 +7,9 @@ KITS := sky130 sg13g2
 KAWCAP := $(VENV)/bin/kawcap
 JOBS ?= $(shell getconf _NPROCESSORS_ONLN)
 
-.PHONY: demo test venvs tables size build verify signoff clean
+.PHONY: demo test venvs tables size build model verify signoff clean
 
-demo: build
+demo: build model
 
 test: venvs
 	$(VENV)/bin/python -m pytest -q
@@ -37,6 +37,9 @@ size: tables
 
 build: size
 	for kit in $(KITS); do $(KAWCAP) build $(BUILD)/$$kit/sizing.json --out $(BUILD) || exit 1; done
+
+model: size
+	for kit in $(KITS); do $(KAWCAP) model $(BUILD)/$$kit/sizing.json --out $(BUILD) || exit 1; done
 
 verify: build
 	for kit in $(KITS); do $(KAWCAP) verify --kit $$kit --build $(BUILD) --jobs $(JOBS) || exit 1; done

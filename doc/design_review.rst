@@ -71,7 +71,11 @@ signoff/pending until it is.
      - serious
      - The trim code changes only between measurements, G_D is rescaled by the ratio of enabled
        tail units and the averages restart.
-     - Not built yet: the behavioural-model test of a code change.
+     - kawcap model's centre study steps the trim code by one at tt between measurements. The
+       corrected scheme moves a constant capacitor by at most 0.071 LSB (SKY130) and 0.155 LSB
+       (SG13G2), against 2.7 and 1.2 LSB for the paper's scheme (doc/datasheets, from
+       make demo; tests/test_model.py holds the corrected figure under 0.2 LSB). Not built
+       yet: the calibration logic (cdc:calibration).
    * - The phases left 2.3 ns for all non-overlap gaps.
      - minor
      - 12 ns go to gaps and settling.
@@ -153,7 +157,12 @@ signoff/pending under the next-release row it belongs to.
        description now holds the target (64.2 dB at OSR 3 over 5 pF), kawcap size derives
        1.65 level/LSB from it (tests/test_equations.py by hand) and holds the predicted G_A
        above the larger of that and the specification's 1.7, plus the 15 % prediction error,
-       at every corner. Not built yet: the least_gain row on the extracted block.
+       at every corner. kawcap model sweeps G_A from 0.1 to 4 level/LSB and finds the
+       quantization share of the target met from 1.627 (SKY130) and 1.641 (SG13G2) level/LSB,
+       within 1.5 % of the sizing's 1.653 (doc/datasheets, from make demo;
+       tests/test_model.py holds it within 10 % and the OSR-3 error within 10 % of
+       0.408 / (3 G_A) at 1, 1.7 and 3 level/LSB). Not built yet: the least_gain row on the
+       extracted block.
    * - d_out = d1 + d2 / G_D divides the 21-level centre by G_D. G changes with C_SENSE (G_A
        from 0.41 at 5 pF to 0.63 at 1 pF), so the offset moves from 51 to 33 LSB as the averages
        settle, and a 5 % drift of the phi3 frequency reads as 2.2 LSB.
@@ -161,8 +170,12 @@ signoff/pending under the next-release row it belongs to.
      - Holds by arithmetic on the plan's own numbers. Rule: the calibration measures d2 at zero
        residue for the trim code in use, refreshes it, subtracts it before dividing by G_D, and
        scales G_D for C_SENSE from d1.
-     - Not built yet: the behavioural model and the calibration logic
-       (cdc:calibration:centre).
+     - kawcap model's centre study: at C_SENSE stepping from 5 pF to 1 pF the paper's scheme
+       moves a constant capacitor by 20.7 LSB (SKY130) and 19.9 LSB (SG13G2), the corrected
+       scheme by 0.093 and 0.152 LSB. A 5 % drift of the phi3 frequency reads as 3.2 and
+       2.7 LSB without the correction and 0.109 and 0.141 LSB with d2_0 refreshed
+       (doc/datasheets, from make demo; tests/test_model.py). Not built yet: the calibration
+       logic (cdc:calibration:centre).
    * - The on-chip search holds PHI3 high, so it sets only the phi3 rate and assumes 3 levels
        from I_CM. Over the 2.4 times spread and the bias tolerance those become 1.7 to 5.1
        levels, so the fast end centres at 23.1 and a 5-level excursion reaches 28.1. The bench
@@ -263,3 +276,25 @@ and those from the ring check from `make verify`.
      - minor
      - Above 1 level/LSB the difference is under 2 %, so the bound of 1.7 stands.
      - python3 benches/review/least_gain.py.
+
+Behavioural model
+-----------------
+
+Building the model of the plan's converter turned up one more case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - The plan writes d_out = d1 + (d2 - d2_0) / G_D. The dither then stays in d_out, which
+       reads R_n (0.5 LSB on average, 0.5 LSB rms) on top of the capacitor, and the output leaves
+       equation (1) of the 40 nm paper by R_n.
+     - serious
+     - d_out = d1 - R_n + (d2 - d2_0) / G_D. Equation (1) carries -R_n (1 - G_A / G_D), which
+       holds only when the known dither is subtracted.
+     - The equation_1 row in signoff (bench model). tests/test_model.py plants the plain sum in
+       a copy of the package and the bench's residual rises to 1 LSB, above the 1e-6 LSB bound.

@@ -113,6 +113,12 @@ def main(argv=None):
     verify.add_arguments(command)
     command.set_defaults(handler=lambda args: verify.run(args))
 
+    from kawcap.model import __main__ as model
+
+    command = commands.add_parser("model", help="behavioural model of a sizing's kit: studies, plots and datasheet")
+    model.add_arguments(command)
+    command.set_defaults(handler=lambda args: sys.exit(model.main(["kit", args.sizing, "--out", args.out])))
+
     command = commands.add_parser("build", help="write the netlists and layouts of a sizing's kit")
     command.add_argument("sizing", help="sizing JSON, as kawcap size writes it")
     command.add_argument("--out", default="build")

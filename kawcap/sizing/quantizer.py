@@ -690,6 +690,29 @@ class Design:
             "kvco_mhz_per_v": (up - down) / (2 * STEP_V) / 1e6,
         }
 
+    def model_inputs(self):
+        """The description's items that the behavioural model needs beside the sizes."""
+        design = self.design
+        timing, resolution = design["timing"], design["resolution"]
+        return {
+            "bits": design["sar"]["bits"],
+            "c_sense_min_pf": design["sensor"]["c_sense_min_pf"],
+            "c_sense_max_pf": design["sensor"]["c_sense_max_pf"],
+            "c_ref_pf": design["sensor"]["c_ref_pf"],
+            "period_ns": 1000.0 / timing["sample_rate_mhz"],
+            "phi3_ns": timing["phi3_ns"],
+            "osr": timing["osr"],
+            "stages": design["vco"]["stages"],
+            "window_offset": design["vco"]["window_offset"],
+            "lfsr_stages": design["calibration"]["lfsr_stages"],
+            "comparator_offset_mv": design["sar"]["comparator_offset_mv"],
+            "snr_db": resolution["snr_db"],
+            "range_pf": resolution["range_pf"],
+            "quantization_share": resolution["quantization_share"],
+            "cap_matching_pct_um": self.facts["cap_matching_pct_um"],
+            "cap_density_ff_um2": self.kit.cap_density_ff_um2,
+        }
+
     def result(self):
         plan = self.chosen
         corners = {}
@@ -697,6 +720,8 @@ class Design:
             # The ring check runs on the schematic, which has no wiring, so its figures lead; the
             # same figures with the wiring estimate are what the extracted block should read.
             corners[name] = {
+                "vdd": self.corner[name]["vdd"],
+                "temp": self.corner[name]["temp"],
                 "startup_code": result["startup_code"],
                 "vb_v": result["vb_v"],
                 **self.ring_check(name, 0.0),
@@ -722,6 +747,7 @@ class Design:
             "centre_levels": plan["centre"],
             "least_gain": self.least_gain,
             "gain_target": self.gain_target,
+            "converter": self.model_inputs(),
             "dac": {"c_unit_ff": self.c_unit, "c_dac_pf": self.c_dac, "c_par_pf": self.c_par,
                     "c_in_pf": plan["c_in"], "vcm_ratio": self.vcm_ratio},
             "bias": {"ibias_ua": plan["ibias"] * 1e6, "density_na_um": plan["density"] * 1e9,

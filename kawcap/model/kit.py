@@ -1,0 +1,164 @@
+import json
+import math
+from dataclasses import dataclass, replace
+from pathlib import Path
+
+import numpy as np
+
+from kawcap.model.converter import Converter
+
+LFSR_STAGES = 20
+
+CONVERTER_FIELDS = ("bits", "c_sense_min_pf", "c_sense_max_pf", "c_ref_pf", "period_ns", "phi3_ns", "osr",
+                    "stages", "window_offset", "lfsr_stages", "comparator_offset_mv", "snr_db", "range_pf",
+                    "quantization_share", "cap_matching_pct_um", "cap_density_ff_um2")
+WHOLE_FIELDS = ("bits", "osr", "stages", "window_offset", "lfsr_stages")
+CORNER_FIELDS = ("vdd", "temp", "startup_code", "advance_levels", "advance_cm_levels", "levels_per_lsb", "lsb_mv")
+
+# The model's LSB at X must equal the sizing's to this relative error
+LSB_AGREEMENT = 1e-9
+
+
+class ModelError(ValueError):
+    pass
+
+
+def _get(data, path):
+    value = data
+    for key in path.split("."):
+        if not isinstance(value, dict) or key not in value:
+            raise ModelError(f"sizing: {path}: missing field")
+        value = value[key]
+    return value
+
+
+def _number(data, path, least=None):
+    value = _get(data, path)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ModelError(f"sizing: {path}: {value!r} is not a finite number")
+    if least is not None and value < least:
+        raise ModelError(f"sizing: {path}: {value!r} is below {least}")
+    return float(value)
+
+
+def _whole(data, path, least):
+    value = _get(data, path)
+    if isinstance(value, bool) or not isinstance(value, int) or value < least:
+        raise ModelError(f"sizing: {path}: {value!r} is not a whole number of at least {least}")
+    return value
+
+
+@dataclass
+class Kit:
+    name: str
+    sizing: dict
+
+    @property
+    def design(self):
+        return self.sizing["converter"]
+
+    @property
+    def corners(self):
+        return list(self.sizing["corners"])
+
+    @property
+    def least_gain(self):
+        return self.sizing["least_gain"]
+
+    def units(self, code):
+        return self.sizing["trim"]["base_units"] + code
+
+    def converter(self, corner="tt", code=None, ideal=False):
+        """The converter at a corner and trim code (the start-up code unless given).
+
+        The advances and G_A at the start-up code come from the sizing. Another code scales the
+        phi3 frequency along the sizing's f(code) curve with wiring, and K_VCO by the units' gm,
+        which grows with their number, times df/dI along that curve. ideal leaves out the
+        comparator offset and the reset noise of X.
+        """
+        design, point = self.design, self.sizing["corners"][corner]
+        levels = 2 * design["stages"]
+        phi3_us = design["phi3_ns"] * 1e-3
+        a_cm = point["advance_cm_levels"]
+        f3 = (point["advance_levels"] - a_cm) / (levels * phi3_us)
+        base = Converter(c_unit_ff=self.sizing["dac"]["c_unit_ff"], bits=design["bits"], vref=point["vdd"],
+                         c_ref_pf=design["c_ref_pf"], c_par_pf=self.sizing["dac"]["c_par_pf"],
+                         c_in_pf=self.sizing["dac"]["c_in_pf"], period_ns=design["period_ns"],
+                         phi3_ns=design["phi3_ns"], stages=design["stages"],
+                         counter_bits=self.sizing["counter_bits"], window_offset=design["window_offset"],
+                         a_cm_levels=a_cm, f3_mhz=f3, kvco_mhz_per_v=1.0,
+                         comparator_offset_mv=0.0 if ideal else design["comparator_offset_mv"],
+                         temperature_c=None if ideal else point["temp"])
+        lsb = float(base.lsb_v(design["c_sense_max_pf"]))
+        if abs(lsb * 1000.0 / point["lsb_mv"] - 1.0) > LSB_AGREEMENT:
+            raise ModelError(f"sizing: corner {corner}: LSB {point['lsb_mv']} mV, but C_u, C_X and VDD "
+                             f"give {lsb * 1000.0:.6g} mV")
+        kvco = point["levels_per_lsb"] / (levels * phi3_us * lsb)
+        start = point["startup_code"]
+        if code is None or code == start:
+            return replace(base, kvco_mhz_per_v=kvco)
+        curve = self.frequency_curve(corner)
+        frequency = curve(self.units(code)) / curve(self.units(start))
+        slope = (self.units(code) * curve.deriv()(self.units(code))
+                 / (self.units(start) * curve.deriv()(self.units(start))))
+        return replace(base, f3_mhz=f3 * frequency, kvco_mhz_per_v=kvco * slope)
+
+    def frequency_curve(self, corner):
+        """f against enabled units: the quadratic through the sizing's three codes, with wiring."""
+        points = _get(self.sizing, f"corners.{corner}.with_wiring.f_code_mhz")
+        units = [self.units(int(code)) for code in points]
+        return np.polynomial.Polynomial.fit(units, [points[code] for code in points], 2)
+
+
+def load(path):
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"no sizing at {path} (kawcap size writes it)")
+    try:
+        data = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise ModelError(f"sizing {path} is not valid JSON: {error}") from None
+    if not isinstance(data, dict):
+        raise ModelError(f"sizing {path} is not a JSON object")
+    return check(data)
+
+
+def check(data):
+    name = _get(data, "kit")
+    if not isinstance(name, str):
+        raise ModelError(f"sizing: kit: {name!r} is not a name")
+    for field in CONVERTER_FIELDS:
+        if field in WHOLE_FIELDS:
+            _whole(data, f"converter.{field}", 0)
+        else:
+            _number(data, f"converter.{field}")
+    if data["converter"]["stages"] != 7:
+        raise ModelError(f"sizing: converter.stages: {data['converter']['stages']}, the decode reads a 7-stage ring")
+    if data["converter"]["lfsr_stages"] != LFSR_STAGES:
+        raise ModelError(f"sizing: converter.lfsr_stages: {data['converter']['lfsr_stages']}, "
+                         f"the model's register has {LFSR_STAGES}")
+    _whole(data, "counter_bits", 0)
+    _whole(data, "trim.bits", 1)
+    _whole(data, "trim.base_units", 1)
+    _number(data, "least_gain", 0)
+    for field in ("c_unit_ff", "c_par_pf", "c_in_pf"):
+        _number(data, f"dac.{field}", 0)
+    corners = _get(data, "corners")
+    if not isinstance(corners, dict) or "tt" not in corners:
+        raise ModelError("sizing: corners: no tt corner")
+    for corner in corners:
+        for field in CORNER_FIELDS:
+            if field == "startup_code":
+                _whole(data, f"corners.{corner}.{field}", 0)
+            elif field == "temp":
+                _number(data, f"corners.{corner}.{field}")
+            else:
+                _number(data, f"corners.{corner}.{field}", 0)
+        points = _get(data, f"corners.{corner}.with_wiring.f_code_mhz")
+        if not isinstance(points, dict) or len(points) != 3:
+            raise ModelError(f"sizing: corners.{corner}.with_wiring.f_code_mhz: three codes expected")
+        for code in points:
+            if not code.isdigit():
+                raise ModelError(f"sizing: corners.{corner}.with_wiring.f_code_mhz: code {code!r}")
+            _number(data, f"corners.{corner}.with_wiring.f_code_mhz.{code}", 0)
+    return Kit(name, data)

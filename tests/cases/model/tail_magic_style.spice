@@ -1,0 +1,7 @@
+* Tail unit written in the style of a Magic extraction: one source on T, 1/0.5 um
+.subckt tail_unit VDD VSS T PHI3 TRIM RAIL
+X0 VDD PHI3 enb VDD sky130_fd_pr__pfet_01v8 ad=0.1974 pd=1.78 as=0.1974 ps=1.78 w=0.42 l=0.15
+X1 RAIL enb mid VDD sky130_fd_pr__pfet_01v8 ad=1.18 pd=8.59 as=1.18 ps=8.59 w=4 l=0.5
+X2 mid T VDD VDD sky130_fd_pr__pfet_01v8 ad=0.285 pd=2.57 as=0.285 ps=2.57 w=1 l=0.5
+Cw0 T VDD 5.2e-16
+.ends tail_unit

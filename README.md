@@ -12,7 +12,7 @@ predictions in ngspice and signs the cells off with the `signoff` command.
     make test    # runs the tests
 
 Both commands make their own virtual environments on first use: `.venv` (kawcap, numpy,
-klayout, pytest) and `.venv-hdl21` (hdl21, sky130-hdl21 and ihp-hdl21 7.0.0, all served by PyPI
+matplotlib, klayout, pytest) and `.venv-hdl21` (hdl21, sky130-hdl21 and ihp-hdl21 7.0.0, all served by PyPI
 under those names). Python 3.11, ngspice, Magic, Netgen, KLayout and the kits under `$PDK_ROOT`
 (sky130A, ihp-sg13g2) must be on the machine. `.ci/run` installs what is missing and runs the
 whole flow as CI does. `make demo` runs these steps for each kit:
@@ -20,6 +20,7 @@ whole flow as CI does. `make demo` runs these steps for each kit:
     python -m kawcap.devices --kit sky130          # build/sky130/devices/<corner>.json
     kawcap size designs/cdc.toml --kit sky130      # prints the equations, writes build/sky130/sizing.json
     kawcap build build/sky130/sizing.json          # cells.json, netlist/, gds/ (SKY130 only)
+    kawcap model build/sky130/sizing.json          # model/: studies, plots and datasheet
     kawcap verify --kit sky130                     # make verify: the ring check at every corner
 
 The project needs the `signoff` command for sign-off. A cell or block is signed off only when
@@ -81,6 +82,35 @@ plain-deck fallback is in use on either kit, and `kawcap build` names the netlis
 as it writes it. SG13G2 layouts are not drawn yet: the kit has no technology table in
 kawcap/kits/ yet, and `kawcap build` says so.
 
+## Behavioural model
+
+kawcap.model is a NumPy model of the whole converter. It covers:
+
+- charge sharing of C_SENSE, C_REF, C_DAC and C_par on node X, with the reset noise of X;
+- a 9-bit SAR with an ideal or mismatched DAC and comparator offset and noise;
+- the ring's phase at I_CM and in φ3;
+- sampling of the Johnson index, counter A and register B, and the decode into [k W, (k + 1) W);
+- the 20-stage LFSR (x^20 + x^17 + 1) that drives R_n, and the background estimate of G_D.
+
+Its output is d_out = d1 - R_n + (d2 - d2_0) / G_D. Equation (1) of the 40 nm paper carries
+-R_n (1 - G_A / G_D), which is only so when the known dither is subtracted, so the model does so.
+`kawcap model build/KIT/sizing.json` (part of `make demo`) reads a kit's sizing and writes
+build/KIT/model/:
+
+| file | contents |
+|---|---|
+| least_gain.png | SNR at OSR 3 against G_A from 0.1 to 4 level/LSB at tt, with the SAR-alone line |
+| snr_osr.png | SNR against OSR at every corner |
+| d2_histogram.png | d2 for R_n = 0 and 1, in test mode with a 50 kHz sine |
+| spectrum.png | the spectrum of d_out in that run |
+| datasheet.md, model.json | every figure, with the centre study and the equation (1) residual |
+
+The datasheets are committed in doc/datasheets/, and .ci/run fails when the built ones differ.
+`python -m kawcap.model bench --sizing build/sky130/sizing.json` prints the four figures of the
+model rows (paper_gain, paper_mean_r1, paper_mean_r0, equation_1), and signoff runs it as the
+bench `model`. The bench also reads the tail_unit netlist that signoff hands it and refuses one
+whose tail source is not the sizing's, because G_A comes from that source.
+
 ## The description
 
 designs/cdc.toml holds the sensing range, C_REF, sample rate and phase lengths, OSR, SAR
@@ -108,6 +138,6 @@ benches/review/ holds the short runs that checked the cases of the plan's second
 ## Not built yet
 
 The bias replica, level shifter, restorer, ring core, samplers, counters, the whole vco_quantizer
-block, its benches and the halved-tail fault are not drawn yet, so every specification row stands
-on signoff/pending. SG13G2 has sizes and netlists but no layouts and no sign-off configuration.
+block, its benches and the halved-tail fault are not drawn yet, so every specification row
+except the four model rows stands on signoff/pending. SG13G2 has sizes and netlists but no layouts and no sign-off configuration.
 The comparator, DAC array, SAR logic, calibration and whole CDC belong to the next release.
