@@ -218,6 +218,18 @@ def bench(*arguments):
                           capture_output=True, text=True)
 
 
+@pytest.mark.parametrize("gain, mean_r0, outside", [
+    (0.425, 8.23, ["paper_gd"]), (0.395, 8.23, ["paper_gd"]),
+    (0.41, 8.255, ["paper_d2_r0", "paper_d2_r1"]), (0.41, 8.205, ["paper_d2_r0", "paper_d2_r1"]),
+])
+def test_paper_set_up_just_past_a_row_bound_leaves_the_row(monkeypatch, gain, mean_r0, outside):
+    monkeypatch.setattr(paper, "GAIN", gain)
+    monkeypatch.setattr(paper, "MEAN_R0", mean_r0)
+    figures = paper.figures(paper.record()[1])
+    for name, (low, high) in PAPER_LIMITS.items():
+        assert (not low <= figures[name] <= high) == (name in outside), name
+
+
 def test_bench_prints_the_four_figures():
     result = bench("--sizing", str(SKY130), "--netlist", str(CASES / "tail_magic_style.spice"))
     assert result.returncode == 0, result.stderr
@@ -352,6 +364,18 @@ def test_least_gain_study_finds_the_sizing_least_gain_within_ten_percent():
     assert abs(study["deviation_pct"]) < 10.0
 
 
+def test_sine_sndr_in_band_against_first_order_shaping_by_hand():
+    # q2 is white with 1/12 level^2; (1 - z^-1) leaves 2/3 - (2 / pi) sin(pi / 3) of it below fs / 6
+    model = kit.load(SKY130)
+    sine = studies.sine(model, mismatch=False)
+    amplitude = studies.SINE_AMPLITUDE * model.design["range_pf"] * 1000.0 / model.sizing["dac"]["c_unit_ff"]
+    noise = (1.0 / 12.0) / sine["g_a"] ** 2 * (2.0 / 3.0 - 2.0 / math.pi * math.sin(math.pi / 3.0))
+    hand = 10.0 * math.log10(amplitude ** 2 / 2.0 / noise)
+    assert sine["sndr_band_db"] == pytest.approx(hand, abs=1.0)
+    assert sine["g_d"] == pytest.approx(sine["g_a"], rel=0.02)
+    assert sine["d2_0"] == pytest.approx(model.converter("tt").zero_advance(), abs=1.0 / studies.BURST + 0.02)
+
+
 # CENTRE STUDY
 
 def test_drift_is_the_spread_of_block_readings_and_needs_two_blocks():
@@ -363,10 +387,16 @@ def test_drift_is_the_spread_of_block_readings_and_needs_two_blocks():
 
 
 def test_centre_correction_holds_a_constant_capacitor():
-    results = studies.centre(kit.load(SKY130))
+    model = kit.load(SKY130)
+    results = studies.centre(model)
     for event, row in results.items():
         assert row["corrected"] < 0.2, event
         assert row["paper"] > 10 * row["corrected"], event
+
+    # By hand, the paper's scheme moves the reading by d2_0 (1 / G_A(5 pF) - 1 / G_A(1 pF))
+    converter = model.converter("tt")
+    hand = converter.zero_advance() * (1.0 / float(converter.gain(5.0)) - 1.0 / float(converter.gain(1.0)))
+    assert results["C_SENSE 5 pF to 1 pF"]["paper"] == pytest.approx(hand, rel=0.25)
 
 
 def test_background_rescale_needs_the_centre_subtracted():

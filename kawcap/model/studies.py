@@ -130,14 +130,16 @@ def snr_against_osr(kit, osrs=OSRS, measurements=OSR_MEASUREMENTS, seed=SEED):
 
 # TEST-MODE SINE
 
-def sine(kit, corner="tt", conversions=SINE_CONVERSIONS, seed=SEED):
-    """A sine on C_SENSE in test mode, with a mismatched DAC: d2 by R_n and the d_out spectrum."""
+def sine(kit, corner="tt", conversions=SINE_CONVERSIONS, seed=SEED, mismatch=True):
+    """A sine on C_SENSE in test mode, with a mismatched DAC unless told: d2 by R_n and the d_out spectrum."""
     design = kit.design
-    rng = np.random.default_rng(seed)
-    area = kit.sizing["dac"]["c_unit_ff"] / design["cap_density_ff_um2"]
-    sigma = design["cap_matching_pct_um"] / 100.0 / math.sqrt(area)
-    converter = replace(kit.converter(corner), dac_error=mismatched_dac(design["bits"], sigma, rng),
-                        dither_error=float(rng.normal(0.0, sigma)))
+    converter = kit.converter(corner)
+    if mismatch:
+        rng = np.random.default_rng(seed)
+        area = kit.sizing["dac"]["c_unit_ff"] / design["cap_density_ff_um2"]
+        sigma = design["cap_matching_pct_um"] / 100.0 / math.sqrt(area)
+        converter = replace(converter, dac_error=mismatched_dac(design["bits"], sigma, rng),
+                            dither_error=float(rng.normal(0.0, sigma)))
     zero = _checked(run(converter, np.zeros(BURST), zero=np.ones(BURST, dtype=bool), seed=seed), "zero residue")
     d2_0 = calibration.zero_advance(zero)
     rate = 1000.0 / design["period_ns"]
