@@ -13,7 +13,7 @@ from dataclasses import dataclass
 from pathlib import Path
 from string import Template
 
-from kawcap import kits
+from kawcap import fields, kits
 
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATE = ROOT / "benches" / "ring" / "ring.sp"
@@ -90,76 +90,44 @@ class Measurement:
 
 # SIZING
 
-def _field(data, path):
-    value = data
-    for key in path.split("."):
-        if not isinstance(value, dict) or key not in value:
-            raise VerifyError(f"sizing: {path}: missing field")
-        value = value[key]
-    return value
-
-
-def _number(data, path, positive=True):
-    value = _field(data, path)
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise VerifyError(f"sizing: {path}: {value!r} is not a finite number")
-    if positive and value <= 0:
-        raise VerifyError(f"sizing: {path}: {value!r} must be above zero")
-    if not positive and value == 0:
-        raise VerifyError(f"sizing: {path}: must not be zero")
-    return float(value)
-
-
-def _integer(data, path, least, greatest=None):
-    value = _field(data, path)
-    if isinstance(value, bool) or not isinstance(value, int):
-        raise VerifyError(f"sizing: {path}: {value!r} is not a whole number")
-    if value < least or (greatest is not None and value > greatest):
-        raise VerifyError(f"sizing: {path}: {value} is outside {least} to {greatest}")
-    return value
-
-
 def load_sizing(path, kit_name, corner_names):
-    path = Path(path)
-    if not path.is_file():
-        raise VerifyError(f"no sizing at {path} (kawcap size writes it)")
     try:
-        data = json.loads(path.read_text())
-    except (json.JSONDecodeError, UnicodeDecodeError) as error:
-        raise VerifyError(f"sizing {path} is not valid JSON: {error}") from None
-    if not isinstance(data, dict):
-        raise VerifyError(f"sizing {path} is not a JSON object")
+        return _sizing(fields.load(path), kit_name, corner_names)
+    except fields.FieldError as error:
+        raise VerifyError(str(error)) from None
 
-    if _field(data, "kit") != kit_name:
+
+def _sizing(data, kit_name, corner_names):
+    if fields.field(data, "kit") != kit_name:
         raise VerifyError(f"sizing: kit: {data['kit']!r}, expected {kit_name!r}")
-    bits = _integer(data, "trim.bits", 1)
+    bits = fields.whole(data, "trim.bits", 1)
     if bits != TRIM_BITS:
         raise VerifyError(f"sizing: trim.bits: {bits}, the ring check drives {TRIM_BITS}")
     sizing = {
         "kit": kit_name,
-        "base_units": _integer(data, "trim.base_units", 1),
-        "ibias_ua": _number(data, "bias.ibias_ua"),
+        "base_units": fields.whole(data, "trim.base_units", 1),
+        "ibias_ua": fields.number(data, "bias.ibias_ua", positive=True),
         "replica": {
-            "w": _number(data, "bias.replica.w"),
-            "l": _number(data, "bias.replica.l"),
-            "m": _integer(data, "bias.replica.m", 1),
-            "flavour": _field(data, "bias.replica.flavour"),
+            "w": fields.number(data, "bias.replica.w", positive=True),
+            "l": fields.number(data, "bias.replica.l", positive=True),
+            "m": fields.whole(data, "bias.replica.m", 1),
+            "flavour": fields.field(data, "bias.replica.flavour"),
         },
-        "icm_ua": _number(data, "icm.current_ua"),
+        "icm_ua": fields.number(data, "icm.current_ua", positive=True),
         "corners": {},
     }
 
     for name in corner_names:
         prefix = f"corners.{name}"
         predicted = {
-            "startup_code": _integer(data, f"{prefix}.startup_code", 0, 2 ** TRIM_BITS - 1),
-            "f_icm": _number(data, f"{prefix}.f_icm_mhz"),
-            "rail_icm": _number(data, f"{prefix}.rail_icm_v"),
-            "kvco": _number(data, f"{prefix}.kvco_mhz_per_v", positive=False),
+            "startup_code": fields.whole(data, f"{prefix}.startup_code", 0, 2 ** TRIM_BITS - 1),
+            "f_icm": fields.number(data, f"{prefix}.f_icm_mhz", positive=True),
+            "rail_icm": fields.number(data, f"{prefix}.rail_icm_v", positive=True),
+            "kvco": fields.number(data, f"{prefix}.kvco_mhz_per_v", nonzero=True),
         }
         for code in CODES:
-            predicted[f"f_code{code}"] = _number(data, f"{prefix}.f_code_mhz.{code}")
-            predicted[f"rail_code{code}"] = _number(data, f"{prefix}.rail_code_v.{code}")
+            predicted[f"f_code{code}"] = fields.number(data, f"{prefix}.f_code_mhz.{code}", positive=True)
+            predicted[f"rail_code{code}"] = fields.number(data, f"{prefix}.rail_code_v.{code}", positive=True)
         sizing["corners"][name] = predicted
     return sizing
 

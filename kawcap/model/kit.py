@@ -1,10 +1,8 @@
-import json
-import math
 from dataclasses import dataclass, replace
-from pathlib import Path
 
 import numpy as np
 
+from kawcap import fields
 from kawcap.model.converter import Converter
 
 LFSR_STAGES = 20
@@ -21,31 +19,6 @@ LSB_AGREEMENT = 1e-9
 
 class ModelError(ValueError):
     pass
-
-
-def _get(data, path):
-    value = data
-    for key in path.split("."):
-        if not isinstance(value, dict) or key not in value:
-            raise ModelError(f"sizing: {path}: missing field")
-        value = value[key]
-    return value
-
-
-def _number(data, path, least=None):
-    value = _get(data, path)
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise ModelError(f"sizing: {path}: {value!r} is not a finite number")
-    if least is not None and value < least:
-        raise ModelError(f"sizing: {path}: {value!r} is below {least}")
-    return float(value)
-
-
-def _whole(data, path, least):
-    value = _get(data, path)
-    if isinstance(value, bool) or not isinstance(value, int) or value < least:
-        raise ModelError(f"sizing: {path}: {value!r} is not a whole number of at least {least}")
-    return value
 
 
 @dataclass
@@ -105,60 +78,55 @@ class Kit:
 
     def frequency_curve(self, corner):
         """f against enabled units: the quadratic through the sizing's three codes, with wiring."""
-        points = _get(self.sizing, f"corners.{corner}.with_wiring.f_code_mhz")
+        points = self.sizing["corners"][corner]["with_wiring"]["f_code_mhz"]
         units = [self.units(int(code)) for code in points]
         return np.polynomial.Polynomial.fit(units, [points[code] for code in points], 2)
 
 
 def load(path):
-    path = Path(path)
-    if not path.is_file():
-        raise ModelError(f"no sizing at {path} (kawcap size writes it)")
     try:
-        data = json.loads(path.read_text())
-    except (json.JSONDecodeError, UnicodeDecodeError) as error:
-        raise ModelError(f"sizing {path} is not valid JSON: {error}") from None
-    if not isinstance(data, dict):
-        raise ModelError(f"sizing {path} is not a JSON object")
-    return check(data)
+        return check(fields.load(path))
+    except fields.FieldError as error:
+        raise ModelError(str(error)) from None
 
 
 def check(data):
-    name = _get(data, "kit")
+    """The kit model of a sizing, refused with a FieldError or ModelError that names the field."""
+    name = fields.field(data, "kit")
     if not isinstance(name, str):
         raise ModelError(f"sizing: kit: {name!r} is not a name")
     for field in CONVERTER_FIELDS:
         if field in WHOLE_FIELDS:
-            _whole(data, f"converter.{field}", 0)
+            fields.whole(data, f"converter.{field}", 0)
         else:
-            _number(data, f"converter.{field}")
+            fields.number(data, f"converter.{field}")
     if data["converter"]["stages"] != 7:
         raise ModelError(f"sizing: converter.stages: {data['converter']['stages']}, the decode reads a 7-stage ring")
     if data["converter"]["lfsr_stages"] != LFSR_STAGES:
         raise ModelError(f"sizing: converter.lfsr_stages: {data['converter']['lfsr_stages']}, "
                          f"the model's register has {LFSR_STAGES}")
-    _whole(data, "counter_bits", 0)
-    _whole(data, "trim.bits", 1)
-    _whole(data, "trim.base_units", 1)
-    _number(data, "least_gain", 0)
+    fields.whole(data, "counter_bits", 0)
+    fields.whole(data, "trim.bits", 1)
+    fields.whole(data, "trim.base_units", 1)
+    fields.number(data, "least_gain", positive=True)
     for field in ("c_unit_ff", "c_par_pf", "c_in_pf"):
-        _number(data, f"dac.{field}", 0)
-    corners = _get(data, "corners")
+        fields.number(data, f"dac.{field}", least=0)
+    corners = fields.field(data, "corners")
     if not isinstance(corners, dict) or "tt" not in corners:
         raise ModelError("sizing: corners: no tt corner")
     for corner in corners:
         for field in CORNER_FIELDS:
             if field == "startup_code":
-                _whole(data, f"corners.{corner}.{field}", 0)
+                fields.whole(data, f"corners.{corner}.{field}", 0)
             elif field == "temp":
-                _number(data, f"corners.{corner}.{field}")
+                fields.number(data, f"corners.{corner}.{field}")
             else:
-                _number(data, f"corners.{corner}.{field}", 0)
-        points = _get(data, f"corners.{corner}.with_wiring.f_code_mhz")
+                fields.number(data, f"corners.{corner}.{field}", positive=True)
+        points = fields.field(data, f"corners.{corner}.with_wiring.f_code_mhz")
         if not isinstance(points, dict) or len(points) != 3:
             raise ModelError(f"sizing: corners.{corner}.with_wiring.f_code_mhz: three codes expected")
         for code in points:
             if not code.isdigit():
                 raise ModelError(f"sizing: corners.{corner}.with_wiring.f_code_mhz: code {code!r}")
-            _number(data, f"corners.{corner}.with_wiring.f_code_mhz.{code}", 0)
+            fields.number(data, f"corners.{corner}.with_wiring.f_code_mhz.{code}", positive=True)
     return Kit(name, data)
