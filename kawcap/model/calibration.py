@@ -58,11 +58,11 @@ class Background:
     """The calibration as logic would run it, one conversion at a time.
 
     Each R_n group keeps an exponential average of d2 with a time constant of 2^shift
-    conversions. With subtract set, d2_0 comes from the zero-residue bursts and is taken off
-    d2 first (from the first burst only when refresh is off), and with scale set every d2 is weighted by C_X(d1) / C_DAC, so the averages hold
-    the gain at C_X = C_DAC. Without either it is the 40 nm paper's scheme: d_out =
-    d1 - R_n + d2 / G_D with G_D from the raw averages. gain_guess and d2_0_guess start the
-    averages, gain_guess in the averages' own terms.
+    conversions. With subtract set, d2_0 comes from the zero-residue bursts (the first burst
+    only, when refresh is off) and is taken off d2 first. With scale set, every d2 is weighted
+    by C_X(d1) / C_DAC, so the averages hold the gain at C_X = C_DAC. Without either it is the
+    40 nm paper's scheme: d_out = d1 - R_n + d2 / G_D with G_D from the raw averages.
+    gain_guess and d2_0_guess start the averages, gain_guess in the averages' own terms.
     """
 
     def __init__(self, converter, gain_guess, d2_0_guess, shift=12, subtract=True, scale=True, refresh=True):
@@ -91,7 +91,7 @@ class Background:
             weight = node_x_estimate(self.converter, record.d1) / self.converter.c_dac_pf
         else:
             weight = np.ones(len(record.d1))
-        # Plain lists: the loop runs a million times in some studies
+        # Plain lists, because the centre study runs this loop over 2^18 conversions
         d1, d2, r_n, zero = (record.d1.tolist(), record.d2.tolist(), record.r_n.tolist(), record.zero.tolist())
         weight = weight.tolist()
         out = d_out.tolist()
