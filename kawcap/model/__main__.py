@@ -13,10 +13,9 @@ COMPARATOR_NOISE_MV = 0.5
 
 def bench(args):
     """The figures of the model bench, as signoff reads them."""
-    setup, record = paper.record(seed=args.seed)
+    _, record = paper.record(seed=args.seed)
     figures = paper.figures(record)
-    v_sense, _ = paper.sine(len(record.d1), paper.SAMPLE_RATE_MHZ, paper.SINE_KHZ, paper.SINE_AMPLITUDE, paper.VREF)
-    residuals = [studies.equation_residual(setup, np.full(len(record.d1), paper.C_SENSE_PF), v_sense, args.seed)]
+    residuals = [studies.residual(record)]
     if args.netlist and not args.sizing:
         raise kit.ModelError("--netlist needs --sizing, whose tail it is checked against")
     if args.sizing:

@@ -257,10 +257,15 @@ def centre(kit, corner="tt", seed=SEED):
 # EQUATION (1)
 
 def equation_residual(converter, c_sense_pf, v_sense=None, seed=SEED):
-    """Largest difference between d_out and equation (1), with G_D 25 % above and then 20 % below G_A."""
+    """Convert the capacitors once, with the LFSR dither, and return the equation (1) residual."""
     count = len(c_sense_pf)
-    record = _checked(run(converter, c_sense_pf, v_sense=v_sense, dither=lfsr.bits(count), seed=seed),
-                      "equation (1)")
+    record = run(converter, c_sense_pf, v_sense=v_sense, dither=lfsr.bits(count), seed=seed)
+    return residual(record)
+
+
+def residual(record):
+    """Largest difference between d_out and equation (1) over a record, G_D 25 % above and 20 % below G_A."""
+    _checked(record, "equation (1)")
     worst = 0.0
     for ratio in (1.25, 0.8):
         g_d = ratio * float(np.median(record.g_a))
