@@ -11,6 +11,7 @@ from kawcap import cells, kits
 from kawcap.layout.draw import LayoutError, Rules
 from kawcap.layout.gds import write_cells
 from kawcap.layout.mos import Mos, Slot
+from kawcap.layout.router import Channel, Pin
 from kawcap.layout.template import Template
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -201,3 +202,64 @@ def test_short_gate_is_refused_before_drawing(tmp_path):
     with pytest.raises(cells.SizeError, match=r"cells\.tail_unit\.switch\.l = 0\.145 um is below the kit minimum "
                                               r"of 0\.15 um"):
         cells.check(data)
+
+
+# CHANNEL
+
+def channel(rules, nets):
+    """A channel of nfet pins at x um for each net."""
+    pins = [Pin(net, rules.nm(x), db.Box()) for net, xs in nets.items() for x in xs]
+    return Channel(rules, "probe", pins, [])
+
+
+@pytest.mark.parametrize("first, second", [("A", "B"), ("B", "A")])
+def test_disjoint_nets_share_a_track(first, second):
+    # pads reach 0.16 um past their vias and met2 keeps 0.14 um between them
+    rules = Rules(LAYOUT)
+    assert channel(rules, {first: [0, 1], second: [1.46, 2]}).rows == [[first, second]]
+    assert len(channel(rules, {first: [0, 1], second: [1.455, 2]}).rows) == 2
+
+
+@pytest.mark.parametrize("first, second", [("A", "B"), ("B", "A")])
+def test_overlapping_nets_take_two_tracks(first, second):
+    rules = Rules(LAYOUT)
+    assert sorted(map(sorted, channel(rules, {first: [0, 1.5], second: [0.5, 2]}).rows)) == [["A"], ["B"]]
+    assert sorted(map(sorted, channel(rules, {first: [0, 3], second: [1, 2]}).rows)) == [["A"], ["B"]]
+
+
+def test_through_net_keeps_a_track_of_its_own():
+    rules = Rules(LAYOUT)
+    pins = [Pin(net, rules.nm(x), db.Box()) for net, x in (("A", 0), ("A", 1), ("B", 3), ("B", 4))]
+    assert Channel(rules, "probe", pins, [], through=["B"]).rows == [["B"], ["A"]]
+
+
+def pairs(rules, count):
+    """Short nets M and N in every pair of slots, under one long gate net L."""
+    slots = []
+    for index in range(count):
+        a = Mos(f"ma{index}", "n", rules.nm(0.42), rules.nm(0.15), "VSS", "L", f"M{index}")
+        b = Mos(f"mb{index}", "n", rules.nm(0.42), rules.nm(0.15), "VSS", f"M{index}", f"N{index}")
+        c = Mos(f"mc{index}", "p", rules.nm(0.84), rules.nm(0.5), "VDD", f"N{index}", "VDD")
+        slots += [Slot(n=a), Slot(b, c)]
+    return Template(rules, "probe", slots, ["VDD", "VSS", "L"])
+
+
+def test_short_nets_share_tracks_in_a_row():
+    rules = Rules(LAYOUT)
+    template = pairs(rules, 6)
+    canvas = template.draw()
+    # each M wire ends under the pfet gate of its N
+    assert template.channel.rows == [["L"], [f"M{index}" for index in range(6)], [f"N{index}" for index in range(6)]]
+    tracks = db.Region(canvas.cell.shapes(canvas.layer(LAYOUT["layers"]["met2"])))
+    assert tracks.merged().count() == 13
+    assert tracks.space_check(rules.space("met2")).is_empty()
+
+
+def test_crossed_wires_are_refused():
+    rules = Rules(LAYOUT)
+    size = rules.nm(0.42), rules.nm(0.15)
+    slots = [Slot(Mos("mn1", "n", *size, "VSS", "X", "A"), Mos("mp1", "p", *size, "VDD", "X", "B")),
+             Slot(Mos("mn2", "n", *size, "VSS", "Y", "B"), Mos("mp2", "p", *size, "VDD", "Y", "A"))]
+    with pytest.raises(LayoutError, match="cannot order the tracks of A and B"):
+        Template(rules, "probe", slots, ["A", "B"]).draw()
+

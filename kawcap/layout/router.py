@@ -26,42 +26,83 @@ def span(rules, xs, width, through):
 
 class Channel:
     """Horizontal tracks between the nfet row (below) and the pfet row (above). A net gets a track when it
-    has more than one pin, or when it runs through the cell."""
+    has more than one pin, runs through the cell or takes a landing from above. Nets far enough apart
+    share a track, and a through net has a track of its own."""
 
-    def __init__(self, rules, name, lower, upper, through=()):
+    def __init__(self, rules, name, lower, upper, through=(), landings=()):
         self.rules = rules
         self.name = name
         self.lower = {pin.x: pin for pin in lower}
         self.upper = {pin.x: pin for pin in upper}
         self.through = set(through)
 
-        self.places, lean = {}, {}
-        for x in sorted(set(self.lower) | set(self.upper)):
-            low, high = (pins[x].net if x in pins else None for pins in (self.lower, self.upper))
-            for net in {low, high} - {None}:
-                self.places.setdefault(net, []).append(x)
-                lean[net] = lean.get(net, 0) + (net == low) - (net == high)
-        # Nets wired mostly from the nfets take the lower tracks, to keep the wires short.
-        nets = [net for net in sorted(self.places, key=lambda net: (-lean[net], self.places[net][0], net))
-                if len(self.places[net]) > 1 or net in self.through]
-        below = [(self.lower[x].net, self.upper[x].net) for x in self.lower if x in self.upper
-                 and self.lower[x].net != self.upper[x].net
-                 and self.lower[x].net in nets and self.upper[x].net in nets]
-        self.nets = self.order(nets, below)
+        # SITES
+        # Each via on a track, with the half length of its pad along the track.
+        pad = rules.via_pad(rules.horizontal)[1]
+        self.sites = {}
+        for pins in (self.lower, self.upper):
+            for x, pin in pins.items():
+                self.sites.setdefault(pin.net, {})[x] = pad
+        landed = set()
+        for net, x, half in landings:
+            sites = self.sites.setdefault(net, {})
+            sites[x] = max(sites.get(x, 0), half)
+            landed.add(net)
 
-    def order(self, nets, below):
-        """Tracks from the bottom up, so that each nfet's wire ends below any pfet wire over it."""
-        waiting = {net: {low for low, high in below if high == net and low != net} for net in nets}
-        placed = []
+        nets = sorted(net for net, sites in self.sites.items()
+                      if len(sites) > 1 or net in self.through or net in landed)
+        below = {(self.lower[x].net, self.upper[x].net) for x in self.lower if x in self.upper
+                 and self.lower[x].net != self.upper[x].net
+                 and self.lower[x].net in nets and self.upper[x].net in nets}
+        self.rows = self.assign(nets, below)
+
+    def span(self, net, width=None):
+        if net in self.through and width is not None:
+            return 0, width
+        sites = self.sites[net]
+        return min(x - half for x, half in sites.items()), max(x + half for x, half in sites.items())
+
+    def assign(self, nets, below):
+        """Tracks from the bottom up, each filled from the left with nets whose spans leave a metal space
+        between them. A net waits until every net whose nfet wire must end under its pfet wire has a
+        lower track."""
+        under = {net: {low for low, high in below if high == net} for net in nets}
+        space = self.rules.space(self.rules.horizontal)
+        waiting = sorted(nets, key=lambda net: (self.span(net), net))
+        rows, done = [], set()
         while waiting:
-            ready = [net for net in nets if net in waiting and not waiting[net]]
+            ready = [net for net in waiting if under[net] <= done]
             if not ready:
-                raise LayoutError(f"{self.name}: the channel cannot order the tracks of {sorted(waiting)}")
-            placed.append(ready[0])
-            del waiting[ready[0]]
-            for others in waiting.values():
-                others.discard(ready[0])
-        return placed
+                names = " and ".join(self.cycle(waiting, under, done))
+                raise LayoutError(f"{self.name}: the channel cannot order the tracks of {names}, "
+                                  "since each has a pfet wire over the nfet wire of another")
+            through = [net for net in ready if net in self.through]
+            if through:
+                row = through[:1]
+            else:
+                row, end = [], None
+                for net in ready:
+                    low, high = self.span(net)
+                    if end is None or low - end >= space:
+                        row.append(net)
+                        end = high
+            rows.append(row)
+            done.update(row)
+            waiting = [net for net in waiting if net not in done]
+        return rows
+
+    @staticmethod
+    def cycle(waiting, under, done):
+        """Nets of one loop among those that wait on each other."""
+        net, path = waiting[0], []
+        while net not in path:
+            path.append(net)
+            net = min(under[net] - done)
+        return sorted(path[path.index(net):])
+
+    @property
+    def nets(self):
+        return [net for row in self.rows for net in row]
 
     def tracks(self, floor):
         """Track centres from the lowest metal a track may touch upward."""
@@ -69,7 +110,7 @@ class Channel:
         along = rules.via_pad(rules.vertical)[1]
         step = 2 * along + rules.space(rules.vertical)
         first = floor + rules.space(rules.vertical) + along
-        return {net: first + index * step for index, net in enumerate(self.nets)}
+        return {net: first + index * step for index, row in enumerate(self.rows) for net in row}
 
     def wire(self, sheet, flip, centres, width):
         """Vertical wires from every pin to its track, and the tracks.
@@ -98,6 +139,6 @@ class Channel:
                     sheet.rect(vertical, x - across, centres[upper.net] - along, x + across, upper_box.top)
                     via(rules, sheet, x, centres[upper.net])
         for net, centre in centres.items():
-            low, high = span(rules, self.places[net], width, net in self.through)
+            low, high = self.span(net, width)
             tracks[net] = track(rules, sheet, low, high, centre)
         return tracks, {net: (vertical, box) for net, box in wires.items()}

@@ -220,6 +220,7 @@ class Template:
 
         # TRACKS
         channel = Channel(rules, self.name, bottom.pins, top.pins, self.through)
+        self.channel = channel
         centres = channel.tracks(bottom.sheet.top(vertical, 0))
         along = rules.via_pad(vertical)[1]
 
