@@ -263,3 +263,59 @@ def test_crossed_wires_are_refused():
     with pytest.raises(LayoutError, match="cannot order the tracks of A and B"):
         Template(rules, "probe", slots, ["A", "B"]).draw()
 
+
+# MIM CAPACITORS
+
+def mim_cell(rules, capacitors, ports=("VDD", "VSS", "IN", "A", "B")):
+    n = Mos("mn", "n", rules.nm(0.42), rules.nm(0.15), "VSS", "IN", "A")
+    p = Mos("mp", "p", rules.nm(0.84), rules.nm(0.15), "VDD", "IN", "A")
+    load = Mos("mc", "p", rules.nm(1.0), rules.nm(1.0), "VDD", "B", "VDD")  # a MOS capacitor on the rail
+    pass_gate = Mos("mb", "n", rules.nm(0.42), rules.nm(0.15), "VSS", "A", "B")
+    template = Template(rules, "probe", [Slot(n, p), Slot(p=load), Slot(n=pass_gate)], list(ports),
+                        capacitors=capacitors)
+    canvas = template.draw()
+    layers = {name: db.Region(canvas.cell.shapes(canvas.layer(LAYOUT["layers"][name]))).merged()
+              for name in ("met2", "via2", "met3", "via3", "met4", "capm")}
+    labels = {shape.text.string: shape.text.trans.disp
+              for shape in canvas.cell.shapes(canvas.layer(LAYOUT["labels"]["met2"])).each() if shape.is_text()}
+    return template, layers, labels
+
+
+def track_of(layers, labels, net):
+    point = labels[net]
+    return layers["met2"].interacting(db.Region(db.Box(point, point).enlarged(1, 1)))
+
+
+def plates(layers):
+    """The bottom plate's vias down, and the top plate's, through its strap and island."""
+    bottom = layers["met3"].interacting(layers["capm"])
+    strap = layers["met4"].interacting(layers["via3"] & layers["capm"])
+    island = layers["met3"].interacting(layers["via3"].interacting(strap)) - bottom
+    return layers["via2"].interacting(bottom), layers["via2"].interacting(island)
+
+
+def test_mim_is_drawn_at_its_size_on_its_tracks():
+    rules = Rules(LAYOUT)
+    template, layers, labels = mim_cell(rules, [("c1", "A", "B", 5.0, 8.0)])
+    assert [(box.width(), box.height()) for box in (each.bbox() for each in layers["capm"].each())] == [(5000, 8000)]
+    bottom, top = plates(layers)
+    assert bottom.count() == 1 and top.count() == 1
+    assert track_of(layers, labels, "B").interacting(bottom).count() == 1
+    assert track_of(layers, labels, "A").interacting(top).count() == 1
+    assert track_of(layers, labels, "A").interacting(bottom).is_empty()
+    assert track_of(layers, labels, "B").interacting(top).is_empty()
+    assert (layers["capm"] - layers["met3"]).is_empty()
+
+
+def test_mim_plate_on_a_net_without_pins_gets_a_track():
+    rules = Rules(LAYOUT)
+    template, layers, labels = mim_cell(rules, [("c1", "X", "B", 2.0, 2.0)], ports=("VDD", "VSS", "IN", "X"))
+    assert "X" in template.channel.nets
+    _, top = plates(layers)
+    assert track_of(layers, labels, "X").interacting(top).count() == 1
+
+
+def test_mim_on_a_rail_is_refused():
+    rules = Rules(LAYOUT)
+    with pytest.raises(LayoutError, match="the capacitor c1 needs VSS on a channel track"):
+        mim_cell(rules, [("c1", "A", "VSS", 2.0, 2.0)])

@@ -18,13 +18,18 @@ LAYOUT = {
         "met1": (68, 20),
         "via1": (68, 44),
         "met2": (69, 20),
+        "via2": (69, 44),
+        "met3": (70, 20),
+        "via3": (70, 44),
+        "met4": (71, 20),
+        "capm": (89, 44),
         "hvtp": (78, 44),
         "nsdm": (93, 44),
         "psdm": (94, 20),
         "npc": (95, 20),
     },
-    "labels": {"li": (67, 5), "met1": (68, 5), "met2": (69, 5)},
-    "pins": {"li": (67, 16), "met1": (68, 16), "met2": (69, 16)},
+    "labels": {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)},
+    "pins": {"li": (67, 16), "met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16)},
 
     # STACK
     # Cuts from diffusion or poly up to the vertical routing metal, then the via to the horizontal one.
@@ -34,6 +39,15 @@ LAYOUT = {
     "horizontal": "met2",
     "via": "via1",
     "gate_cut": "npc",  # drawn around every poly contact
+
+    # MIM CAPACITOR
+    # The bottom plate drops to the horizontal metal through down. The top plate rises through up to
+    # strap, and comes back down beside the bottom plate on a piece of plate metal.
+    "mim": {
+        "plate": "met3", "top": "capm", "up": "via3", "strap": "met4", "down": "via2",
+        "plate_space": 1.2,  # capm.2b, bottom plate to any other met3; Magic keeps that 1.34 um from capm
+        "down_space": 0.14,  # capm.8 as Magic checks it, capm to via2
+    },
 
     # DEVICES
     "mos": {
@@ -47,14 +61,15 @@ LAYOUT = {
     "width": {
         "diff": 0.15, "tap": 0.15, "poly": 0.15, "li": 0.17, "met1": 0.14, "met2": 0.14,
         "nwell": 0.84, "nsdm": 0.38, "psdm": 0.38, "npc": 0.27, "hvtp": 0.38,
+        "met3": 0.3, "met4": 0.3, "capm": 1.0,
     },
     "space": {
         "diff": 0.27, "tap": 0.27, "poly": 0.21, "licon": 0.17, "li": 0.17, "mcon": 0.19,
         "met1": 0.14, "via1": 0.17, "met2": 0.14, "nwell": 1.27, "nsdm": 0.38, "psdm": 0.38, "npc": 0.27,
-        "hvtp": 0.38,
+        "hvtp": 0.38, "via2": 0.2, "met3": 0.3, "via3": 0.2, "met4": 0.3, "capm": 0.84,
     },
-    "area": {"li": 0.0561, "met1": 0.083, "met2": 0.0676},
-    "cut": {"licon": 0.17, "mcon": 0.17, "via1": 0.15},
+    "area": {"li": 0.0561, "met1": 0.083, "met2": 0.0676, "met3": 0.24, "met4": 0.24},
+    "cut": {"licon": 0.17, "mcon": 0.17, "via1": 0.15, "via2": 0.2, "via3": 0.2},
     # Enclosure of a cut: (on every side, on two opposite sides)
     "enclosure": {
         "diff.licon": (0.04, 0.06),
@@ -65,6 +80,12 @@ LAYOUT = {
         "met1.mcon": (0.03, 0.06),
         "met1.via1": (0.055, 0.085),
         "met2.via1": (0.055, 0.085),
+        "met2.via2": (0.04, 0.085),
+        "met3.via2": (0.065, 0.065),
+        "met3.via3": (0.06, 0.09),
+        "met4.via3": (0.065, 0.065),
+        "met3.capm": (0.14, 0.14),  # capm.3
+        "capm.via3": (0.14, 0.14),  # capm.4
         "npc.licon": (0.1, 0.1),
     },
     # Enclosure of a marked device's diffusion (hvtp.3). Magic also keeps an hvt channel 0.36 um from any

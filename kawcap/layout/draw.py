@@ -58,10 +58,11 @@ class Rules:
     def via(self):
         return self.kit["via"]
 
-    def via_pad(self, metal):
-        """Half sizes (across the wire, along it) of a metal landing on the via."""
-        half = self.cut(self.via) // 2
-        side, end = self.enclosure(metal, self.via)
+    def via_pad(self, metal, cut=None):
+        """Half sizes (across the wire, along it) of a metal landing on the via, or on cut."""
+        cut = cut or self.via
+        half = self.cut(cut) // 2
+        side, end = self.enclosure(metal, cut)
         return half + side, half + end
 
     @property

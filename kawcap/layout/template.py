@@ -4,6 +4,7 @@ import klayout.db as db
 
 from kawcap.layout.draw import LayoutError, Sheet, contact, via
 from kawcap.layout.gds import Canvas
+from kawcap.layout.mim import Mim, Plates
 from kawcap.layout.mos import columns
 from kawcap.layout.router import Channel, Pin, span, track
 
@@ -17,9 +18,11 @@ class Row:
 
 class Template:
     """Nfets on a VSS rail at the bottom, pfets under a VDD rail at the top, and a routing channel between.
-    Nets in outer get their track between a row and its rail, and nets in through run the full width."""
+    Nets in outer get their track between a row and its rail, and nets in through run the full width.
+    Capacitors are MIMs over the cell, each (name, top net, bottom net, width um, length um), with both
+    plates wired down to channel tracks."""
 
-    def __init__(self, rules, name, slots, ports, outer=None, through=(), rails=None):
+    def __init__(self, rules, name, slots, ports, outer=None, through=(), rails=None, capacitors=()):
         self.rules = rules
         self.kit = rules.kit
         self.name = name
@@ -28,6 +31,7 @@ class Template:
         self.outer = {"n": [], "p": [], **(outer or {})}
         self.through = set(through)
         self.rail = rails or {"n": "VSS", "p": "VDD"}
+        self.capacitors = list(capacitors)
 
     def inner(self, kind, net):
         return net != self.rail[kind] and net not in self.outer[kind]
@@ -55,6 +59,52 @@ class Template:
             self.origins.append(origin)
             x = origin + place.right + place.reach + rules.space("diff")
         self.width = x - rules.space("diff") + self.edge
+
+        # CAPACITORS
+        self.mims = [self.mim(*capacitor) for capacitor in self.capacitors]
+        if self.mims:
+            self.plates = Plates(rules)
+            need = (2 * self.plates.margin + sum(self.plates.size(mim) for mim in self.mims)
+                    + (len(self.mims) - 1) * self.plates.spacing())
+            self.width = max(self.width, rules.up(need))
+
+    def mim(self, name, top, bottom, w, l):
+        rules = self.rules
+        drawn = rules.nm(w), rules.nm(l)
+        if any(size % rules.grid or size < rules.width(self.kit["mim"]["top"]) for size in drawn):
+            raise LayoutError(f"{self.name}: the capacitor {name} is {w:g} x {l:g} um, which is off the "
+                                  f"{self.kit['grid']:g} um grid or under the minimum width of its plate")
+        if top == bottom:
+            raise LayoutError(f"{self.name}: the capacitor {name} has both plates on {top}")
+        for net in (top, bottom):
+            if net in self.rail.values() or net in self.outer["n"] + self.outer["p"]:
+                raise LayoutError(f"{self.name}: the capacitor {name} needs {net} on a channel track, "
+                                  "but it is wired beside a row")
+        return Mim(name, top, bottom, *drawn)
+
+    def spread(self, pins):
+        """Left edges of the top plates, each centred on the pins of its nets where the others leave room."""
+        rules, plates = self.rules, self.plates
+        places = {}
+        for pin in pins:
+            places.setdefault(pin.net, []).append(pin.x)
+        wanted = []
+        for mim in self.mims:
+            near = sorted(places.get(mim.bottom, []) + places.get(mim.top, []))
+            centre = near[len(near) // 2] if near else 0
+            wanted.append(rules.down(centre - plates.size(mim) // 2))
+        order = sorted(range(len(self.mims)), key=lambda index: wanted[index])
+
+        # LEFT TO RIGHT, THEN BACK INSIDE THE CELL
+        starts, edge = {}, plates.margin
+        for index in order:
+            starts[index] = max(wanted[index], edge)
+            edge = starts[index] + plates.size(self.mims[index]) + plates.spacing()
+        edge = self.width - plates.margin
+        for index in reversed(order):
+            starts[index] = min(starts[index], edge - plates.size(self.mims[index]))
+            edge = starts[index] - plates.spacing()
+        return [starts[index] + plates.reach for index in range(len(self.mims))]
 
     def devices(self, kind):
         for slot, place, origin in zip(self.slots, self.columns, self.origins):
@@ -219,7 +269,9 @@ class Template:
         bottom, top = self.row("n"), self.row("p")
 
         # TRACKS
-        channel = Channel(rules, self.name, bottom.pins, top.pins, self.through)
+        lefts = self.spread(bottom.pins + top.pins) if self.mims else []
+        landings = [landing for mim, left in zip(self.mims, lefts) for landing in self.plates.landings(mim, left)]
+        channel = Channel(rules, self.name, bottom.pins, top.pins, self.through, landings)
         self.channel = channel
         centres = channel.tracks(bottom.sheet.top(vertical, 0))
         along = rules.via_pad(vertical)[1]
@@ -236,6 +288,7 @@ class Template:
         height = [bottom.sheet.top(low, 0) + space + top.sheet.top(high, 0) for low, high, space in gaps]
         if centres:
             height.append(max(centres.values()) + along + rules.space(vertical) + top.sheet.top(vertical))
+        height += [mim.l + 2 * (self.plates.margin + self.plates.enclosure) for mim in self.mims]
         height = rules.up(max(height))
         flip = db.Trans(db.Trans.M0, db.Vector(0, height))
 
@@ -250,6 +303,12 @@ class Template:
         ports.update(tracks)
         for net, port in wires.items():
             ports.setdefault(net, port)
+
+        # CAPACITORS
+        for mim, left in zip(self.mims, lefts):
+            low, high = centres[mim.bottom], centres[mim.top]
+            floor = self.plates.floor(mim, 0, height, low, high)
+            self.plates.draw(sheet, mim, left, floor, low, high)
 
         # OUTPUT
         canvas = Canvas(rules, self.name)
