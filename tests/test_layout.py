@@ -101,8 +101,8 @@ def test_neighbouring_hvt_switches_share_one_marker(tmp_path):
     path = write_cells(sizing(tail_unit__units=4), tmp_path)["tail_unit"][0]
     layout, cell = read(path, "tail_unit")
     marker = region(layout, cell, "hvtp")
-    # units are drawn src0 sw0 | sw1 src1 | src2 sw2 | sw3 src3
-    assert marker.count() == 2
+    # units are drawn src0 src1 src2 src3 | sw0 sw1 sw2 sw3
+    assert marker.count() == 1
     assert marker.width_check(380).is_empty()
     assert marker.space_check(380).is_empty()
     switches = [each for each in gates(layout, cell).each() if each.bbox().width() == 500]
@@ -319,3 +319,75 @@ def test_mim_on_a_rail_is_refused():
     rules = Rules(LAYOUT)
     with pytest.raises(LayoutError, match="the capacitor c1 needs VSS on a channel track"):
         mim_cell(rules, [("c1", "A", "VSS", 2.0, 2.0)])
+
+
+def test_mim_bottom_plate_lands_on_the_pfet_rail():
+    rules = Rules(LAYOUT)
+    template, layers, _ = mim_cell(rules, [("c1", "B", "VDD", 4.0, 3.0)])
+    bottom, _ = plates(layers)
+    assert bottom.count() == 1
+    # the via down sits on the VDD rail
+    height = template.height
+    centre = next(bottom.each()).bbox().center().y
+    assert height - rules.nm(LAYOUT["rail_width"]) <= centre <= height
+    with pytest.raises(LayoutError, match="the capacitor c1 needs VDD on a channel track"):
+        mim_cell(rules, [("c1", "VDD", "B", 4.0, 3.0)])
+
+
+# EDGES AND JOINS
+
+def halves(rules, left_edges, right_edges, through=()):
+    """Two rows that share nets J and K: an inverter pair on each side."""
+    size = rules.nm(0.42), rules.nm(0.15)
+    left = [Slot(Mos("mn1", "n", *size, "VSS", "IN", "J"), Mos("mp1", "p", *size, "VDD", "IN", "J")),
+            Slot(Mos("mn2", "n", *size, "VSS", "J", "K"), Mos("mp2", "p", *size, "VDD", "J", "K"))]
+    right = [Slot(Mos("mn3", "n", *size, "VSS", "K", "OUT"), Mos("mp3", "p", *size, "VDD", "K", "OUT")),
+             Slot(Mos("mn4", "n", *size, "VSS", "J", "Z"), Mos("mp4", "p", *size, "VDD", "J", "Z"))]
+    return (Template(rules, "probe", left, [], through=through, edges=left_edges),
+            Template(rules, "probe", right, [], through=through, edges=right_edges))
+
+
+@pytest.mark.parametrize("edge, ends", [("left", (0, None)), ("right", (None, "width"))])
+def test_edge_net_runs_on_to_its_edge_only(edge, ends):
+    rules = Rules(LAYOUT)
+    left, _ = halves(rules, {"J": edge}, {})
+    _, ports = left.assemble()
+    box = ports["J"][1]
+    low, high = ends
+    if low is not None:
+        assert box.left == low and box.right < left.width
+    else:
+        assert box.right == left.width and box.left > 0
+
+
+def test_joined_halves_carry_their_nets_across():
+    from kawcap.layout.join import Joined
+
+    rules = Rules(LAYOUT)
+    left, right = halves(rules, {"J": "right", "K": "right"}, {"J": "left"}, through=["K"])
+    canvas = Joined(rules, "probe", left, right, ["J", "K"], ["VDD", "VSS", "IN", "OUT", "Z"]).draw()
+    met1 = db.Region(canvas.cell.shapes(canvas.layer(LAYOUT["layers"]["met1"])))
+    met2 = db.Region(canvas.cell.shapes(canvas.layer(LAYOUT["layers"]["met2"])))
+    assert met1.space_check(rules.space("met1")).is_empty()
+    assert met2.space_check(rules.space("met2")).is_empty()
+    # the rails are one piece each across the gap
+    rails = met1.merged().interacting(db.Region(db.Box(0, 0, canvas.cell.bbox().right, 1)))
+    assert rails.count() == 1
+
+
+def test_join_of_a_net_that_stops_short_fails():
+    from kawcap.layout.join import Joined
+
+    rules = Rules(LAYOUT)
+    left, right = halves(rules, {"J": "right"}, {"J": "left", "K": "left"})
+    with pytest.raises(LayoutError, match="the track of K does not reach the left cell's inner edge"):
+        Joined(rules, "probe", left, right, ["J", "K"], ["VDD"]).draw()
+
+
+def test_join_whose_stubs_cross_in_every_order_is_refused():
+    from kawcap.layout.join import Joined
+
+    rules = Rules(LAYOUT)
+    left, right = halves(rules, {"J": "right", "K": "right"}, {"J": "left", "K": "left"})
+    with pytest.raises(LayoutError, match="the stubs of J, K cross in every order"):
+        Joined(rules, "probe", left, right, ["J", "K"], ["VDD"]).draw()

@@ -32,6 +32,18 @@ class Canvas:
         self.layout.write(str(path), options)
 
 
+def finish(rules, name, sheet, ports, wanted):
+    """A cell of sheet's shapes with every wanted port labelled on its metal."""
+    canvas = Canvas(rules, name)
+    canvas.draw(sheet)
+    for port in wanted:
+        if port not in ports:
+            raise LayoutError(f"{name}: the port {port} has no metal")
+        metal, box = ports[port]
+        canvas.label(metal, port, box)
+    return canvas
+
+
 def write_cells(sizing, outdir):
     """Draw every laid-out cell of a checked sizing, then write OUTDIR/CELL.gds for each.
     Returns {cell: (path, width, height)} in um."""
@@ -41,7 +53,7 @@ def write_cells(sizing, outdir):
     if kit.layout is None:
         raise LayoutError(f"{kit.name} has no layout rules yet, so its layouts are not drawn")
     rules = Rules(kit.layout)
-    canvases = {name: cells.CELLS[name].plan(rules, sizing).draw() for name in cells.laid_out()}
+    canvases = {name: cells.CELLS[name].plan(rules, sizing).draw() for name in cells.laid_out(kit.name)}
 
     outdir.mkdir(parents=True, exist_ok=True)
     written = {}

@@ -18,10 +18,14 @@ def track(rules, sheet, low, high, centre):
     return rules.horizontal, sheet.rect(rules.horizontal, low, centre - across, high, centre + across)
 
 
-def span(rules, xs, width, through):
-    """Ends of a track through the vias at xs, or across the whole cell for a through net."""
+def span(rules, xs, width, through, edge=None):
+    """Ends of a track through the vias at xs, or across the whole cell for a through net. A net with an
+    edge ("left" or "right") runs on to that edge of the cell."""
     along = rules.via_pad(rules.horizontal)[1]
-    return (0, width) if through else (min(xs) - along, max(xs) + along)
+    if through:
+        return 0, width
+    low, high = min(xs) - along, max(xs) + along
+    return {"left": (0, high), "right": (low, width)}.get(edge, (low, high))
 
 
 class Channel:
@@ -29,12 +33,14 @@ class Channel:
     has more than one pin, runs through the cell or takes a landing from above. Nets far enough apart
     share a track, and a through net has a track of its own."""
 
-    def __init__(self, rules, name, lower, upper, through=(), landings=()):
+    def __init__(self, rules, name, lower, upper, through=(), landings=(), edges=None, width=None):
         self.rules = rules
         self.name = name
         self.lower = {pin.x: pin for pin in lower}
         self.upper = {pin.x: pin for pin in upper}
         self.through = set(through)
+        self.edges = edges or {}
+        self.width = width
 
         # SITES
         # Each via on a track, with the half length of its pad along the track.
@@ -50,7 +56,7 @@ class Channel:
             landed.add(net)
 
         nets = sorted(net for net, sites in self.sites.items()
-                      if len(sites) > 1 or net in self.through or net in landed)
+                      if len(sites) > 1 or net in self.through or net in landed or net in self.edges)
         below = {(self.lower[x].net, self.upper[x].net) for x in self.lower if x in self.upper
                  and self.lower[x].net != self.upper[x].net
                  and self.lower[x].net in nets and self.upper[x].net in nets}
@@ -60,7 +66,13 @@ class Channel:
         if net in self.through and width is not None:
             return 0, width
         sites = self.sites[net]
-        return min(x - half for x, half in sites.items()), max(x + half for x, half in sites.items())
+        low, high = min(x - half for x, half in sites.items()), max(x + half for x, half in sites.items())
+        edge = self.edges.get(net)
+        if edge == "left":
+            return 0, high
+        if edge == "right":
+            return low, self.width
+        return low, high
 
     def assign(self, nets, below):
         """Tracks from the bottom up, each filled from the left with nets whose spans leave a metal space

@@ -3,7 +3,7 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from kawcap.layout.draw import LayoutError, Sheet, contact, via
-from kawcap.layout.gds import Canvas
+from kawcap.layout.gds import finish
 from kawcap.layout.mim import Mim, Plates
 from kawcap.layout.mos import columns
 from kawcap.layout.router import Channel, Pin, span, track
@@ -22,7 +22,7 @@ class Template:
     Capacitors are MIMs over the cell, each (name, top net, bottom net, width um, length um), with both
     plates wired down to channel tracks."""
 
-    def __init__(self, rules, name, slots, ports, outer=None, through=(), rails=None, capacitors=()):
+    def __init__(self, rules, name, slots, ports, outer=None, through=(), rails=None, capacitors=(), edges=None):
         self.rules = rules
         self.kit = rules.kit
         self.name = name
@@ -30,6 +30,7 @@ class Template:
         self.ports = ports
         self.outer = {"n": [], "p": [], **(outer or {})}
         self.through = set(through)
+        self.edges = dict(edges or {})  # net: the edge, "left" or "right", that its track runs on to
         self.rail = rails or {"n": "VSS", "p": "VDD"}
         self.capacitors = list(capacitors)
 
@@ -77,23 +78,28 @@ class Template:
         if top == bottom:
             raise LayoutError(f"{self.name}: the capacitor {name} has both plates on {top}")
         for net in (top, bottom):
+            if net == bottom == self.rail["p"]:
+                continue  # the bottom plate lands on the pfet rail itself
             if net in self.rail.values() or net in self.outer["n"] + self.outer["p"]:
                 raise LayoutError(f"{self.name}: the capacitor {name} needs {net} on a channel track, "
                                   "but it is wired beside a row")
         return Mim(name, top, bottom, *drawn)
 
     def spread(self, pins):
-        """Left edges of the top plates, each centred on the pins of its nets where the others leave room."""
+        """Left edges of the top plates, each centred on the pins of its bottom plate's net (of its top
+        plate's where the bottom one has none) where the others leave room. The bottom plate faces the
+        wiring below, so it lies over its own devices rather than over another net's track."""
         rules, plates = self.rules, self.plates
         places = {}
         for pin in pins:
             places.setdefault(pin.net, []).append(pin.x)
         wanted = []
         for mim in self.mims:
-            near = sorted(places.get(mim.bottom, []) + places.get(mim.top, []))
+            near = sorted(places.get(mim.bottom) or places.get(mim.top, []))
             centre = near[len(near) // 2] if near else 0
             wanted.append(rules.down(centre - plates.size(mim) // 2))
-        order = sorted(range(len(self.mims)), key=lambda index: wanted[index])
+        # by the centres wanted, so that a long capacitor does not push a short one off its nets
+        order = sorted(range(len(self.mims)), key=lambda index: wanted[index] + plates.size(self.mims[index]) // 2)
 
         # LEFT TO RIGHT, THEN BACK INSIDE THE CELL
         starts, edge = {}, plates.margin
@@ -232,7 +238,7 @@ class Template:
                 via(rules, sheet, x, centres[net])
                 tracks.setdefault(net, []).append(x)
         for net, xs in tracks.items():
-            low, high = span(rules, xs, width, net in self.through)
+            low, high = span(rules, xs, width, net in self.through, self.edges.get(net))
             ports[net] = track(rules, sheet, low, high, centres[net])
 
         pins = [Pin(net, x, box) for device, net, x, box in columns_drawn if self.inner(kind, net)]
@@ -263,6 +269,11 @@ class Template:
     # ASSEMBLY
 
     def draw(self):
+        sheet, ports = self.assemble()
+        return finish(self.rules, self.name, sheet, ports, self.ports)
+
+    def assemble(self):
+        """The cell's shapes and one (metal, box) of every net that has metal, with the cell's height."""
         rules, kit = self.rules, self.kit
         vertical = rules.vertical
         self.place()
@@ -270,8 +281,9 @@ class Template:
 
         # TRACKS
         lefts = self.spread(bottom.pins + top.pins) if self.mims else []
-        landings = [landing for mim, left in zip(self.mims, lefts) for landing in self.plates.landings(mim, left)]
-        channel = Channel(rules, self.name, bottom.pins, top.pins, self.through, landings)
+        landings = [landing for mim, left in zip(self.mims, lefts) for landing in self.plates.landings(mim, left)
+                    if landing[0] != self.rail["p"]]
+        channel = Channel(rules, self.name, bottom.pins, top.pins, self.through, landings, self.edges, self.width)
         self.channel = channel
         centres = channel.tracks(bottom.sheet.top(vertical, 0))
         along = rules.via_pad(vertical)[1]
@@ -305,17 +317,13 @@ class Template:
             ports.setdefault(net, port)
 
         # CAPACITORS
+        rail = height - rules.nm(kit["rail_width"]) // 2
         for mim, left in zip(self.mims, lefts):
-            low, high = centres[mim.bottom], centres[mim.top]
+            low, high = centres.get(mim.bottom, rail), centres[mim.top]
             floor = self.plates.floor(mim, 0, height, low, high)
             self.plates.draw(sheet, mim, left, floor, low, high)
+            if mim.bottom == self.rail["p"]:
+                self.plates.cut(sheet, rules.via, left + self.plates.bottom_x, rail)
 
-        # OUTPUT
-        canvas = Canvas(rules, self.name)
-        canvas.draw(sheet)
-        for port in self.ports:
-            if port not in ports:
-                raise LayoutError(f"{self.name}: the port {port} has no metal")
-            metal, box = ports[port]
-            canvas.label(metal, port, box)
-        return canvas
+        self.height = height
+        return sheet, ports
