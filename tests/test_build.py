@@ -76,11 +76,20 @@ def test_build_writes_sizes_netlists_and_layouts(built):
     sizing = json.loads((built / "cells.json").read_text())
     assert sizing["kit"] == "sky130"
     assert sizing["cells"]["tail_unit"]["switch"] == {"w": 0.42, "l": 0.5, "flavour": "pmos_hvt"}
-    for cell in ("ring_stage", "tail_unit", "ring_check"):
+    drawn = ["bias", "level_shifter", "restorer", "ring_core", "ring_stage", "tail_unit"]
+    for cell in drawn + ["ring_check"]:
         assert (built / "netlist" / f"{cell}.spice").is_file()
-    assert sorted(path.name for path in (built / "gds").iterdir()) == ["ring_stage.gds", "tail_unit.gds"]
-    for cell in ("ring_stage", "tail_unit"):
+    assert sorted(path.name for path in (built / "gds").iterdir()) == [f"{cell}.gds" for cell in drawn]
+    for cell in drawn:
         assert (built / "gds" / f"{cell}.gds").stat().st_size > 0
+
+
+def test_mim_is_written_top_plate_first_in_um(built):
+    text = netlist(built, "level_shifter")
+    found = re.search(r"xxcf\s*\n\+ (\S+) (\S+)\s*\n\+ sky130_fd_pr__cap_mim_m3_1\s*\n\+ w='([\d.]+)' l='([\d.]+)'",
+                      text)
+    assert found and found.groups() == ("T", "PLATE", "8.0", "8.0")
+    assert "mf=" not in text
 
 
 def test_sg13g2_build_writes_netlists_only(tmp_path, capfd):

@@ -25,11 +25,14 @@ def test_registry_ports():
     assert cells.ports("ring_check", sizing) == (
         ["VDD", "VSS", "T", "PHI3"] + [f"TRIM{bit}" for bit in range(6)] + ["RAIL"]
         + [f"OUT{stage}{side}" for stage in range(7) for side in "PN"])
-    assert cells.laid_out() == ["ring_stage", "tail_unit"]
+    assert cells.laid_out() == ["ring_stage", "tail_unit", "bias", "level_shifter", "restorer", "ring_core"]
+    assert cells.laid_out("sg13g2") == ["ring_stage", "tail_unit"]
+    assert cells.ports("ring_core", sizing)[:6] == ["VDD", "VSS", "IBIAS", "VCM", "VIN", "PHI3"]
+    assert cells.ports("ring_core", sizing)[-4:] == ["OUT6P", "OUT6N", "RAIL", "T"]
 
 
 def test_device_bodies_are_ports():
-    for name in cells.SIZED:
+    for name in cells.sized("sky130"):
         cell = cells.CELLS[name]
         ports = {port for port, _ in cell.PORTS}
         for device in cell.DEVICES:
@@ -40,11 +43,12 @@ def test_device_bodies_are_ports():
 @pytest.mark.parametrize("python, absent", [(sys.executable, "hdl21"),
                                             (ROOT / ".venv-hdl21" / "bin" / "python", "klayout")])
 def test_cell_modules_import_in_both_environments(python, absent):
-    script = ("import sys\nfrom kawcap import cells\nfrom kawcap.cells import ring_check, ring_stage, tail_unit\n"
-              f"assert {absent!r} not in sys.modules\nprint(sorted(cells.CELLS))")
+    script = ("import sys\nfrom kawcap import cells\nfrom kawcap.cells import ring_check, ring_core, ring_stage, tail_unit\n"
+              f"assert {absent!r} not in sys.modules\nprint(' '.join(sorted(cells.CELLS)))")
     run = subprocess.run([str(python), "-c", script], capture_output=True, text=True, cwd=ROOT)
     assert run.returncode == 0, run.stderr
-    assert run.stdout.split() == ["['ring_check',", "'ring_stage',", "'tail_unit']"]
+    assert run.stdout.split() == ["bias", "level_shifter", "restorer", "ring_check", "ring_core", "ring_stage",
+                                  "tail_unit"]
 
 
 # SIZES
@@ -162,7 +166,7 @@ def test_flavour_of_the_wrong_kind_is_refused():
     (lambda data: data["cells"]["ring_stage"]["keeper_p"].pop("l"), r"cells\.ring_stage\.keeper_p\.l is missing"),
     (lambda data: data["cells"]["ring_stage"]["keeper_p"].update(width=1), r"cells\.ring_stage\.keeper_p\.width"),
     (lambda data: data["cells"]["tail_unit"].update(spare={}), r"cells\.tail_unit\.spare"),
-    (lambda data: data["cells"].update(bias={}), r"cells\.bias is not a known field"),
+    (lambda data: data["cells"].update(comparator={}), r"cells\.comparator is not a known field"),
     (lambda data: data["cells"].pop("tail_unit"), r"cells\.tail_unit is missing"),
     (lambda data: data["cells"].update(ring_stage=[]), r"cells\.ring_stage must be a table"),
     (lambda data: data.pop("kit"), r"kit is missing"),
@@ -195,3 +199,67 @@ def test_sizing_that_is_not_an_object_is_refused(tmp_path):
     path.write_text("[1, 2]")
     with pytest.raises(cells.SizeError, match="must be a table"):
         cells.load(path)
+
+
+# RING CORE CELLS
+
+@pytest.mark.parametrize("value, accepted", [(2.0, 2.0), (400.0, 400.0), (1.995, None), (400.005, None),
+                                             (20.5261, 20.525)])
+def test_capacitor_side(value, accepted):
+    data = fixture("sky130")
+    data["cells"]["level_shifter"]["c_f"]["w"] = value
+    if accepted is None:
+        with pytest.raises(cells.SizeError, match=r"cells\.level_shifter\.c_f\.w = .* is outside 2 to 400 um"):
+            cells.check(data)
+    else:
+        assert cells.check(data)["cells"]["level_shifter"]["c_f"]["w"] == accepted
+
+
+@pytest.mark.parametrize("value, accepted", [(1, 1), (64, 64), (0, None), (65, None), (2.5, None)])
+def test_icm_stack_length(value, accepted):
+    data = fixture("sky130")
+    data["cells"]["bias"]["stack"] = value
+    if accepted is None:
+        with pytest.raises(cells.SizeError, match=r"cells\.bias\.stack must be a whole number from 1 to 64"):
+            cells.check(data)
+    else:
+        assert cells.check(data)["cells"]["bias"]["stack"] == accepted
+
+
+@pytest.mark.parametrize("change, field", [
+    (lambda data: data["cells"]["level_shifter"].pop("c_f"), r"cells\.level_shifter\.c_f is missing"),
+    (lambda data: data["cells"]["level_shifter"]["c_f"].update(area=4), r"cells\.level_shifter\.c_f\.area"),
+    (lambda data: data["cells"]["bias"]["decap"].update(w="10"), r"cells\.bias\.decap\.w must be a finite number"),
+    (lambda data: data["cells"].pop("restorer"), r"cells\.restorer is missing"),
+])
+def test_ring_core_sizes_missing_or_garbled(change, field):
+    data = fixture("sky130")
+    change(data)
+    with pytest.raises(cells.SizeError, match=field):
+        cells.check(data)
+
+
+def test_ring_core_cells_are_not_sized_on_sg13g2_yet():
+    data = fixture("sg13g2")
+    data["cells"]["bias"] = fixture("sky130")["cells"]["bias"]
+    with pytest.raises(cells.SizeError, match=r"cells\.bias is not a known field"):
+        cells.check(data)
+
+
+def test_stack_chains_from_vdd_to_the_rail():
+    from kawcap.cells import bias
+
+    devices = bias.stack({"stack": 3, "stacks": 2})
+    assert [(device.source, device.drain) for device in devices] == [
+        ("VDD", "ICM0_1"), ("ICM0_1", "ICM0_2"), ("ICM0_2", "RAIL"), ("VDD", "ICM1_1"), ("ICM1_1", "ICM1_2"),
+        ("ICM1_2", "RAIL")]
+    assert {device.gate for device in devices} == {"VB"}
+
+
+def test_ring_core_folds_the_stages_and_enables_the_base_by_en():
+    from kawcap.cells import ring_core
+
+    assert ring_core.folded() == [0, 6, 1, 5, 2, 4, 3]
+    sizing = cells.check(fixture("sky130"))
+    assert ring_core.tails(sizing)[:2] == [("base", 40, "EN"), ("trim0", 1, "TRIM0")]
+    assert ring_core.stage_nets(0)["INP"] == "OUT6P"

@@ -8,7 +8,7 @@ import pytest
 
 from kawcap import description, kits
 from kawcap import sizing
-from kawcap.sizing import quantizer
+from kawcap.sizing import core, quantizer
 from kawcap.sizing.equations import Equation, SizingError
 from kawcap.sizing.ring import Ring, Tail, operating_point
 
@@ -246,13 +246,14 @@ def test_rail_at_icm_either_side_of_the_restorer_need(rail, refused, monkeypatch
 
 
 def test_level_shifter_at_tt_by_hand(typical):
-    # C_T is every tail gate at the typical bias plus a tenth for wiring; C_F = G_LS / (1 - G_LS) C_T
+    # C_T is every tail gate at the typical bias plus 0.8 of it for wiring (the extracted SKY130 ring
+    # core); C_F = G_LS / (1 - G_LS) C_T
     plan = typical.chosen
     table = typical.tables["tt"]
     vsg = typical.gate_drive("tt", plan["density"], plan["length"])
     vds = 1.8 - plan["targets"]["tt"]["rail"]
     gates = (plan["base"] + 63) * plan["units"] * plan["width"]
-    c_t = gates * table.cgg("pmos", plan["length"], vsg, vds) * 1.1 * 1e12
+    c_t = gates * table.cgg("pmos", plan["length"], vsg, vds) * 1.8 * 1e12
     assert plan["c_t"] == pytest.approx(c_t, rel=1e-6)
     assert plan["c_f"] == pytest.approx(c_t * plan["g_ls"] / (1 - plan["g_ls"]), rel=1e-6)
     # C_in is the value the last pass sized with, which the loop holds within 1e-3 of G_LS C_T
@@ -280,3 +281,48 @@ def test_ring_supply_at_tt_by_hand(typical):
     busy = operating_point(ring, tail, result["vsg"], plan["base"] + code, 63 - code, icm, result["drop"])[2]
     idle = operating_point(ring, tail, result["vsg"], 0, plan["base"] + 63, icm, result["drop"])[2]
     assert result["supply"] == pytest.approx((busy * 100 + idle * 233.333) / 333.333 + plan["ibias"], rel=1e-4)
+
+
+# RING CORE
+
+def test_icm_stack_at_tt_by_hand(typical):
+    # the stacks scale one replica device's current, density x width, by stacks over the stack length
+    plan = typical.chosen
+    unit = plan["density"] * plan["width"]
+    stack, stacks = typical.core["bias"]["stack"], typical.core["bias"]["stacks"]
+    assert stack * stacks <= 24
+    assert typical.icm_drawn == pytest.approx(unit * stacks / stack, rel=1e-12)
+    # no smaller set of devices comes closer
+    error = abs(typical.icm_drawn / typical.icm_nominal - 1)
+    for length in range(1, 25):
+        for parallel in range(1, 24 // length + 1):
+            assert abs(unit * parallel / length / typical.icm_nominal - 1) >= error - 1e-12
+
+
+def test_decoupling_by_hand(typical):
+    # the start-up code's kick times gm/I_D over 10 % of current, less C_F and C_T, drawn 12 um long
+    plan = typical.chosen
+    held = (plan["c_f"] + plan["c_t"]) * 1e-12
+    needed = max((plan["base"] + result["startup_code"]) * result["t_kick"] * result["gm_id"] / 0.1
+                 for result in plan["corners"].values())
+    decap = typical.core["bias"]["decap"]
+    assert decap["l"] == 12.0
+    assert decap["w"] * 12.0 * 2e-15 == pytest.approx(needed - held, abs=0.0051 * 12.0 * 2e-15)
+    # and the dip at the start-up code is at most 10 % of the tail current's worth of gate drive
+    for name, result in plan["corners"].items():
+        assert core.kick_volts(typical, name, result["startup_code"]) * result["gm_id"] <= 0.1 * (1 + 1e-3)
+
+
+def test_kicked_prediction_lowers_t_by_the_dip(typical):
+    # with the dip, the gate drive grows, so every code runs faster, and I_CM is the stacks' own
+    bare_figures = typical.ring_check("tt", 2.5)
+    kicked = typical.ring_check("tt", 2.5, kicked=True)
+    assert (kicked["f_icm_mhz"] > bare_figures["f_icm_mhz"]) == (typical.icm_drawn > typical.icm_nominal)
+    for code in ("0", "32", "63"):
+        assert kicked["f_code_mhz"][code] > bare_figures["f_code_mhz"][code]
+
+
+def test_plate_is_drawn_at_c_f(typical):
+    plate = typical.core["level_shifter"]["c_f"]
+    assert plate["l"] == 12.0
+    assert plate["w"] * 12.0 * 2.0 / 1000 == pytest.approx(typical.chosen["c_f"], abs=12.0 * 0.0025 * 2.0 / 1000)

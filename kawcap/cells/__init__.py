@@ -4,24 +4,38 @@ from decimal import ROUND_HALF_UP, Decimal
 from pathlib import Path
 
 from kawcap import kits
-from kawcap.cells import ring_check, ring_stage, tail_unit
+from kawcap.cells import bias, level_shifter, restorer, ring_check, ring_core, ring_stage, tail_unit
 
 
 class SizeError(ValueError):
     pass
 
 
-CELLS = {cell.NAME: cell for cell in (ring_stage, tail_unit, ring_check)}
-SIZED = [name for name, cell in CELLS.items() if cell.DEVICES]
+CELLS = {cell.NAME: cell for cell in (ring_stage, tail_unit, ring_check, bias, level_shifter, restorer, ring_core)}
 TRIM_BITS_MAX = 10
+CAPACITOR_SIDE_UM = (2.0, 400.0)
+
+
+def drawn_on(name, kit_name):
+    """Whether a cell belongs to a kit's build. Cells without KITS belong to every kit."""
+    return kit_name in getattr(CELLS[name], "KITS", (kit_name,))
+
+
+def sized(kit_name):
+    return [name for name, cell in CELLS.items()
+            if (cell.DEVICES or getattr(cell, "CAPACITORS", ())) and drawn_on(name, kit_name)]
+
+
+def built(kit_name):
+    return [name for name in CELLS if drawn_on(name, kit_name)]
 
 
 def ports(name, sizing):
     return [port for port, _ in CELLS[name].ports(sizing)]
 
 
-def laid_out():
-    return [name for name, cell in CELLS.items() if cell.LAID_OUT]
+def laid_out(kit_name="sky130"):
+    return [name for name, cell in CELLS.items() if cell.LAID_OUT and drawn_on(name, kit_name)]
 
 
 # SIZES
@@ -73,11 +87,26 @@ def _dimension(kit, entry, key, field):
     return max(least, min(greatest, snap(value, kit.grid_um)))
 
 
+def _side(kit, entry, key, field):
+    value = _number(entry, key, field)
+    least, greatest = CAPACITOR_SIDE_UM
+    if not least <= value <= greatest:
+        raise SizeError(f"{field} = {value:g} um is outside {least:g} to {greatest:g} um")
+    return snap(value, kit.grid_um)
+
+
 def _cell(kit, name, table):
     cell = CELLS[name]
     where = f"cells.{name}"
     table = _table(table, where)
     sizes = {}
+    for entry in getattr(cell, "CAPACITORS", ()):
+        field = f"{where}.{entry.size}"
+        if entry.size not in table:
+            raise SizeError(f"{field} is missing")
+        size = _table(table[entry.size], field)
+        _known(size, ("w", "l"), field)
+        sizes[entry.size] = {"w": _side(kit, size, "w", f"{field}.w"), "l": _side(kit, size, "l", f"{field}.l")}
     for entry in cell.DEVICES:
         if entry.size in sizes:
             continue
@@ -99,6 +128,9 @@ def _cell(kit, name, table):
     if cell.UNITS:
         sizes["units"] = _count(table, "units", f"{where}.units", 1, kit.units_max)
         known.append("units")
+    for key, (least, greatest) in getattr(cell, "COUNTS", {}).items():
+        sizes[key] = _count(table, key, f"{where}.{key}", least, greatest)
+        known.append(key)
     _known(table, known, where)
     return sizes
 
@@ -119,18 +151,19 @@ def check(data):
     if "cells" not in data:
         raise SizeError("cells is missing")
     found = _table(data["cells"], "cells")
-    _known(found, SIZED, "cells")
-    for name in SIZED:
+    names = sized(kit.name)
+    _known(found, names, "cells")
+    for name in names:
         if name not in found:
             raise SizeError(f"cells.{name} is missing")
-    sized = {name: _cell(kit, name, found[name]) for name in SIZED}
+    checked = {name: _cell(kit, name, found[name]) for name in names}
 
     if "trim" not in data:
         raise SizeError("trim is missing")
     trim = _table(data["trim"], "trim")
     trim = {"bits": _count(trim, "bits", "trim.bits", 1, TRIM_BITS_MAX),
             "base_units": _count(trim, "base_units", "trim.base_units", 1, kit.units_max)}
-    return {"kit": kit.name, "cells": sized, "trim": trim}
+    return {"kit": kit.name, "cells": checked, "trim": trim}
 
 
 def load(path):

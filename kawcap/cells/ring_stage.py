@@ -42,21 +42,25 @@ def generator(kit, sizing):
     return module(kit, NAME, PORTS, DEVICES, sizing["cells"][NAME])
 
 
-def plan(rules, sizing):
+def slots(rules, sizes, nets=None):
     from kawcap.layout.mos import Slot
-    from kawcap.layout.template import Template
 
-    sizes = sizing["cells"][NAME]
     devices = {device.name: device for device in DEVICES}
 
     def pair(n, p, flip=False):
-        return Slot(mos(rules, devices[n], sizes, flip), mos(rules, devices[p], sizes, flip))
+        return Slot(mos(rules, devices[n], sizes, flip, nets=nets), mos(rules, devices[p], sizes, flip, nets=nets))
 
     # Each pair shares its drain column, and each keeper sits beside the driver of its output.
-    slots = [
+    return [
         pair("mnp", "mpp"),
         pair("mknp", "mkpp", flip=True),
         pair("mknn", "mkpn"),
         pair("mnn", "mpn", flip=True),
     ]
-    return Template(rules, NAME, slots, [name for name, _ in PORTS], outer={"p": ["RAIL"]}, through=["RAIL"])
+
+
+def plan(rules, sizing):
+    from kawcap.layout.template import Template
+
+    return Template(rules, NAME, slots(rules, sizing["cells"][NAME]), [name for name, _ in PORTS],
+                    outer={"p": ["RAIL"]}, through=["RAIL"])

@@ -41,25 +41,28 @@ def generator(kit, sizing, units=None, name=NAME):
     return module(kit, name, PORTS, DEVICES, sizes, sizes["units"] if units is None else units)
 
 
-def plan(rules, sizing):
+def slots(rules, sizes, units=None, nets=None):
     from kawcap.layout.mos import Slot
-    from kawcap.layout.template import Template
 
-    sizes = sizing["cells"][NAME]
     devices = {device.name: device for device in DEVICES}
+    units = sizes["units"] if units is None else units
 
     # CURRENT SOURCES
-    # Every second unit is mirrored, so neighbouring units share the orientation of their common net.
-    slots = []
-    for index in range(sizes["units"]):
-        mirrored = index % 2 == 1
-        pair = [Slot(p=mos(rules, devices["msrc"], sizes, mirrored, f"msrc{index}")),
-                Slot(p=mos(rules, devices["msw"], sizes, mirrored, f"msw{index}"))]
-        slots += pair[::-1] if mirrored else pair
+    # Every second device is mirrored, so neighbours share their common net's side.
+    # The sources come first and the switches after them, so that T and the switch gates, which swing
+    # rail to rail at the PHI3 edges, take tracks over different parts of the row.
+    found = [Slot(p=mos(rules, devices["msrc"], sizes, index % 2 == 1, f"msrc{index}", nets)) for index in range(units)]
+    found += [Slot(p=mos(rules, devices["msw"], sizes, index % 2 == 1, f"msw{index}", nets)) for index in range(units)]
 
     # ENABLE GATE
-    slots += [
-        Slot(mos(rules, devices["mna"], sizes, True), mos(rules, devices["mpa"], sizes, True)),
-        Slot(mos(rules, devices["mnb"], sizes, True), mos(rules, devices["mpb"], sizes)),
+    found += [
+        Slot(mos(rules, devices["mna"], sizes, True, nets=nets), mos(rules, devices["mpa"], sizes, True, nets=nets)),
+        Slot(mos(rules, devices["mnb"], sizes, True, nets=nets), mos(rules, devices["mpb"], sizes, nets=nets)),
     ]
-    return Template(rules, NAME, slots, [name for name, _ in PORTS])
+    return found
+
+
+def plan(rules, sizing):
+    from kawcap.layout.template import Template
+
+    return Template(rules, NAME, slots(rules, sizing["cells"][NAME]), [name for name, _ in PORTS])

@@ -17,8 +17,8 @@ def main(argv):
 
     # Every cell is built and compiled before the first file is written.
     built = {}
-    for name, cell in cells.CELLS.items():
-        built[name] = cell.generator(kit, sizing)
+    for name in cells.built(kit.name):
+        built[name] = cells.CELLS[name].generator(kit, sizing)
         pdk.compile(built[name])
 
     outdir = Path(argv[1])

@@ -10,7 +10,7 @@ def port(name, direction):
     return DIRECTIONS[direction](name=name)
 
 
-def module(kit, name, ports, devices, sizes, units=1):
+def module(kit, name, ports, devices, sizes, units=1, capacitors=()):
     """A cell from its port list and device table, with the unit count as m on the devices that carry it."""
     cell = h.Module(name=name)
     nets = {name: cell.add(port(name, direction)) for name, direction in ports}
@@ -22,6 +22,7 @@ def module(kit, name, ports, devices, sizes, units=1):
         factory = kit.hdl21_device(size["flavour"], size["w"], size["l"], units if device.units else 1)
         connections = dict(d=nets[device.drain], g=nets[device.gate], s=nets[device.source], b=nets[device.body])
         cell.add(factory(**connections), name=device.name)
+    add_capacitors(kit, cell, nets, capacitors, sizes)
     return cell
 
 
@@ -38,3 +39,29 @@ def netlister(kit):
 def write(cell, path):
     with open(path, "w") as out:
         h.netlist(cell, out, fmt="spice")
+
+
+@h.paramclass
+class PlateParams:
+    w = h.Param(dtype=float, desc="width in um")
+    l = h.Param(dtype=float, desc="length in um")
+
+
+_plates = {}
+
+
+def capacitor(kit, w, l):
+    """The kit's MIM capacitor, top plate first, sized in um as LVS compares it."""
+    if kit.capacitor not in _plates:
+        _plates[kit.capacitor] = h.ExternalModule(
+            name=kit.capacitor, port_list=[h.Inout(name="c0"), h.Inout(name="c1")], paramtype=PlateParams)
+    return _plates[kit.capacitor](PlateParams(w=w, l=l))
+
+
+def add_capacitors(kit, cell, nets, capacitors, sizes):
+    for entry in capacitors:
+        for net in (entry.top, entry.bottom):
+            if net not in nets:
+                nets[net] = cell.add(h.Signal(name=net))
+        size = sizes[entry.size]
+        cell.add(capacitor(kit, size["w"], size["l"])(c0=nets[entry.top], c1=nets[entry.bottom]), name=entry.name)

@@ -8,10 +8,14 @@ from kawcap.sizing.quantizer import Design
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 
-# Smallest drawable MIM side (sky130 capm.1, sg13g2 Cmim.a) and the wiring of one ring node,
-# which the device tables miss (third review: 2 to 3 fF, 15 to 20 % of frequency).
+# Smallest drawable MIM side (sky130 capm.1, sg13g2 Cmim.a) and the wiring of one ring node, which
+# the device tables miss. The third review estimated 2 to 3 fF. On the extracted SKY130 ring core each
+# stage output carries 4.6 to 7.9 fF, 1.2 to 2.0 fF of it against its complement, so SKY130 takes
+# 7 fF; the ring then reads 0 to 40 % below the prediction in phi3, most at the cold corners, which
+# the kvco_prediction row's pending reason records. SG13G2 keeps the estimate until its ring core is
+# drawn.
 SMALLEST_CAP_SIDE_UM = {"sky130": 1.0, "sg13g2": 1.14}
-RING_WIRING_FF = 2.5
+RING_WIRING_FF = {"sky130": 7.0, "sg13g2": 2.5}
 
 
 def specification(kit_name, root=ROOT):
@@ -42,7 +46,7 @@ def facts(kit):
     return {
         "cap_matching_pct_um": kit.cap_matching_pct_um(),
         "smallest_cap_ff": side * side * kit.cap_density_ff_um2,
-        "wiring_ff": RING_WIRING_FF,
+        "wiring_ff": RING_WIRING_FF[kit.name],
         "vt_matching_mv_um": {flavour: models.vt_matching_mv_um(kit, flavour) for flavour in flavours},
     }
 

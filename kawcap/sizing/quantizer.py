@@ -2,7 +2,9 @@ import math
 
 import numpy as np
 
+from kawcap import cells as registry
 from kawcap.cells import snap
+from kawcap.sizing import core
 from kawcap.sizing import equations as eq
 from kawcap.sizing.equations import Equation, SizingError
 from kawcap.sizing.ring import Ring, Tail, drain_current, operating_point
@@ -13,7 +15,8 @@ KEEPER_LENGTHS_UM = (0.5, 1.0, 2.0, 4.0)
 SWITCH_LENGTHS_UM = (0.5, 1.0, 2.0, 4.0)
 SHIFTER_GAINS = (0.8, 0.85, 0.9)  # G_LS tried in turn; C_F grows as G_LS / (1 - G_LS) times C_T
 PARASITIC_SHARE = 0.05  # top-plate wiring of node X against C_DAC
-WIRING_SHARE = 0.1  # wiring of node T against the tail gates
+# Wiring of node T against the tail gates: SKY130 from its extracted ring core, SG13G2 an estimate
+WIRING_SHARE = {"sky130": 0.8, "sg13g2": 0.1}
 IBIAS_TARGET_A = 1e-6
 KEEPER_RATIO = 0.25  # a keeper carries at most a quarter of the driver it opposes
 SWITCH_DROP_V = 0.1
@@ -561,7 +564,7 @@ class Design:
             vsg = self.gate_drive(self.corners[0], density, length)
             vds = typical.corner["vdd"] - targets[self.corners[0]]["rail"]
             gates = (devices["base"] + self.trim_codes - 1) * devices["units"] * devices["width"]
-            c_t = gates * typical.cgg("pmos", length, vsg, vds) * (1 + WIRING_SHARE) * 1e12
+            c_t = gates * typical.cgg("pmos", length, vsg, vds) * (1 + WIRING_SHARE[self.kit.name]) * 1e12
             c_f = c_t * self.shifter / (1 - self.shifter)
             updated = self.shifter * c_t
             # the source and an equal switch drain each hang one drain capacitance on the node
@@ -650,6 +653,7 @@ class Design:
             self.add(Equation("PHI3 edge charge", result["edge_charge"] * 1e15, "fC/LSB",
                               "into the rail as each enabled LSB turns on; T is still held at VB then",
                               {"T step if T floated": (result["t_kick"] * 1e15, "fC/LSB")}, name))
+        self.core = core.cells(self) if "ring_core" in registry.built(self.kit.name) else {}
 
     def cells(self):
         kit, plan = self.kit, self.chosen
@@ -664,24 +668,33 @@ class Design:
                 "gate_p": {"w": logic, "l": kit.l_min_um},
                 "units": plan["units"],
             },
+            **self.core,
         }
 
-    def ring_check(self, name, wiring_ff):
+    def ring_check(self, name, wiring_ff, kicked=False):
         """What the ring check bench should read at one corner: the ring at I_CM with every unit
-        disabled, at codes 0, 32 and 63, and K_VCO at the start-up code, for a given node wiring."""
+        disabled, at codes 0, 32 and 63, and K_VCO at the start-up code, for a given node wiring.
+        kicked is the ring core as drawn: T lower by the VB dip of each code's turn-on, since T is
+        released after the units are enabled, and I_CM from its stacks."""
         plan, result = self.chosen, self.chosen["corners"][name]
         table = self.tables[name]
         ring = self.rings[name].rewired(wiring_ff)
         source = {"w": plan["width"], "l": plan["length"], "flavour": "pmos"}
         tail = Tail(table, source, plan["switch"], plan["units"])
         vsg, drop, icm = result["vsg"], result["drop"], self.icm_current(name)
+        if kicked:
+            icm *= self.icm_drawn / self.icm_nominal
         base, top = plan["base"], self.trim_codes - 1
         f_icm, rail_icm, _ = operating_point(ring, tail, vsg, 0, base + top, icm, drop)
-        codes = {code: operating_point(ring, tail, vsg, base + code, top - code, icm, drop)
+
+        def gate(code):
+            return vsg + (core.kick_volts(self, name, code) if kicked else 0.0)
+
+        codes = {code: operating_point(ring, tail, gate(code), base + code, top - code, icm, drop)
                  for code in (0, self.trim_codes // 2, top)}
         code = result["startup_code"]
-        up = operating_point(ring, tail, vsg + STEP_V, base + code, top - code, icm, drop)[0]
-        down = operating_point(ring, tail, vsg - STEP_V, base + code, top - code, icm, drop)[0]
+        up = operating_point(ring, tail, gate(code) + STEP_V, base + code, top - code, icm, drop)[0]
+        down = operating_point(ring, tail, gate(code) - STEP_V, base + code, top - code, icm, drop)[0]
         return {
             "rail_icm_v": rail_icm,
             "f_icm_mhz": f_icm / 1e6,
@@ -689,6 +702,13 @@ class Design:
             "rail_code_v": {str(code): value[1] for code, value in codes.items()},
             "kvco_mhz_per_v": (up - down) / (2 * STEP_V) / 1e6,
         }
+
+    def x_range(self, name):
+        """Lowest and highest X at a corner, as the excursion equation found them."""
+        for equation in self.equations:
+            if equation.name == "X margin to the rails" and equation.corner == name:
+                return {"x_low_v": equation.inputs["X lowest"][0], "x_high_v": equation.inputs["X highest"][0]}
+        raise SizingError(f"no X excursion at {name}")
 
     def model_inputs(self):
         """The description's items that the behavioural model needs beside the sizes."""
@@ -725,7 +745,7 @@ class Design:
                 "startup_code": result["startup_code"],
                 "vb_v": result["vb_v"],
                 **self.ring_check(name, 0.0),
-                "with_wiring": self.ring_check(name, self.facts["wiring_ff"]),
+                "with_wiring": self.ring_check(name, self.facts["wiring_ff"], kicked=bool(self.core)),
                 "f_startup_mhz": result["f_3"] / 1e6,
                 "ring_supply_ua": result["supply"] * 1e6,
                 "rail_startup_v": result["rail_3"],
@@ -739,6 +759,9 @@ class Design:
                 "phase_budget_levels": result["budget"].result,
                 "switch_drop_v": result["drop"],
                 "edge_charge_fc": result["edge_charge"] * 1e15,
+                **({"vb_dip_mv": core.kick_volts(self, name, result["startup_code"]) * 1e3} if self.core else {}),
+                "t_kick_fc": result["t_kick"] * 1e15,
+                **self.x_range(name),
             }
         return {
             "kit": self.kit.name,
@@ -749,13 +772,17 @@ class Design:
             "gain_target": self.gain_target,
             "converter": self.model_inputs(),
             "dac": {"c_unit_ff": self.c_unit, "c_dac_pf": self.c_dac, "c_par_pf": self.c_par,
+                    "c_x_pf": self.c_dac + self.design["sensor"]["c_sense_max_pf"] + self.design["sensor"]["c_ref_pf"]
+                    + self.c_par + plan["c_in"],
                     "c_in_pf": plan["c_in"], "vcm_ratio": self.vcm_ratio},
             "bias": {"ibias_ua": plan["ibias"] * 1e6, "density_na_um": plan["density"] * 1e9,
                      "replica": {"w": plan["width"], "l": plan["length"], "m": plan["replica"], "flavour": "pmos"}},
-            "icm": {"current_ua": self.icm_nominal * 1e6},
+            "icm": {"current_ua": self.icm_nominal * 1e6,
+                    **({"stack": self.core["bias"]["stack"], "drawn_ua": self.icm_drawn * 1e6} if self.core else {})},
             "trim": {"bits": self.design["vco"]["trim_bits"], "base_units": plan["base"],
                      "headroom_ss_cold": self.headroom},
-            "level_shifter": {"c_f_pf": plan["c_f"], "c_t_pf": plan["c_t"], "g_ls": plan["g_ls"]},
+            "level_shifter": {"c_f_pf": plan["c_f"], "c_t_pf": plan["c_t"], "g_ls": plan["g_ls"],
+                              **({"c_vb_pf": self.decap * 1e12} if self.core else {})},
             "cells": self.cells(),
             "corners": corners,
             "equations": [equation.record() for equation in self.equations],

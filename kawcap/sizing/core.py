@@ -1,0 +1,118 @@
+from kawcap.sizing.equations import Equation
+
+DIP_SHARE = 0.1  # tail current moved by the turn-on kick on VB at the start-up code
+STACK_DEVICES_MAX = 24
+PLATE_L_UM = 12.0  # both MIMs fit the height of the ring core's slow half, so its channel stays short
+INPUT_SWITCH_L_UM = 0.5  # the VIN switch holds off over the whole X excursion at 125 C
+INPUT_SWITCH_W_UM = 6.0  # and settles the plate behind C_F and C_T within a few ns of phi3
+DELAY_L_UM = 1.0  # the two gates that hold the shifter's release back behind EN
+HOLD_W_UM = 4.0  # T follows VB through the hold switch within a fraction of that delay
+PRECHARGE_W_UM = 2.0  # the plate stays at VCM while the rail and EN move under C_F
+DRIVER_W_UM = {"n": 2.0, "p": 4.0}  # EN drives every tail unit's enable gate across the row
+RESTORER_TAIL_UA = 2.0
+
+
+def icm_stack(design):
+    """I_CM from parallel series stacks of replica devices: the unit current times stacks over the stack
+    length, the nearest of at most STACK_DEVICES_MAX devices."""
+    plan = design.chosen
+    unit = plan["density"] * plan["width"]
+    choices = [(stacks, length) for length in range(1, STACK_DEVICES_MAX + 1)
+               for stacks in range(1, STACK_DEVICES_MAX // length + 1)]
+    stacks, length = min(choices, key=lambda choice: (abs(unit * choice[0] / choice[1] / design.icm_nominal - 1),
+                                                       choice[0] * choice[1]))
+    drawn = unit * stacks / length
+    design.icm_drawn = drawn
+    bound = f"nearest I_CM of at most {STACK_DEVICES_MAX} replica devices"
+    design.add(Equation("I_CM stack", length, "device", bound, {
+        "parallel stacks": (stacks, ""), "unit current": (unit * 1e6, "uA"), "I_CM": (design.icm_nominal * 1e6, "uA"),
+        "drawn I_CM": (drawn * 1e6, "uA"), "error": (100 * (drawn / design.icm_nominal - 1), "%")}))
+    return stacks, length, drawn
+
+
+def held_capacitance(design):
+    """What T adds to VB while it is held: C_F, whose plate sits at VCM then, and C_T."""
+    plan = design.chosen
+    return (plan["c_f"] + plan["c_t"]) * 1e-12
+
+
+def decoupling(design):
+    """C_VB so that the tail's turn-on kick, which lands on VB while T is still held, moves the
+    tail current by at most DIP_SHARE at the start-up code at every corner."""
+    plan = design.chosen
+    held = held_capacitance(design)
+    needed, decided = 0.0, design.corners[0]
+    for name, result in plan["corners"].items():
+        charge = (plan["base"] + result["startup_code"]) * result["t_kick"]
+        total = charge * result["gm_id"] / DIP_SHARE
+        if total > needed:
+            needed, decided = total, name
+    c_vb = max(needed - held, 0.0)
+    side = max(design.snap(c_vb * 1e15 / design.kit.cap_density_ff_um2 / PLATE_L_UM), PLATE_L_UM)
+    drawn = side * PLATE_L_UM * design.kit.cap_density_ff_um2 * 1e-15
+    design.decap = drawn
+    design.add(Equation("C_VB", drawn * 1e12, "pF",
+                        f"turn-on kick moves the tail current by at most {100 * DIP_SHARE:g} % at the start-up code",
+                        {"needed with C_F and C_T": (needed * 1e12, "pF"), "held C_F + C_T": (held * 1e12, "pF"),
+                         "width": (side, "um"), "length": (PLATE_L_UM, "um")}, decided))
+    for name, result in plan["corners"].items():
+        design.add(Equation("VB dip at PHI3", kick_volts(design, name, result["startup_code"]) * 1e3, "mV",
+                            "kick of the enabled units on VB and C_F + C_T, at the start-up code", {
+                                "kick": (result["t_kick"] * 1e15, "fC/LSB"),
+                                "units": (plan["base"] + result["startup_code"], "LSB")}, name))
+    return side
+
+
+def kick_volts(design, name, code):
+    """The dip of VB, and of T released with it, when the units of a code turn on."""
+    plan = design.chosen
+    result = plan["corners"][name]
+    return (plan["base"] + code) * result["t_kick"] / (design.decap + held_capacitance(design))
+
+
+def plate_side(design):
+    """Width of C_F at the plate length."""
+    plan = design.chosen
+    side = design.snap(plan["c_f"] * 1e3 / design.kit.cap_density_ff_um2 / PLATE_L_UM)
+    design.add(Equation("C_F width", side, "um", f"MIM of C_F, {PLATE_L_UM:g} um long", {
+        "C_F": (plan["c_f"], "pF"), "drawn": (side * PLATE_L_UM * design.kit.cap_density_ff_um2 / 1000, "pF")}))
+    return side
+
+
+def restorer_units(design):
+    plan = design.chosen
+    unit = plan["density"] * plan["width"]
+    return max(1, round(RESTORER_TAIL_UA * 1e-6 / unit))
+
+
+def cells(design):
+    """Sizes of the bias, level shifter and restorer."""
+    kit, plan = design.kit, design.chosen
+    minimum = {"w": design.snap(max(kit.w_min_um, 2 * kit.l_min_um)), "l": kit.l_min_um}
+    replica = {"w": plan["width"], "l": plan["length"]}
+    stacks, stack, _ = icm_stack(design)
+    plate = plate_side(design)
+    decap = decoupling(design)
+    return {
+        "bias": {"replica": dict(replica), "icm": dict(replica), "decap": {"w": decap, "l": PLATE_L_UM},
+                 "units": plan["replica"], "stack": stack, "stacks": stacks},
+        "level_shifter": {
+            "logic_n": dict(minimum), "logic_p": dict(minimum),
+            "nor_p": {"w": design.snap(2 * minimum["w"]), "l": kit.l_min_um},
+            "delay_n": {"w": minimum["w"], "l": DELAY_L_UM}, "delay_p": {"w": minimum["w"], "l": DELAY_L_UM},
+            "input_n": {"w": INPUT_SWITCH_W_UM, "l": INPUT_SWITCH_L_UM},
+            "input_p": {"w": INPUT_SWITCH_W_UM, "l": INPUT_SWITCH_L_UM},
+            "driver_n": {"w": DRIVER_W_UM["n"], "l": kit.l_min_um},
+            "driver_p": {"w": DRIVER_W_UM["p"], "l": kit.l_min_um},
+            "precharge_n": {"w": PRECHARGE_W_UM, "l": kit.l_min_um},
+            "precharge_p": {"w": PRECHARGE_W_UM, "l": kit.l_min_um},
+            "hold_n": {"w": HOLD_W_UM, "l": kit.l_min_um},
+            "c_f": {"w": plate, "l": PLATE_L_UM},
+        },
+        "restorer": {
+            "tail": dict(replica), "boost_switch": dict(minimum),
+            "pair": dict(minimum), "load": {"w": minimum["w"], "l": 0.5},
+            "logic_n": dict(minimum), "logic_p": dict(minimum),
+            "units": restorer_units(design),
+        },
+    }
