@@ -61,6 +61,23 @@ FIGURES = [
 ]
 
 
+# The extracted ring core, where T comes from the level shifter, so K_VCO is left to the quantizer bench
+EXTRACTED_FIGURES = [figure for figure in FIGURES if figure[0] != "kvco"]
+SIGNOFF_CONFIG = "signoff/vco_quantizer_{kit}.toml"
+RING_BENCH = "ring"
+SHIFTER_BENCH = "shifter"
+SHIFTER_FIGURES = [
+    # name, heading, unit
+    ("g_ls", "G_LS", ""),
+    ("g_ls_error_pct", "G_LS error", "%"),
+    ("t_step_rise_mv", "T at release - VB", "mV"),
+    ("t_step_rise_error_pct", "against the VB dip", "%"),
+    ("t_step_fall_mv", "T step as PHI3 falls", "mV"),
+    ("kick_fc_per_lsb", "kick on T", "fC/LSB"),
+    ("kick_error_pct", "kick error", "%"),
+]
+
+
 class VerifyError(ValueError):
     pass
 
@@ -393,9 +410,9 @@ def error_pct(simulated, predicted):
     return 100.0 * (simulated - predicted) / predicted
 
 
-def compare(predicted, simulated):
+def compare(predicted, simulated, shown=FIGURES):
     figures = {}
-    for name, *_ in FIGURES:
+    for name, *_ in shown:
         value = simulated.get(name)
         figures[name] = {
             "predicted": predicted[name],
@@ -428,8 +445,8 @@ def _cell(figure, unit):
     return f"{predicted} / {figure['simulated']:.{digits}g} ({figure['error_pct']:+.1f} %)"
 
 
-def table(corners):
-    shown = [(name, heading, unit) for name, heading, unit, in_table in FIGURES if in_table]
+def table(corners, figures=FIGURES):
+    shown = [(name, heading, unit) for name, heading, unit, in_table in figures if in_table]
     lines = ["| corner | " + " | ".join(f"{heading} ({unit})" for _, heading, unit in shown) + " |",
              "|---" * (len(shown) + 1) + "|"]
     for corner, figures in corners.items():
@@ -438,9 +455,9 @@ def table(corners):
     return lines
 
 
-def largest_lines(largest):
+def largest_lines(largest, figures=FIGURES):
     lines = []
-    for name, heading, unit, _ in FIGURES:
+    for name, heading, unit, _ in figures:
         if name in largest:
             entry = largest[name]
             lines.append(f"- {heading}: {entry['error_pct']:+.1f} % at {entry['corner']}")
@@ -487,6 +504,10 @@ def add_arguments(parser):
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1,
                         help="ngspice runs at once (default: every core)")
     parser.add_argument("--corners", help="comma-separated corner names (default: all seven)")
+    parser.add_argument("--extracted", action="store_true",
+                        help="run the ring bench through signoff sim on the extracted ring core instead")
+    parser.add_argument("--runs", help="with --extracted: read the ring bench's CORNER/command.log files in "
+                                       "this folder of a finished signoff run instead of running signoff sim")
 
 
 @contextmanager
@@ -597,8 +618,149 @@ def verify_kit(args):
     return 0
 
 
+# EXTRACTED
+
+def extracted_predictions(path, kit_name, corner_names):
+    """The sizing's figures with the wiring estimate and the VB dip, which the extracted ring core should read."""
+    try:
+        data = fields.load(path)
+        if fields.field(data, "kit") != kit_name:
+            raise VerifyError(f"sizing: kit: {data['kit']!r}, expected {kit_name!r}")
+        found = {}
+        for name in corner_names:
+            prefix = f"corners.{name}.with_wiring"
+            predicted = {"f_icm": fields.number(data, f"{prefix}.f_icm_mhz", positive=True),
+                         "rail_icm": fields.number(data, f"{prefix}.rail_icm_v", positive=True)}
+            for code in CODES:
+                predicted[f"f_code{code}"] = fields.number(data, f"{prefix}.f_code_mhz.{code}", positive=True)
+                predicted[f"rail_code{code}"] = fields.number(data, f"{prefix}.rail_code_v.{code}", positive=True)
+            found[name] = predicted
+        return found
+    except fields.FieldError as error:
+        raise VerifyError(str(error)) from None
+
+
+def read_figures(text, where):
+    """Figures a bench printed as "name = value", one a line."""
+    found = {}
+    for line in text.splitlines():
+        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
+        if not match:
+            continue
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise VerifyError(f"{where}: {match.group(1)} = {match.group(2)!r}") from None
+        if not math.isfinite(value):
+            raise VerifyError(f"{where}: {match.group(1)} = {value}")
+        found[match.group(1)] = value
+    return found
+
+
+def bench_figures(figures):
+    """The ring bench's printed figures under the names of the comparison."""
+    found = {}
+    for name, printed in (("f_icm", "f_icm_mhz"), ("rail_icm", "rail_icm_v"),
+                          *((f"f_code{code}", f"f_code{code}_mhz") for code in CODES),
+                          *((f"rail_code{code}", f"rail_code{code}_v") for code in CODES)):
+        if printed in figures:
+            found[name] = figures[printed]
+    return found
+
+
+def run_extracted(kit, corners, runs=None, bench=RING_BENCH,
+                  needed=("f_icm_mhz", "rail_icm_v", "restorer_missed")):
+    """A bench's printed figures at each corner, from signoff sim or from the folder of a finished
+    signoff run, and the failures met on the way."""
+    failures = []
+    if runs is None:
+        config = SIGNOFF_CONFIG.format(kit=kit.name)
+        command = ["signoff", "sim", config, bench]
+        if len(corners) == 1:
+            command += ["--corner", corners[0]["name"]]
+        print(f"kawcap verify: {' '.join(command)}", flush=True)
+        try:
+            result = subprocess.run(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                                    errors="replace")
+        except FileNotFoundError:
+            raise VerifyError("signoff is not on PATH") from None
+        print(result.stdout, end="", flush=True)
+        if result.returncode != 0:
+            failures.append(f"signoff sim exit code {result.returncode}")
+        runs = Path("build") / "signoff" / f"{Path(config).stem}.sim.{bench}" / "spec" / bench
+    else:
+        print(f"kawcap verify: the {bench} bench's runs in {runs}", flush=True)
+    results = {}
+    for corner in corners:
+        log = runs / corner["name"] / "command.log"
+        if not log.is_file():
+            failures.append(f"{corner['name']}: no {log}")
+            continue
+        figures = read_figures(log.read_text(errors="replace"), log)
+        missing = [name for name in needed if name not in figures]
+        if missing:
+            failures.append(f"{corner['name']}: {log} has no {missing[0]}")
+        results[corner["name"]] = figures
+    return results, failures
+
+
+def verify_extracted(args, kit, corners):
+    build = Path(args.build) / kit.name
+    sizing_path = build / "sizing.json"
+    predicted = extracted_predictions(sizing_path, kit.name, [corner["name"] for corner in corners])
+    results, failures = run_extracted(kit, corners, Path(args.runs) if args.runs else None)
+    figures, misses = {}, {}
+    for corner in corners:
+        name = corner["name"]
+        printed = results.get(name, {})
+        figures[name] = compare(predicted[name], bench_figures(printed), EXTRACTED_FIGURES)
+        misses[name] = (printed.get("restorer_missed"), printed.get("restorer_missed_phi3"))
+        if misses[name][0]:
+            failures.append(f"{name}: the restorer missed {misses[name][0]:g} ring cycles at I_CM")
+    shifted, troubles = run_extracted(kit, corners, None, SHIFTER_BENCH, [name for name, *_ in SHIFTER_FIGURES])
+    failures += troubles
+    report = {"kit": kit.name, "status": "fail" if failures else "pass", "sizing": _shown(sizing_path),
+              "sizing_sha256": _digest(sizing_path), "figures": figures,
+              "largest": largest_errors(figures), "restorer_missed": misses, "points": results,
+              "shifter": shifted, "failures": failures}
+    (build / "verify_extracted.json").write_text(json.dumps(report, indent=2) + "\n")
+    lines = [f"# Ring core check, {kit.name}, extracted", "",
+             f"Predictions of {report['sizing']} (sha256 {report['sizing_sha256']}) with the wiring estimate "
+             "and the VB dip, against the ring bench run by signoff sim on the extracted ring core. "
+             "Each cell gives the predicted and simulated value and the error (sim - predicted) / predicted.", ""]
+    lines += table(figures, EXTRACTED_FIGURES)
+    lines += ["", "Largest errors:", ""] + largest_lines(report["largest"], EXTRACTED_FIGURES)
+    lines += ["", "Restorer: measured ring cycles without exactly one rising edge of CKA, at I_CM and in phi3 "
+              "(codes 0, 32 and 63 together): "
+              + ", ".join(f"{name} " + " and ".join("failed" if value is None else format(value, "g") for value in pair)
+                          for name, pair in misses.items())]
+    lines += ["", "Level shifter at the start-up code (shifter bench, signoff sim): G_LS against the sizing's, "
+              "T against VB just after T is released, against the predicted VB dip, and the step of T and the "
+              "tail's kick on it as PHI3 falls.", ""]
+    lines += shifter_table(shifted, [corner["name"] for corner in corners])
+    if failures:
+        lines += ["", "Failed runs:", ""] + [f"- {failure}" for failure in failures]
+    (build / "verify_extracted.md").write_text("\n".join(lines) + "\n")
+    print("\n".join(lines[4:]))
+    return 1 if failures else 0
+
+
+def shifter_table(results, corner_names):
+    lines = ["| corner | " + " | ".join(f"{heading} ({unit})" if unit else heading
+                                      for _, heading, unit in SHIFTER_FIGURES) + " |",
+             "|---" * (len(SHIFTER_FIGURES) + 1) + "|"]
+    for name in corner_names:
+        figures = results.get(name, {})
+        cells = [f"{figures[key]:.3g}" if key in figures else "failed" for key, *_ in SHIFTER_FIGURES]
+        lines.append(f"| {name} | " + " | ".join(cells) + " |")
+    return lines
+
+
 def handle(args):
     try:
+        if args.extracted:
+            kit = kits.get(args.kit)
+            return verify_extracted(args, kit, select_corners(kit.name, args.corners))
         return verify_kit(args)
     except (VerifyError, kits.KitError) as error:
         print(f"kawcap verify: {error}", flush=True)

@@ -237,7 +237,62 @@ def test_second_run_in_same_folder_fails(tmp_path):
 def test_run_exits_non_zero_on_failure(tmp_path):
     build = copy_inputs(tmp_path)
     (build / "sizing.json").write_text("{")
-    args = argparse.Namespace(kit="sky130", build=str(tmp_path), jobs=1, corners="tt")
+    args = argparse.Namespace(kit="sky130", build=str(tmp_path), jobs=1, corners="tt", extracted=False, runs=None)
     with pytest.raises(SystemExit) as exit_info:
         verify.run(args)
     assert exit_info.value.code == 1
+
+
+# EXTRACTED RING CORE
+
+def test_bench_log_figures_are_read_and_garbled_ones_fail():
+    text = "f_icm_mhz = 0.75\nrail_icm_v = 0.66\nnoise line\nrestorer_missed = 0\n"
+    assert verify.read_figures(text, "log") == {"f_icm_mhz": 0.75, "rail_icm_v": 0.66, "restorer_missed": 0.0}
+    with pytest.raises(verify.VerifyError, match=r"log: f_icm_mhz = 'abc'"):
+        verify.read_figures("f_icm_mhz = abc\n", "log")
+    with pytest.raises(verify.VerifyError, match="f_code0_mhz = nan"):
+        verify.read_figures("f_code0_mhz = nan\n", "log")
+
+
+def test_bench_figures_take_the_comparison_names():
+    printed = {"f_icm_mhz": 0.8, "rail_icm_v": 0.6, "f_code0_mhz": 50.0, "f_code32_mhz": 150.0,
+               "f_code63_mhz": 250.0, "rail_code0_v": 0.9, "restorer_missed": 0.0}
+    assert verify.bench_figures(printed) == {"f_icm": 0.8, "rail_icm": 0.6, "f_code0": 50.0, "f_code32": 150.0,
+                                             "f_code63": 250.0, "rail_code0": 0.9}
+
+
+def test_extracted_predictions_are_the_wired_ones(tmp_path):
+    data = json.loads((CASES / "sky130_sizing.json").read_text())
+    wired = data["corners"]["tt"]["with_wiring"] = {
+        "f_icm_mhz": 0.5, "rail_icm_v": 0.6, "f_code_mhz": {"0": 40.0, "32": 120.0, "63": 200.0},
+        "rail_code_v": {"0": 0.9, "32": 1.0, "63": 1.1}}
+    path = tmp_path / "sizing.json"
+    path.write_text(json.dumps(data))
+    found = verify.extracted_predictions(path, "sky130", ["tt"])["tt"]
+    assert found["f_icm"] == 0.5 and found["f_code32"] == 120.0 and found["rail_code63"] == 1.1
+    del wired["f_code_mhz"]["63"]
+    path.write_text(json.dumps(data))
+    with pytest.raises(verify.VerifyError, match=r"corners\.tt\.with_wiring\.f_code_mhz\.63"):
+        verify.extracted_predictions(path, "sky130", ["tt"])
+
+
+def test_extracted_runs_of_a_finished_signoff_run_are_read(tmp_path):
+    kit = kits.get("sky130")
+    corners = [{"name": "tt"}, {"name": "ss_cold"}]
+    (tmp_path / "tt").mkdir()
+    (tmp_path / "tt" / "command.log").write_text("f_icm_mhz = 0.7\nrail_icm_v = 0.6\nrestorer_missed = 0\n")
+    (tmp_path / "ss_cold").mkdir()
+    (tmp_path / "ss_cold" / "command.log").write_text("f_icm_mhz = 0.5\nrestorer_missed = 1\n")
+    results, failures = verify.run_extracted(kit, corners, tmp_path)
+    assert results["tt"]["f_icm_mhz"] == 0.7
+    assert failures == [f"ss_cold: {tmp_path / 'ss_cold' / 'command.log'} has no rail_icm_v"]
+    results, failures = verify.run_extracted(kit, [{"name": "ff_hot"}], tmp_path)
+    assert results == {} and failures[0].startswith("ff_hot: no ")
+
+
+def test_shifter_table_marks_a_figure_that_is_missing():
+    figures = {name: 1.0 for name, *_ in verify.SHIFTER_FIGURES}
+    lines = verify.shifter_table({"tt": figures, "ss_cold": {"g_ls": 0.5}}, ["tt", "ss_cold", "ff_hot"])
+    assert lines[2] == "| tt | " + " | ".join(["1"] * len(verify.SHIFTER_FIGURES)) + " |"
+    assert lines[3].startswith("| ss_cold | 0.5 | failed")
+    assert lines[4] == "| ff_hot | " + " | ".join(["failed"] * len(verify.SHIFTER_FIGURES)) + " |"

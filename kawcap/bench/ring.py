@@ -1,0 +1,110 @@
+from pathlib import Path
+
+from kawcap import fields
+from kawcap.bench import (ROOT, TRIM_BITS, BenchError, DeckTemplate, bias_settings, core_nets, environment, figure,
+                          instance, parameter, read_columns, run_ngspice)
+from kawcap.verify import mean_between, rising_crossings
+
+TEMPLATE = ROOT / "benches" / "ring" / "ring_core.sp"
+CODES = (0, 32, 63)
+SETTLE = {"icm": 2, "code": 15}
+MEASURED = {"icm": 6, "code": 10}
+# The stop time holds every cycle at a third of the predicted frequency at I_CM, where the ring model
+# is weakest, and at half of it in phi3.
+LENGTH_MARGIN = {"icm": 3.0, "code": 2.0}
+PHI3_START_NS = 2.0
+# The convergence study (doc/budget.rst) held every figure within 0.3 % of a run at 800 steps a
+# cycle with 100; 150 keeps that where the ring runs up to 40 % faster than predicted.
+STEPS_PER_CYCLE = 150
+OPTIONS = ".option trtol=2 klu"
+COLUMNS = ["ring_difference", "v(rail)", "v(cka)"]
+
+
+def predictions(sizing, corner):
+    """The extracted ring core's figures as the sizing predicts them, with the wiring estimate."""
+    data = fields.load(sizing)
+    prefix = f"corners.{corner}.with_wiring"
+    found = {"icm": fields.number(data, f"{prefix}.f_icm_mhz", positive=True)}
+    for code in CODES:
+        found[f"code{code}"] = fields.number(data, f"{prefix}.f_code_mhz.{code}", positive=True)
+    bits = fields.whole(data, "trim.bits", 1)
+    if bits != TRIM_BITS:
+        raise BenchError(f"sizing: trim.bits is {bits}, the bench drives {TRIM_BITS}")
+    return found, bias_settings(data)
+
+
+def points(predicted):
+    """(name, code, PHI3 high, settle cycles, measured cycles, predicted MHz) of every run."""
+    found = [("icm", 0, False, SETTLE["icm"], MEASURED["icm"], predicted["icm"])]
+    found += [(f"code{code}", code, True, SETTLE["code"], MEASURED["code"], predicted[f"code{code}"])
+              for code in CODES]
+    return found
+
+
+def run_lines(vdd, point, steps_per_cycle):
+    name, code, phi3, settle, measured, frequency = point
+    period = 1e-6 / frequency
+    margin = LENGTH_MARGIN["code" if phi3 else "icm"]
+    stop = margin * (settle + measured + 1) * period + (PHI3_START_NS * 1e-9 if phi3 else 0.0)
+    start = f"{PHI3_START_NS:g}n" if phi3 else "1"
+    lines = [f"* {name.upper()}", f"alter @vphi3[pulse] = [ 0 {vdd:g} {start} 0.2n 0.2n 1 2 ]"]
+    lines += [f"alter vtrim{bit} = {vdd if (code >> bit) & 1 else 0:g}" for bit in range(TRIM_BITS)]
+    lines += [f"tran {period / 100:.4g} {stop:.6g} 0 {period / steps_per_cycle:.4g}",
+              "let ring_difference = v(out0p) - v(out0n)",
+              f"wrdata {name}.dat ring_difference v(rail) v(cka)"]
+    return lines
+
+
+def deck(env, settings, predicted, steps_per_cycle=STEPS_PER_CYCLE, options=OPTIONS):
+    vdd = env["vdd"]
+    nets = core_nets()
+    runs = []
+    for point in points(predicted):
+        runs += run_lines(vdd, point, steps_per_cycle) + [""]
+    return DeckTemplate(TEMPLATE.read_text()).substitute(
+        corner=env["corner"], header=env["header"], netlist=env["netlist"], options=options, vdd=f"{vdd:g}",
+        ibias_ua=f"{settings['ibias_ua'] * settings['ibias_scale']:.6g}",
+        vcm=f"{settings['vcm_ratio'] * vdd:.6g}",
+        trims="\n".join(f"vtrim{bit} trim{bit} 0 0" for bit in range(TRIM_BITS)),
+        ports=instance(env["netlist"], "ring_core", nets), runs="\n".join(runs))
+
+
+def restorer_misses(ring, clock):
+    """Ring cycles in which the restorer's clock did not rise exactly once, each cycle running from
+    one rising crossing of the stage-0 outputs to the next."""
+    misses = 0
+    for start, end in zip(ring, ring[1:]):
+        misses += sum(start <= edge < end for edge in clock) != 1
+    return misses
+
+
+def measure(columns, vdd, settle, measured):
+    times = columns["time"]
+    crossings = rising_crossings(times, columns["ring_difference"])
+    if len(crossings) < settle + measured + 1:
+        raise BenchError(f"{len(crossings)} rising crossings, {settle + measured + 1} needed")
+    window = crossings[settle:settle + measured + 1]
+    clock = [time for time in rising_crossings(times, [value - vdd / 2 for value in columns["v(cka)"]])]
+    frequency = measured / (window[-1] - window[0]) / 1e6
+    rail = mean_between(times, columns["v(rail)"], window[0], window[-1])
+    return frequency, rail, restorer_misses(window, clock)
+
+
+def main(args):
+    env = environment()
+    predicted, settings = predictions(args.sizing, env["corner"])
+    settings["ibias_scale"] = parameter("ibias_scale")
+    folder = Path(env["dir"])
+    text = deck(env, settings, predicted, args.steps_per_cycle, args.options)
+    _, seconds = run_ngspice(folder, text, "ring_core", "ring_done")
+    misses = {"icm": 0, "phi3": 0}
+    for name, code, phi3, settle, measured, _ in points(predicted):
+        columns = read_columns(folder / f"{name}.dat", COLUMNS)
+        frequency, rail, missed = measure(columns, env["vdd"], settle, measured)
+        misses["phi3" if phi3 else "icm"] += missed
+        figure(f"f_{name}_mhz", frequency)
+        figure(f"rail_{name}_v", rail)
+    figure("restorer_missed", misses["icm"])
+    figure("restorer_missed_phi3", misses["phi3"])
+    figure("ring_seconds", seconds)
+    return 0

@@ -1,0 +1,167 @@
+import math
+from pathlib import Path
+
+import pytest
+
+from kawcap import bench
+from kawcap.bench import leakage, ring, shifter
+
+CASES = Path(__file__).parent / "cases" / "bench"
+SIZING = Path(__file__).parent / "cases" / "verify" / "sky130_sizing.json"
+
+
+def ring_columns(frequency_hz, cycles, vdd=1.8, skip=(), extra=(), delay=0.2):
+    """A stage-0 difference at frequency_hz, a rail at 0.7 V and a restorer clock that rises delay cycles after
+    each rising crossing, except in the cycles of skip, and twice in those of extra."""
+    times = [index / (frequency_hz * 400) for index in range(int(400 * (cycles + 0.5)))]
+    difference = [math.sin(2 * math.pi * frequency_hz * time - 0.3) for time in times]
+    clock = []
+    for time in times:
+        phase = (frequency_hz * time - 0.3 / (2 * math.pi) - delay) % 1.0
+        cycle = int(frequency_hz * time - 0.3 / (2 * math.pi) - delay)
+        high = phase < 0.5 and cycle not in skip
+        if cycle in extra and 0.25 < phase < 0.3:
+            high = False
+        clock.append(vdd if high else 0.0)
+    return {"time": times, "ring_difference": difference, "v(rail)": [0.7] * len(times), "v(cka)": clock}
+
+
+# RING
+
+def test_frequency_rail_and_clock_of_a_clean_ring():
+    frequency, rail, missed = ring.measure(ring_columns(50e6, 20), 1.8, 4, 10)
+    assert frequency == pytest.approx(50.0, rel=1e-3)
+    assert rail == pytest.approx(0.7)
+    assert missed == 0
+
+
+@pytest.mark.parametrize("skip, extra", [((7,), ()), ((), (7,)), ((6, 9), ()), ((), (6, 9))])
+def test_missed_and_extra_clock_edges_are_counted(skip, extra):
+    _, _, missed = ring.measure(ring_columns(50e6, 20, skip=skip, extra=extra), 1.8, 4, 10)
+    assert missed == len(skip) + len(extra)
+
+
+def test_a_clock_slower_than_the_ring_misses_each_cycle_it_skips():
+    assert ring.restorer_misses([0, 1, 2, 3, 4], [0.5, 2.5]) == 2
+    assert ring.restorer_misses([0, 1, 2, 3, 4], [0.5, 1.5, 2.5, 3.5]) == 0
+
+
+def test_too_few_cycles_fail():
+    with pytest.raises(bench.BenchError, match="rising crossings"):
+        ring.measure(ring_columns(50e6, 8), 1.8, 4, 10)
+
+
+def test_runs_cover_icm_and_three_codes_with_trims_set():
+    predicted = {"icm": 1.0, "code0": 50.0, "code32": 200.0, "code63": 300.0}
+    found = ring.points(predicted)
+    assert [point[0] for point in found] == ["icm", "code0", "code32", "code63"]
+    lines = ring.run_lines(1.8, found[2], 200)
+    assert "alter vtrim5 = 1.8" in lines and "alter vtrim4 = 0" in lines
+    assert "alter @vphi3[pulse] = [ 0 1.8 2n 0.2n 0.2n 1 2 ]" in lines
+    # 2 x (15 + 10 + 1) cycles of 5 ns after the 2 ns start, at 1/200 of a cycle
+    assert "tran 5e-11 2.62e-07 0 2.5e-11" in lines
+    assert "alter @vphi3[pulse] = [ 0 1.8 1 0.2n 0.2n 1 2 ]" in ring.run_lines(1.8, found[0], 200)
+
+
+# DECKS AND FILES
+
+def test_instance_follows_the_subcircuit_port_order():
+    nodes = bench.instance(CASES / "ring_core_ports.spice", "ring_core", {"VIN": "x", "VDD": "vdd"})
+    words = nodes.split()
+    assert words[:5] == ["vdd", "vss", "ibias", "vcm", "x"]
+    assert words[-2:] == ["rail", "t"] and len(words) == 30
+
+
+def test_unknown_port_and_missing_subcircuit_fail():
+    with pytest.raises(bench.BenchError, match="has no port XIN"):
+        bench.instance(CASES / "ring_core_ports.spice", "ring_core", {"XIN": "x"})
+    with pytest.raises(bench.BenchError, match="no subcircuit ring_check"):
+        bench.instance(CASES / "ring_core_ports.spice", "ring_check", {})
+
+
+def test_garbled_or_missing_waveform_fails(tmp_path):
+    with pytest.raises(bench.BenchError, match="unparsed line"):
+        bench.read_columns(CASES / "garbled.dat", ring.COLUMNS)
+    with pytest.raises(bench.BenchError, match="no waveform"):
+        bench.read_columns(tmp_path / "none.dat", ring.COLUMNS)
+    (tmp_path / "other.dat").write_text("time v(x)\n0 1\n1 1\n")
+    with pytest.raises(bench.BenchError, match="expected time ring_difference"):
+        bench.read_columns(tmp_path / "other.dat", ring.COLUMNS)
+
+
+@pytest.mark.parametrize("name, value, message", [("VDD", None, "SIGNOFF_VDD is not set"),
+                                                   ("VDD", "1.8V", "not a number"),
+                                                   ("VDD", "-1.8", "not a positive number"),
+                                                   ("NETLIST", "/nowhere.spice", "names no file")])
+def test_environment_that_signoff_did_not_give_fails(monkeypatch, name, value, message):
+    given = {"CORNER": "tt", "VDD": "1.8", "HEADER": str(SIZING), "NETLIST": str(SIZING), "DIR": "/tmp"}
+    given[name] = value
+    for key, text in given.items():
+        monkeypatch.delenv(f"SIGNOFF_{key}", raising=False)
+        if text is not None:
+            monkeypatch.setenv(f"SIGNOFF_{key}", text)
+    with pytest.raises(bench.BenchError, match=message):
+        bench.environment()
+
+
+def test_figure_that_was_not_measured_fails(capsys):
+    bench.figure("g_ls", 0.8)
+    assert capsys.readouterr().out == "g_ls = 0.8\n"
+    with pytest.raises(bench.BenchError, match="g_ls could not be measured"):
+        bench.figure("g_ls", float("nan"))
+
+
+# LEVEL SHIFTER
+
+def shifter_columns(vb, g_ls, span, dip, kick):
+    """T and VB by hand: T sits dip below VB once released, follows VIN with g_ls, and steps by kick when
+    PHI3 falls."""
+    times, t, b = [], [], []
+    for step in range(int(shifter.STOP_NS * 10)):
+        time = step * 0.1
+        vin = 0.0
+        if shifter.UP_NS + 1 <= time <= shifter.DOWN_NS + 1e-9:
+            vin = span
+        elif shifter.DOWN_NS + 1 <= time <= shifter.BACK_NS + 1e-9:
+            vin = -span
+        level = vb if time < shifter.RISE_NS else vb - dip + g_ls * vin
+        if shifter.FALL_NS <= time < shifter.FALL_NS + 3:
+            level = vb - dip + kick
+        elif time >= shifter.FALL_NS + 3:
+            level = vb
+        times.append(time * 1e-9)
+        t.append(level)
+        b.append(vb - (dip / 3 if shifter.RISE_NS <= time < shifter.RISE_NS + 10 else 0.0))
+    return {"time": times, "v(t)": t, "v(ibias)": b, "v(phi3)": [0.0] * len(times)}
+
+
+def test_shifter_figures_against_a_hand_waveform():
+    given = {"g_ls": 0.8, "c_held_pf": 1.0, "base": 10, "code": 10, "vb_dip_mv": 2.0, "t_kick_fc": 0.5}
+    found = shifter.measure(shifter_columns(0.8, 0.78, 0.016, 0.002, 0.01), given, 0.016)
+    assert found["g_ls"] == pytest.approx(0.78, rel=1e-3)
+    assert found["g_ls_error_pct"] == pytest.approx(-2.5, abs=0.1)
+    assert found["t_step_rise_mv"] == pytest.approx(-2.0, abs=1e-3)
+    assert found["t_step_rise_error_pct"] == pytest.approx(0.0, abs=0.1)
+    # 10 mV on 1 pF over 20 LSB is 0.5 fC per LSB
+    assert found["kick_fc_per_lsb"] == pytest.approx(0.5, rel=1e-3)
+    assert found["vb_dip_mv"] == pytest.approx(2 / 3, rel=1e-3)
+
+
+def test_shifter_gain_of_the_opposite_sign_is_reported_as_measured():
+    given = {"g_ls": 0.8, "c_held_pf": 1.0, "base": 10, "code": 10, "vb_dip_mv": 2.0, "t_kick_fc": 0.5}
+    found = shifter.measure(shifter_columns(0.8, -0.78, 0.016, 0.002, 0.01), given, 0.016)
+    assert found["g_ls"] == pytest.approx(-0.78, rel=1e-3)
+
+
+# INPUT LEAKAGE
+
+def test_leakage_schedule_drives_x_over_its_excursion_in_phi2():
+    given = {"period_ns": 333.3, "x_low_v": 0.1, "x_high_v": 1.7}
+    reset, drive, samples = leakage.schedule(given, 0.9, (0.016, -0.016))
+    assert samples == pytest.approx([220.5, 553.8])
+    values = [float(word) for word in drive.split()[1::2]]
+    # the coupling capacitor equals C_X, so the drive is twice the move of X
+    assert min(values) == pytest.approx(2 * (0.1 - 0.9))
+    assert max(values) == pytest.approx(2 * (1.7 - 0.9))
+    assert values.count(0.032) == 2 and values.count(-0.032) == 1
+    assert reset.split()[:4] == ["0n", "1", "49n", "1"]
