@@ -34,7 +34,11 @@ signoff/pending until it is.
      - serious
      - X is reset to VDD through a switch. A flying capacitor applies VB + G_LS v_res to the tail
        gates in phi3, and VB drives only the level shifter and the I_CM source.
-     - Not built yet: the quantizer bench with VIN driven as a floating C_X and consecutive
+     - The plan has since moved the reset and compare level to VCM. The level shifter cell
+       precharges C_F's plate to VCM and holds T at VB, so VB drives only the shifter, the I_CM
+       source and the restorer's tail (bias and level_shifter cells, DRC and LVS in signoff).
+       The leakage bench drives VIN as a floating C_X, reset to VCM and moved over the whole
+       excursion, on the extracted ring core. Not built yet: the quantizer bench with consecutive
        extremes of both signs.
    * - With the ring at full current in every phase, five levels of span needed gm/I_D of 49.6
        (SKY130) and 66 (SG13G2), above the weak-inversion ceiling.
@@ -72,8 +76,8 @@ signoff/pending until it is.
      - The trim code changes only between measurements, G_D is rescaled by the ratio of enabled
        tail units and the averages restart.
      - kawcap model's centre study steps the trim code by one at tt between measurements. The
-       corrected scheme moves a constant capacitor by at most 0.071 LSB (SKY130) and 0.155 LSB
-       (SG13G2), against 2.7 and 1.2 LSB for the paper's scheme (doc/datasheets, from
+       corrected scheme moves a constant capacitor by at most 0.063 LSB (SKY130) and 0.155 LSB
+       (SG13G2), against 1.3 and 1.2 LSB for the paper's scheme (doc/datasheets, from
        make demo; tests/test_model.py holds the corrected figure under 0.2 LSB). Not built
        yet: the calibration logic (cdc:calibration).
    * - The phases left 2.3 ns for all non-overlap gaps.
@@ -142,8 +146,12 @@ signoff/pending under the next-release row it belongs to.
        shifter.
      - ngspice -b benches/review/x_above_vdd.sp. kawcap size now places VCM to centre the X
        excursion and refuses a design within 3 % of VDD of a rail at any corner
-       (tests/test_equations.py, by hand and either side of the margin). Not built yet: the
-       level shifter, the VIN switch and the input_leakage row (cdc:top:x_within_rails).
+       (tests/test_equations.py, by hand and either side of the margin). The VIN switch is a
+       1.5/0.5 um transmission gate, off with its gates at the rails while X stays inside them.
+       The leakage bench moves X over the sizing's lowest and highest X at every corner on the
+       extracted ring core, and the ring_core_input_leakage row holds the input_leakage bound of
+       0.1 LSB there (signoff run). Not built yet: the input_leakage row on the whole block and
+       the DAC and CDC bench that drive X over its swing (cdc:top:x_within_rails).
    * - Nothing sets a least VCO gain. For a constant input the OSR-3 mean telescopes to
        (q2[n] - q2[n-3]) / (3 G_D), so a low-gain ring adds no resolution and still passes
        every row.
@@ -158,8 +166,8 @@ signoff/pending under the next-release row it belongs to.
        1.65 level/LSB from it (tests/test_equations.py by hand) and holds the predicted G_A
        above the larger of that and the specification's 1.7, plus the 15 % prediction error,
        at every corner. kawcap model sweeps G_A from 0.1 to 4 level/LSB and finds the
-       quantization share of the target met from 1.627 (SKY130) and 1.641 (SG13G2) level/LSB,
-       within 1.5 % of the sizing's 1.653 (doc/datasheets, from make demo;
+       quantization share of the target met from 1.641 (SKY130) and 1.641 (SG13G2) level/LSB,
+       within 0.8 % of the sizing's 1.653 (doc/datasheets, from make demo;
        tests/test_model.py holds it within 10 % and the OSR-3 error within 10 % of
        0.408 / (3 G_A) at 1, 1.7 and 3 level/LSB). Not built yet: the least_gain row on the
        extracted block.
@@ -171,9 +179,9 @@ signoff/pending under the next-release row it belongs to.
        residue for the trim code in use, refreshes it, subtracts it before dividing by G_D, and
        scales G_D for C_SENSE from d1.
      - kawcap model's centre study: at C_SENSE stepping from 5 pF to 1 pF the paper's scheme
-       moves a constant capacitor by 20.7 LSB (SKY130) and 19.9 LSB (SG13G2), the corrected
-       scheme by 0.093 and 0.152 LSB. A 5 % drift of the phi3 frequency reads as 3.2 and
-       2.7 LSB without the correction and 0.109 and 0.141 LSB with d2_0 refreshed
+       moves a constant capacitor by 19.9 LSB (SKY130) and 19.9 LSB (SG13G2), the corrected
+       scheme by 0.096 and 0.152 LSB. A 5 % drift of the phi3 frequency reads as 3.4 and
+       2.7 LSB without the correction and 0.136 and 0.141 LSB with d2_0 refreshed
        (doc/datasheets, from make demo; tests/test_model.py). Not built yet: the calibration
        logic (cdc:calibration:centre).
    * - The on-chip search holds PHI3 high, so it sets only the phi3 rate and assumes 3 levels
@@ -219,11 +227,17 @@ and those from the ring check from `make verify`.
        sizing puts the lowest rail at ff_hot on both kits, and on SG13G2 that corner sets I_CM,
        because the ring's own leakage takes most of it there.
      - The "rail at I_CM" rows of kawcap size, and the rail at I_CM that kawcap verify measures
-       on the schematic ring at every corner. Not built yet: the restorer and decode_errors.
+       on the schematic ring at every corner. The restorer is a pfet pair with its own tail from
+       VB and a boost tail while EN is high (restorer cell). The ring bench counts, at every
+       corner on the extracted ring core, the ring cycles in which CKA does not rise exactly once,
+       at I_CM and at codes 0, 32 and 63, and the restorer_edges row allows none (signoff run,
+       kawcap verify --extracted). Not built yet: decode_errors.
    * - A 500-transistor block over about 5 us of bench projects to 15 to 25 minutes a run.
      - serious
      - The ring core is timed after extraction before the block is drawn.
-     - Not built yet: the ring core's timing run (SKY130 ring core issue).
+     - doc/budget.rst: the convergence study on the extracted ring core at ss_cold and ff_hot,
+       the cost per us and per transistor, and the projection of a whole sign-off. The miss
+       stands on signoff/pending as vco_quantizer_sky130:budget:bench_run.
    * - Mode 2 counted a whole period of I_CM, but normal operation has only 233 ns of it.
      - serious
      - A_cm = f_cm (T - T_phi3), and a last normal-operation step corrects the code.
@@ -240,14 +254,18 @@ and those from the ring check from `make verify`.
        is drawn and tested but starves at the cold corners.
      - The "tail switch" row of kawcap size, the high-threshold layout and LVS in
        tests/test_cells.py and signoff, and the I_CM point of kawcap verify, run with PHI3 low so
-       every unit leaks as it will.
+       every unit leaks as it will, on the schematic ring and, through the ring bench, on the
+       extracted ring core with the drawn I_CM stacks and every disabled unit.
    * - The switched tail dumps charge on the rail and kicks node T at the PHI3 edges.
      - serious
      - kawcap size predicts the charge each enabled LSB gives the rail and counts its levels in
-       the advance; it also prints the step T would take if it floated. The tail units are
-       enabled on PHI3 itself, so the level shifter must release T after PHI3 rises.
-     - The "PHI3 edge charge" rows of kawcap size. Not built yet: the level-shifter bench and
-       kvco_prediction on the extracted block.
+       the advance; it also prints the step T would take if it floated. The level shifter makes
+       EN from PHI3 and releases T 3.5 to 5.5 ns after EN, through a hold switch wide enough for T
+       to follow VB in that time, so the turn-on kick lands on VB and C_VB. kawcap size sizes
+       C_VB for that kick and predicts the dip it leaves on T at each code.
+     - The "PHI3 edge charge", "C_VB" and "VB dip at PHI3" rows of kawcap size. The shifter bench
+       on the extracted ring core prints the step of T at each PHI3 edge, the VB dip and the kick
+       per LSB against the prediction. Not built yet: kvco_prediction on the extracted block.
    * - The hand sizes gave 0.35 to 0.52 level/LSB.
      - serious
      - G_A is a sizing output held above the gain target at every corner.
@@ -256,13 +274,15 @@ and those from the ring check from `make verify`.
        extracted block.
    * - VB carries C_F and the tail gates, not a few hundred fF.
      - minor
-     - VB gets its own decoupling capacitor.
-     - kawcap size prints C_T and C_F. Not built yet: the bias cell.
+     - VB gets its own decoupling capacitor, a MIM with VDD on its bottom plate.
+     - kawcap size prints C_T, C_F and C_VB; the bias cell draws it (DRC and LVS in signoff).
    * - C_node from the device tables alone misses 2 to 3 fF of wiring per ring node.
      - minor
-     - The ring model adds 2.5 fF to every node.
+     - The ring model adds a wiring capacitance to every node: 10 fF on SKY130, taken from the
+       extracted ring core, and the review's 2.5 fF on SG13G2 until its ring core is drawn.
      - kawcap verify compares the predicted frequency with the schematic ring, which has no
-       wiring either, so the estimate is checked only after extraction.
+       wiring either. The extracted ring core showed the estimate three to four times short (see
+       Ring core below), and kawcap verify --extracted now checks the estimate at every corner.
    * - The halved-tail fault fails only while the trim headroom at ss_cold stays below about
        1.5 times.
      - minor
@@ -298,3 +318,86 @@ Building the model of the plan's converter turned up one more case.
        holds only when the known dither is subtracted.
      - The equation_1 row in signoff (bench model). tests/test_model.py plants the plain sum in
        a copy of the package and the bench's residual rises to 1 LSB, above the 1e-6 LSB bound.
+
+Ring core
+---------
+
+Drawing, extracting and simulating the SKY130 ring core turned up these cases. Schematic figures
+come from `signoff sim signoff/vco_quantizer_sky130.toml shifter --schematic` and a transient of
+the schematic ring core at tt with code 14, extracted ones from `signoff extract` and the ring and
+shifter benches on each draw in turn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - The shifter released T about 1 ns after EN, through a 0.42/0.15 um hold switch. T had not
+       followed VB yet, so the whole turn-on kick stayed on T: 17.5 mV below VB at tt and
+       code 14 on the schematic, about 26 % more tail current than the sizing assumed.
+     - serious
+     - A 4/0.15 um hold switch and a release two delay gates after EN. On the schematic T then
+       starts 1.8 mV below VB, where the sizing predicts a 2.6 mV dip.
+     - The shifter bench (t_step_rise_mv and its error against the predicted dip) at every
+       corner on the extracted ring core.
+   * - The plan sizes C_VB so that the charge T returns in phi1 moves VB by under a tenth of a
+       level. The units' turn-off kick alone is about 15 fC and a tenth of a level about
+       0.05 mV, so that rule asks for some 300 pF.
+     - minor
+     - The plate returns to VCM before T is held again, so the charge T returns does not depend
+       on the residue, and the replica restores VB between conversions. C_VB is sized instead so
+       that the turn-on kick moves the tail current by at most 10 % at the start-up code, and
+       the sizing predicts the dip that remains at each code.
+     - The "C_VB" and "VB dip at PHI3" rows of kawcap size (tests/test_sizing.py by hand) and the
+       shifter bench.
+   * - Drawn in one row under the MIMs, every stage output carried 10 to 12 fF of wiring (6 to
+       8.5 fF with the MIMs at their shortest), against the 2.5 fF the ring model assumed. The
+       extracted ring ran at 99.5 MHz at tt and code 32, against 191.5 MHz predicted and
+       271.7 MHz with every parasitic capacitor removed.
+     - serious
+     - The ring stages and the restorer have a short row of their own beside the slow half,
+       joined by RAIL, EN and IBIAS; each stage output now carries 4.6 to 7.9 fF, 1.2 to 2.0 fF
+       of it against its complement. The ring model takes 7 fF a node on SKY130 and the design
+       was sized again on it. Open: the redrawn ring still reads 0 to 40 % below the prediction
+       in phi3 and 1 to 58 % below at I_CM, most at the cold corners, where the model already
+       read 10 to 28 % fast on the schematic. No single wiring figure fits both ends (10 fF
+       would leave -27 to +23 %), so the model needs a fit per corner; signoff/pending says so
+       under kvco_prediction.
+     - kawcap verify --extracted at every corner (build/sky130/verify_extracted.md).
+   * - Node T carried about 0.37 pF of wiring against 0.42 pF of tail gates, where the sizing
+       allowed a tenth, so G_LS would have fallen from 0.8 to about 0.69.
+     - serious
+     - The sizing takes 0.8 times the tail gates as T's wiring on SKY130 and sizes C_F for
+       G_LS = 0.8 on that.
+     - The shifter bench's g_ls and its error at every corner.
+   * - Each source sat beside its own switch, so T ran next to the switch gates, which swing rail
+       to rail at every PHI3 edge, and the extracted T ended 26 mV below VB.
+     - serious
+     - A tail instance draws its sources first and its switches after them, so T and the switch
+       gates take tracks over different parts of the row.
+     - The shifter bench's step of T at each edge.
+   * - EN came from a minimum inverter and took 6 ns to rise across the row, and C_F lay over the
+       tail, where the rail (rising 0.4 V in phi3) and EN couple into its plate. The plate was
+       21 mV off VCM when the shifter released it, and T started 17 to 22 mV below VB at every
+       corner.
+     - serious
+     - EN has a 2/4 um driver, the precharge switches are 2 um wide, and each MIM lies over the
+       devices of its bottom plate's net, so C_F lies over the shifter. T now starts 2 to 4 mV
+       below VB (8 mV at ss_cold).
+     - The shifter bench's t_step_rise_mv at every corner.
+   * - With a 0.42/0.5 um VIN switch the plate behind C_F settled with a time constant of about
+       8 ns, a tenth of phi3.
+     - minor
+     - The VIN switch is 6/0.5 um.
+     - The shifter bench's G_LS, taken 10 to 20 ns after each step of VIN.
+   * - At ss_cold the VIN transmission gate sits at VCM = 0.81 V with VDD = 1.62 V, where both its
+       devices, with body effect, are near threshold. The plate settles over tens of ns and the
+       extracted G_LS reads 0.53 against 0.8.
+     - serious
+     - Open. A low-threshold or bootstrapped VIN switch is needed; its leakage must stay within
+       the input_leakage bound, which the standard devices meet by far (0.002 LSB).
+     - The shifter bench's g_ls at ss_cold. The least_gain and kvco_prediction rows of the
+       quantizer (SKY130 quantizer issue) will see it; signoff/pending says so.

@@ -44,7 +44,11 @@ and the least-gain bound from the kit's locked limits file in signoff/.
   above what the 125 °C table allows is refused for that N.
 - The ring frequency comes from the device tables: the stage delay C V / (2 I_eff) with the
   effective current of Na et al. net of the opposing keeper, the pfet body effect, the static
-  leakage and a wiring estimate of 2.5 fF per node. Each operating point solves the rail where the
+  leakage and the wiring of each node: 7 fF on SKY130, from the extracted ring core, where each
+  stage output carries 4.6 to 7.9 fF and 1.2 to 2.0 fF of it against its complement, which
+  switches the other way; SG13G2 keeps the third review's estimate of 2.5 fF until its ring core is
+  drawn. Node T likewise carries 0.8 times the tail gates in wiring on SKY130 (0.1 on SG13G2), which
+  C_F must outweigh for G_LS. Each operating point solves the rail where the
   ring takes I_CM, the enabled tail and the leakage of the disabled units. K_VCO is the frequency
   difference of two such points 10 mV apart on T.
 - I_CM is the larger of the current that gives the description's levels in φ1 and φ2 at tt and
@@ -70,17 +74,62 @@ the schematic (no wiring) and, under `with_wiring`, on the extracted block.
 |---|---|---|---|
 | ring_stage | SKY130, SG13G2 | two current-starved inverters on the tail rail and a weak cross-coupled pair | SKY130: netlist, layout, DRC, LVS, extraction; SG13G2: netlist |
 | tail_unit | SKY130, SG13G2 | `units` pfet sources with their gates on T, each with its series switch, and the NAND of PHI3 and TRIM | SKY130: netlist, layout, DRC, LVS, extraction; SG13G2: netlist |
+| bias | SKY130 | the diode-connected replica that makes VB from IBIAS, the I_CM source as series stacks of the replica device, and the VB decoupling MIM | netlist, layout, DRC, LVS, extraction |
+| level_shifter | SKY130 | C_F (cap_mim_m3_1), the switches that precharge its plate to VCM and connect it to VIN, the switch that holds T at VB, and the gates that make EN and the non-overlapping switch phases from PHI3 | netlist, layout, DRC, LVS, extraction |
+| restorer | SKY130 | a pfet-pair comparator of stage 0's outputs with a bias tail from VB and a boost tail while EN is high, and two inverters to full-swing clocks | netlist, layout, DRC, LVS, extraction |
+| ring_core | SKY130 | seven ring stages, the base and six trim tails, bias, level shifter and restorer | netlist, layout, DRC, LVS, extraction, ring, shifter and leakage benches |
 | ring_check | SKY130, SG13G2 | seven ring stages in a loop on a base tail and six binary trim tails, for the ring check bench only | netlist |
 
 The ring stage's ports are VDD, VSS, RAIL (the tail rail), INP, INN, OUTP and OUTN. The tail
-unit's ports are VDD, VSS, T, PHI3, TRIM and RAIL. Each cell is one module under kawcap/cells/
-with its ports, devices, Hdl21 generator and layout plan. Sizes are checked and snapped to the
-kit's grid once, into build/<kit>/cells.json, which both the netlist and the layout read.
+unit's ports are VDD, VSS, T, PHI3, TRIM and RAIL. The ring core's are:
+
+| port | direction | meaning |
+|---|---|---|
+| VDD, VSS | supply | |
+| IBIAS | inout | the replica's diode node (VB): an external sink draws I_BIAS from it |
+| VCM | input | mid-rail reference, the precharge level of C_F's plate |
+| VIN | input | node X |
+| PHI3 | input | high during φ3 |
+| TRIM0 to TRIM5 | input | tail trim code |
+| CKA, CKB | output | the restorer's clocks; CKA rises as OUT0P rises past OUT0N |
+| OUT0P to OUT6N | output | the stage outputs, labelled for benches and fault runs |
+| RAIL, T | inout | the tail rail and the tail gates, labelled for benches |
+
+EN, made from PHI3 in the level shifter, enables the tail units about 0.4 ns after PHI3 rises.
+The shifter releases T about 3.5 ns later at tt (5.5 ns at ss_cold, on the extracted core), when T
+has followed VB through the hold switch, so the
+charge of the units' turn-on lands on VB and its decoupling capacitor and not on the floating T.
+Only then is C_F's plate moved from VCM to VIN. When PHI3 falls, EN stops the tail first, the
+plate returns to VCM and T is held again. The base tail has EN on both inputs of its enable gate.
+
+Each cell is one module under kawcap/cells/ with its ports, devices, Hdl21 generator and layout
+plan. Sizes are checked and snapped to the kit's grid once, into build/<kit>/cells.json, which
+both the netlist and the layout read. The ring core is drawn in two rows joined side by side
+by RAIL, EN and IBIAS: the shifter, bias and tail under the two MIMs, and the restorer and ring stages
+in a short row of their own, because the MIMs and the VIN switch set the height of their row and a
+tall channel tripled the wiring of each stage output. The stages run in the order 0 6 1 5 2 4 3, so no stage output passes more
+than one stage.
 
 Every netlist comes from Hdl21 through the kit's own package (sky130-hdl21 or ihp-hdl21). No
 plain-deck fallback is in use on either kit, and `kawcap build` names the netlister of each cell
-as it writes it. SG13G2 layouts are not drawn yet: the kit has no technology table in
-kawcap/kits/ yet, and `kawcap build` says so.
+as it writes it. The MIM is written as `sky130_fd_pr__cap_mim_m3_1` with w and l in µm, top plate
+first. SG13G2 layouts are not drawn yet: the kit has no technology table in kawcap/kits/ yet,
+and `kawcap build` says so.
+
+## Ring core benches
+
+The benches run through signoff on the extracted ring core, one ngspice thread each:
+
+| bench | command | figures |
+|---|---|---|
+| ring | `python -m kawcap.bench ring` | frequency and rail at I_CM and at codes 0, 32 and 63, and the ring cycles in which the restorer's CKA did not rise exactly once |
+| shifter | `python -m kawcap.bench shifter` | G_LS from VIN stepped by ±span in φ3, the step of T at each PHI3 edge, the VB dip and the tail's kick per LSB on T |
+| leakage | `python -m kawcap.bench leakage` | vin_error_lsb: node X and an unloaded twin, each C_X with a coupling capacitor, reset to VCM, driven over the lowest and highest X in φ2 and back to VCM ± span |
+
+`kawcap verify --kit sky130 --extracted` (part of `make verify`) runs `signoff sim` on the ring
+bench at all seven corners and compares each figure with the sizing's `with_wiring` prediction,
+which holds the extracted wiring estimate, the VB dip of each code and the drawn I_CM. It writes
+build/sky130/verify_extracted.md and fails when a run fails or the restorer misses a cycle.
 
 ## Behavioural model
 
@@ -124,6 +173,12 @@ range or invalid TOML is refused with a message that names the field, and nothin
 
 ## Budgets
 
+doc/budget.rst holds the timing study of ngspice on the extracted ring core: the convergence of
+the ring bench's figures against a run at a quarter of the step at ss_cold and ff_hot, the cost
+per µs and per transistor, and the projection of a whole sign-off of both kits. It projects about
+103 s per quantizer bench run against the plan's 75 s, and about 70 minutes on 2 cores against 60.
+signoff/pending carries the miss as vco_quantizer_sky130:budget:bench_run.
+
 `benches/budget/tables.sh KIT` times a full rebuild of one kit's device tables on one core
 (budget 2 minutes), and `benches/budget/sizing.sh KIT` times `kawcap size` once the tables exist
 (budget 10 s). Neither is a test. On the development machine, with nothing else running, they
@@ -137,7 +192,6 @@ benches/review/ holds the short runs that checked the cases of the plan's second
 
 ## Not built yet
 
-The bias replica, level shifter, restorer, ring core, samplers, counters, the whole vco_quantizer
-block, its benches and the halved-tail fault are not drawn yet, so every specification row
-except the four model rows stands on signoff/pending. SG13G2 has sizes and netlists but no layouts and no sign-off configuration.
+The samplers, counters, the whole vco_quantizer block, its benches and the halved-tail fault are
+not drawn yet, so every specification row of the quantizer stands on signoff/pending. SG13G2 has sizes and netlists but no layouts and no sign-off configuration.
 The comparator, DAC array, SAR logic, calibration and whole CDC belong to the next release.

@@ -14,7 +14,7 @@ at the start-up code from the sizing, with C_u, C_par and C_in. The output is d_
 | quantity | value |
 |---|---|
 | C_u | 11.84 fF |
-| C_par + C_in | 0.4717 pF |
+| C_par + C_in | 0.6283 pF |
 | N, W | 3, 112 levels |
 | least gain (sizing) | 1.653 level/LSB |
 | comparator offset | 10 mV, the whole 3σ budget |
@@ -27,19 +27,19 @@ reset noise of X and the offset. snr_osr.png plots it against OSR.
 
 | corner | VDD (V) | temperature (°C) | G_A (level/LSB) | d2_0 (level) | SNR at OSR 3 (dB) |
 |---|---|---|---|---|---|
-| tt | 1.8 | 27 | 2.706 | 170 | 69.4 |
-| ss_cold | 1.62 | -40 | 3.032 | 166.3 | 70.3 |
-| ss_hot | 1.62 | 125 | 1.956 | 167.6 | 66.5 |
-| ff_cold | 1.98 | -40 | 3.586 | 170.9 | 71.7 |
-| ff_hot | 1.98 | 125 | 2.217 | 164.6 | 67.7 |
-| sf_cold | 1.62 | -40 | 3.16 | 167 | 70.7 |
-| fs_hot | 1.98 | 125 | 2.35 | 168.5 | 68.2 |
+| tt | 1.8 | 27 | 2.739 | 166.9 | 69.7 |
+| ss_cold | 1.62 | -40 | 3.128 | 167.3 | 70.7 |
+| ss_hot | 1.62 | 125 | 1.983 | 168.3 | 66.8 |
+| ff_cold | 1.98 | -40 | 3.709 | 167.7 | 72.4 |
+| ff_hot | 1.98 | 125 | 2.334 | 168.4 | 68.3 |
+| sf_cold | 1.62 | -40 | 3.248 | 168.1 | 70.9 |
+| fs_hot | 1.98 | 125 | 2.405 | 169 | 68.4 |
 
 ## Least gain
 
 At tt, with quantization alone, the SNR at OSR 3 meets the quantization share of the target
-(65.17 dB, which leaves 20 % of the noise power of 64.2 dB to other sources) from G_A = 1.627
-level/LSB. The sizing's least gain is 1.653 level/LSB, -1.5 % from the model. The SAR alone
+(65.17 dB, which leaves 20 % of the noise power of 64.2 dB to other sources) from G_A = 1.641
+level/LSB. The sizing's least gain is 1.653 level/LSB, -0.73 % from the model. The SAR alone
 reads 0.288 LSB rms (54.3 dB). least_gain.png plots the sweep from 0.1 to 4 level/LSB.
 
 ## Test-mode sine
@@ -50,13 +50,13 @@ spectrum.png plot the run.
 
 | figure | value |
 |---|---|
-| mean d2, R_n = 1 | 189.58 level |
-| mean d2, R_n = 0 | 186.76 level |
-| G_D, their difference | 2.824 level/LSB |
-| G_A | 2.823 level/LSB |
-| d2_0 from 64 zero-residue conversions | 170.06 level |
-| SNDR, whole band | 59.2 dB |
-| SNDR, band of OSR 3 (500 kHz) | 71.6 dB |
+| mean d2, R_n = 1 | 186.87 level |
+| mean d2, R_n = 0 | 184.02 level |
+| G_D, their difference | 2.853 level/LSB |
+| G_A | 2.856 level/LSB |
+| d2_0 from 64 zero-residue conversions | 166.92 level |
+| SNDR, whole band | 59.5 dB |
+| SNDR, band of OSR 3 (500 kHz) | 71.5 dB |
 
 ## Centre study
 
@@ -71,14 +71,14 @@ constant K_VCO.
 
 | event | paper | centre once | corrected |
 |---|---|---|---|
-| C_SENSE 5 pF to 1 pF | 20.662 | 2.312 | 0.093 |
-| phi3 frequency +5 % | 3.201 | 2.975 | 0.109 |
-| trim code 14 to 15 | 2.718 | 2.286 | 0.071 |
+| C_SENSE 5 pF to 1 pF | 19.869 | 2.270 | 0.096 |
+| phi3 frequency +5 % | 3.392 | 2.886 | 0.136 |
+| trim code 28 to 29 | 1.256 | 1.056 | 0.063 |
 
 ## Equation (1)
 
 With G_D 25 % above and 20 % below G_A, d_out differs from equation (1) of the 40 nm paper by at
-most 1.89e-12 LSB over 65536 conversions of capacitors drawn over the whole range at tt, with
+most 1.85e-12 LSB over 65536 conversions of capacitors drawn over the whole range at tt, with
 the offset and the reset noise.
 
 ## The paper's set-up
