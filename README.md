@@ -124,7 +124,7 @@ The benches run through signoff on the extracted ring core, one ngspice thread e
 |---|---|---|
 | ring | `python -m kawcap.bench ring` | frequency and rail at I_CM and at codes 0, 32 and 63, and the ring cycles in which the restorer's CKA did not rise exactly once |
 | shifter | `python -m kawcap.bench shifter` | G_LS from VIN stepped by ±span in φ3, the step of T at each PHI3 edge, the VB dip and the tail's kick per LSB on T |
-| leakage | `python -m kawcap.bench leakage` | vin_error_lsb: node X and an unloaded twin, each C_X with a coupling capacitor, reset to VCM, driven over the lowest and highest X in φ2 and back to VCM ± span |
+| leakage | `python -m kawcap.bench leakage` | vin_error_lsb: node X and an unloaded twin, each the predicted C_X less the block's own input and a coupling capacitor as large, reset to VCM, driven over the lowest and highest X in φ2 and back to VCM ± span |
 
 `kawcap verify --kit sky130 --extracted` (part of `make verify`) runs `signoff sim` on the ring
 bench at all seven corners and compares each figure with the sizing's `with_wiring` prediction,
