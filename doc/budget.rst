@@ -7,8 +7,8 @@ The plan allows 75 s per run and 60 minutes of CI on 2 cores. The block is not d
 timed ngspice on the extracted ring core, which holds the fast ring that sets the time step, and
 projected the block from it.
 
-Every figure below comes from the timing runs of 2026-12-20 in /tmp/timing/runs/NAME (ngspice 45,
-one thread, the sign-off .spiceinit), with NAME given in each table.
+Every figure below comes from the timing runs of 2026-12-20 (ngspice 45, one thread, the sign-off
+.spiceinit), each named in the tables. The run folders were scratch space and are not kept.
 
 The runs timed the first draw of the ring core: one row under both MIMs, sized with the third
 review's 2.5 fF of wiring on each ring node. Its stage outputs carried 10 to 15 fF, so its ring ran
