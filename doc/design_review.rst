@@ -236,8 +236,9 @@ and those from the ring check from `make verify`.
      - serious
      - The ring core is timed after extraction before the block is drawn.
      - doc/budget.rst: the convergence study on the extracted ring core at ss_cold and ff_hot,
-       the cost per us and per transistor, and the projection of a whole sign-off. The miss
-       stands on signoff/pending as vco_quantizer_sky130:budget:bench_run.
+       the cost per us and per transistor, and the projection of a whole sign-off. The
+       bench_seconds row holds one run of the ring bench to 75 s; it takes about 200 s, and the
+       row stands on signoff/pending with the projection.
    * - Mode 2 counted a whole period of I_CM, but normal operation has only 233 ns of it.
      - serious
      - A_cm = f_cm (T - T_phi3), and a last normal-operation step corrects the code.

@@ -177,7 +177,8 @@ doc/budget.rst holds the timing study of ngspice on the extracted ring core: the
 the ring bench's figures against a run at a quarter of the step at ss_cold and ff_hot, the cost
 per µs and per transistor, and the projection of a whole sign-off of both kits. It projects about
 103 s per quantizer bench run against the plan's 75 s, and about 70 minutes on 2 cores against 60.
-signoff/pending carries the miss as vco_quantizer_sky130:budget:bench_run.
+The ring bench itself takes about 200 s of one thread per corner. The bench_seconds row holds it
+to the 75 s budget, and signoff/pending carries both misses under that row.
 
 `benches/budget/tables.sh KIT` times a full rebuild of one kit's device tables on one core
 (budget 2 minutes), and `benches/budget/sizing.sh KIT` times `kawcap size` once the tables exist
