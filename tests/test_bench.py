@@ -165,3 +165,11 @@ def test_leakage_schedule_drives_x_over_its_excursion_in_phi2():
     assert max(values) == pytest.approx(2 * (1.7 - 0.9))
     assert values.count(0.032) == 2 and values.count(-0.032) == 1
     assert reset.split()[:4] == ["0n", "1", "49n", "1"]
+
+
+@pytest.mark.parametrize("first, second", [(0.9004, 0.8990), (0.8990, 0.9004)])
+def test_leakage_takes_the_larger_difference_in_either_order(first, second):
+    # twin at 0.9 V: 0.4 mV and 1.0 mV from it, at an LSB of 2 mV
+    columns = {"time": [0.0, 220.5e-9, 300e-9, 553.8e-9], "v(x)": [0.9, first, 0.9, second],
+               "v(twin)": [0.9, 0.9, 0.9, 0.9]}
+    assert leakage.worst_error(columns, [220.5, 553.8], 2.0) == pytest.approx(0.5)

@@ -68,9 +68,14 @@ def main(args):
     folder = Path(env["dir"])
     run_ngspice(folder, text, "leakage", "leakage_done")
     columns = read_columns(folder / "leakage.dat", COLUMNS)
+    figure("vin_error_lsb", worst_error(columns, samples, given["lsb_mv"]))
+    return 0
+
+
+def worst_error(columns, samples, lsb_mv):
+    """The largest difference of X and its twin, in LSB, at the sample times (ns)."""
     errors = []
     for sample in samples:
         index = min(range(len(columns["time"])), key=lambda row: abs(columns["time"][row] * 1e9 - sample))
-        errors.append(abs(columns["v(x)"][index] - columns["v(twin)"][index]) * 1e3 / given["lsb_mv"])
-    figure("vin_error_lsb", max(errors))
-    return 0
+        errors.append(abs(columns["v(x)"][index] - columns["v(twin)"][index]) * 1e3 / lsb_mv)
+    return max(errors)
