@@ -715,8 +715,7 @@ def verify_extracted(args, kit, corners):
         printed = results.get(name, {})
         figures[name] = compare(predicted[name], bench_figures(printed), EXTRACTED_FIGURES)
         misses[name] = (printed.get("restorer_missed"), printed.get("restorer_missed_phi3"))
-        if misses[name][0]:
-            failures.append(f"{name}: the restorer missed {misses[name][0]:g} ring cycles at I_CM")
+    failures += restorer_failures(misses)
     shifted, troubles = run_extracted(kit, corners, None, SHIFTER_BENCH, [name for name, *_ in SHIFTER_FIGURES])
     failures += troubles
     report = {"kit": kit.name, "status": "fail" if failures else "pass", "sizing": _shown(sizing_path),
@@ -743,6 +742,11 @@ def verify_extracted(args, kit, corners):
     (build / "verify_extracted.md").write_text("\n".join(lines) + "\n")
     print("\n".join(lines[4:]))
     return 1 if failures else 0
+
+
+def restorer_failures(misses):
+    """Corners whose restorer missed a ring cycle at I_CM; misses in phi3 are only reported."""
+    return [f"{name}: the restorer missed {icm:g} ring cycles at I_CM" for name, (icm, _) in misses.items() if icm]
 
 
 def shifter_table(results, corner_names):

@@ -296,3 +296,9 @@ def test_shifter_table_marks_a_figure_that_is_missing():
     assert lines[2] == "| tt | " + " | ".join(["1"] * len(verify.SHIFTER_FIGURES)) + " |"
     assert lines[3].startswith("| ss_cold | 0.5 | failed")
     assert lines[4] == "| ff_hot | " + " | ".join(["failed"] * len(verify.SHIFTER_FIGURES)) + " |"
+
+
+def test_a_restorer_miss_at_icm_fails_and_one_in_phi3_does_not():
+    misses = {"tt": (0.0, 10.0), "ff_hot": (1.0, 0.0), "ss_cold": (None, None)}
+    assert verify.restorer_failures(misses) == ["ff_hot: the restorer missed 1 ring cycles at I_CM"]
+    assert verify.restorer_failures({"tt": (0.0, 0.0)}) == []

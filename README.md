@@ -44,9 +44,9 @@ and the least-gain bound from the kit's locked limits file in signoff/.
   above what the 125 °C table allows is refused for that N.
 - The ring frequency comes from the device tables: the stage delay C V / (2 I_eff) with the
   effective current of Na et al. net of the opposing keeper, the pfet body effect, the static
-  leakage and the wiring of each node: 7 fF on SKY130, from the extracted ring core, where each
-  stage output carries 4.6 to 7.9 fF and 1.2 to 2.0 fF of it against its complement, which
-  switches the other way; SG13G2 keeps the third review's estimate of 2.5 fF until its ring core is
+  leakage and the wiring of each node: 7 fF on SKY130, from the ring core that `signoff extract`
+  gives from the `make demo` build, where each stage output carries 4.6 to 7.9 fF and 1.2 to
+  2.0 fF of it against its complement, which switches the other way; SG13G2 keeps the third review's estimate of 2.5 fF until its ring core is
   drawn. Node T likewise carries 0.8 times the tail gates in wiring on SKY130 (0.1 on SG13G2), which
   C_F must outweigh for G_LS. Each operating point solves the rail where the
   ring takes I_CM, the enabled tail and the leakage of the disabled units. K_VCO is the frequency
@@ -177,7 +177,7 @@ doc/budget.rst holds the timing study of ngspice on the extracted ring core: the
 the ring bench's figures against a run at a quarter of the step at ss_cold and ff_hot, the cost
 per µs and per transistor, and the projection of a whole sign-off of both kits. It projects about
 103 s per quantizer bench run against the plan's 75 s, and about 70 minutes on 2 cores against 60.
-The ring bench itself takes about 200 s of one thread per corner. The bench_seconds row holds it
+The ring bench itself takes 160 to 297 s of one thread per corner in the sign-off runs of .ci/run. The bench_seconds row holds it
 to the 75 s budget, and signoff/pending carries both misses under that row.
 
 `benches/budget/tables.sh KIT` times a full rebuild of one kit's device tables on one core
