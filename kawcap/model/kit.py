@@ -16,6 +16,11 @@ CORNER_FIELDS = ("vdd", "temp", "startup_code", "advance_levels", "advance_cm_le
 # The model's LSB at X must equal the sizing's to this relative error
 LSB_AGREEMENT = 1e-9
 
+# The converter's phase carries every input over 2^17 conversions, so a change in the last bits of
+# the sizing (another processor's device tables) moves a decode edge and, through the G_D averages,
+# a printed figure. The model therefore reads each number at this precision.
+SIGNIFICANT_DIGITS = 8
+
 
 class ModelError(ValueError):
     pass
@@ -52,21 +57,10 @@ class Kit:
         design, point = self.design, self.sizing["corners"][corner]
         levels = 2 * design["stages"]
         phi3_us = design["phi3_ns"] * 1e-3
-        a_cm = point["advance_cm_levels"]
-        f3 = (point["advance_levels"] - a_cm) / (levels * phi3_us)
-        base = Converter(c_unit_ff=self.sizing["dac"]["c_unit_ff"], bits=design["bits"], vref=point["vdd"],
-                         c_ref_pf=design["c_ref_pf"], c_par_pf=self.sizing["dac"]["c_par_pf"],
-                         c_in_pf=self.sizing["dac"]["c_in_pf"], period_ns=design["period_ns"],
-                         phi3_ns=design["phi3_ns"], stages=design["stages"],
-                         counter_bits=self.sizing["counter_bits"], window_offset=design["window_offset"],
-                         a_cm_levels=a_cm, f3_mhz=f3, kvco_mhz_per_v=1.0,
-                         comparator_offset_mv=0.0 if ideal else design["comparator_offset_mv"],
-                         temperature_c=None if ideal else point["temp"])
+        base = self._base(corner, ideal)
         lsb = float(base.lsb_v(design["c_sense_max_pf"]))
-        if abs(lsb * 1000.0 / point["lsb_mv"] - 1.0) > LSB_AGREEMENT:
-            raise ModelError(f"sizing: corner {corner}: LSB {point['lsb_mv']} mV, but C_u, C_X and VDD "
-                             f"give {lsb * 1000.0:.6g} mV")
         kvco = point["levels_per_lsb"] / (levels * phi3_us * lsb)
+        f3 = base.f3_mhz
         start = point["startup_code"]
         if code is None or code == start:
             return replace(base, kvco_mhz_per_v=kvco)
@@ -75,6 +69,25 @@ class Kit:
         slope = (self.units(code) * curve.deriv()(self.units(code))
                  / (self.units(start) * curve.deriv()(self.units(start))))
         return replace(base, f3_mhz=f3 * frequency, kvco_mhz_per_v=kvco * slope)
+
+    def _base(self, corner, ideal=False):
+        design, point = self.design, self.sizing["corners"][corner]
+        a_cm = point["advance_cm_levels"]
+        f3 = (point["advance_levels"] - a_cm) / (2 * design["stages"] * design["phi3_ns"] * 1e-3)
+        return Converter(c_unit_ff=self.sizing["dac"]["c_unit_ff"], bits=design["bits"], vref=point["vdd"],
+                         c_ref_pf=design["c_ref_pf"], c_par_pf=self.sizing["dac"]["c_par_pf"],
+                         c_in_pf=self.sizing["dac"]["c_in_pf"], period_ns=design["period_ns"],
+                         phi3_ns=design["phi3_ns"], stages=design["stages"],
+                         counter_bits=self.sizing["counter_bits"], window_offset=design["window_offset"],
+                         a_cm_levels=a_cm, f3_mhz=f3, kvco_mhz_per_v=1.0,
+                         comparator_offset_mv=0.0 if ideal else design["comparator_offset_mv"],
+                         temperature_c=None if ideal else point["temp"])
+
+    def check_lsb(self, corner):
+        lsb_mv = float(self._base(corner).lsb_v(self.design["c_sense_max_pf"])) * 1000.0
+        given = self.sizing["corners"][corner]["lsb_mv"]
+        if abs(lsb_mv / given - 1.0) > LSB_AGREEMENT:
+            raise ModelError(f"sizing: corner {corner}: LSB {given} mV, but C_u, C_X and VDD give {lsb_mv:.6g} mV")
 
     def frequency_curve(self, corner):
         """f against enabled units: the quadratic through the sizing's three codes, with wiring."""
@@ -129,4 +142,19 @@ def check(data):
             if not code.isdigit():
                 raise ModelError(f"sizing: corners.{corner}.with_wiring.f_code_mhz: code {code!r}")
             fields.number(data, f"corners.{corner}.with_wiring.f_code_mhz.{code}", positive=True)
-    return Kit(name, data)
+
+    # The LSB is checked on the sizing as written, and the model then runs on the rounded copy
+    for corner in corners:
+        Kit(name, data).check_lsb(corner)
+    return Kit(name, rounded(data))
+
+
+def rounded(value):
+    """A copy of a JSON value with every float at SIGNIFICANT_DIGITS."""
+    if isinstance(value, float):
+        return float(f"{value:.{SIGNIFICANT_DIGITS}g}")
+    if isinstance(value, dict):
+        return {key: rounded(item) for key, item in value.items()}
+    if isinstance(value, list):
+        return [rounded(item) for item in value]
+    return value

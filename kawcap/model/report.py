@@ -1,10 +1,16 @@
 import json
+import math
 import textwrap
 from pathlib import Path
 
 import numpy as np
 
+from kawcap.model import kit as kit_model
 from kawcap.model import paper, studies
+
+# The equation (1) residual is printed against this bound, because below it the figure is the
+# rounding of double arithmetic and moves with the processor and the library.
+ROUNDING_BOUND_LSB = 1e-9
 
 
 def _figure(path, draw):
@@ -83,6 +89,16 @@ def _f(value, digits=4):
     return f"{value:.{digits}g}"
 
 
+def residual_text(value):
+    """The equation (1) residual as the datasheet states it: against the rounding bound when below it."""
+    if not math.isfinite(value) or value < 0:
+        raise ValueError(f"equation (1) residual {value!r}")
+    if value < ROUNDING_BOUND_LSB:
+        return (f"less than 1e{round(math.log10(ROUNDING_BOUND_LSB))} LSB", " Below that bound the difference is "
+                "the rounding of double arithmetic, whose value moves with the processor and the library.")
+    return f"at most {value:.2g} LSB", ""
+
+
 def _paragraph(text):
     return textwrap.fill(" ".join(text.split()), width=96)
 
@@ -94,6 +110,7 @@ def datasheet(kit, figures, sizing_path):
     least, sine, centre = figures["least_gain"], figures["sine"], figures["centre"]
     osr = design["osr"]
     osr_index = figures["osr"]["osrs"].index(osr)
+    residual = residual_text(figures["equation_1"])
     lines = [
         f"# Behavioural model, {name.upper()}",
         "",
@@ -108,6 +125,12 @@ def datasheet(kit, figures, sizing_path):
             I_CM advance and G_A at the start-up code from the sizing, with C_u, C_par and C_in. The
             output is d_out = d1 - R_n + (d2 - d2_0) / G_D. The known dither is taken off, as
             equation (1) of the 40 nm paper implies."""),
+        "",
+        _paragraph(f"""The ring's phase carries every input over the 2^17 conversions of a study, so a change
+            in the last bits of the sizing would move a decode edge and, through the G_D averages,
+            the last printed digit of several figures below. The model reads each
+            number of the sizing at {kit_model.SIGNIFICANT_DIGITS} significant digits, so the sheet does
+            not depend on the processor that built the device tables."""),
         "",
         "| quantity | value |",
         "|---|---|",
@@ -183,9 +206,8 @@ def datasheet(kit, figures, sizing_path):
         "## Equation (1)",
         "",
         _paragraph(f"""With G_D 25 % above and 20 % below G_A, d_out differs from equation (1) of the 40 nm
-            paper by at most {figures['equation_1']:.2e} LSB over {figures['equation_1_conversions']}
-            conversions of capacitors drawn over the whole range at tt, with the offset and the reset
-            noise."""),
+            paper by {residual[0]} over {figures['equation_1_conversions']} conversions of capacitors
+            drawn over the whole range at tt, with the offset and the reset noise.{residual[1]}"""),
         "",
         "## The paper's set-up",
         "",

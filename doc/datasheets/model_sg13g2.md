@@ -11,6 +11,11 @@ estimate of G_D. At each corner it takes the advance at zero residue, the I_CM a
 at the start-up code from the sizing, with C_u, C_par and C_in. The output is d_out = d1 - R_n +
 (d2 - d2_0) / G_D. The known dither is taken off, as equation (1) of the 40 nm paper implies.
 
+The ring's phase carries every input over the 2^17 conversions of a study, so a change in the
+last bits of the sizing would move a decode edge and, through the G_D averages, the last printed
+digit of several figures below. The model reads each number of the sizing at 8 significant
+digits, so the sheet does not depend on the processor that built the device tables.
+
 | quantity | value |
 |---|---|
 | C_u | 11.84 fF |
@@ -27,19 +32,19 @@ reset noise of X and the offset. snr_osr.png plots it against OSR.
 
 | corner | VDD (V) | temperature (°C) | G_A (level/LSB) | d2_0 (level) | SNR at OSR 3 (dB) |
 |---|---|---|---|---|---|
-| tt | 1.2 | 27 | 2.81 | 168.1 | 69.7 |
-| ss_cold | 1.08 | -40 | 3.275 | 168.8 | 71.0 |
+| tt | 1.2 | 27 | 2.81 | 168.1 | 69.5 |
+| ss_cold | 1.08 | -40 | 3.275 | 168.8 | 70.7 |
 | ss_hot | 1.08 | 125 | 1.966 | 168 | 66.6 |
-| ff_cold | 1.32 | -40 | 3.708 | 167.4 | 72.0 |
+| ff_cold | 1.32 | -40 | 3.708 | 167.4 | 72.1 |
 | ff_hot | 1.32 | 125 | 2.386 | 168.3 | 68.3 |
-| sf_cold | 1.08 | -40 | 3.215 | 169.1 | 70.8 |
-| fs_hot | 1.32 | 125 | 2.432 | 168.7 | 68.4 |
+| sf_cold | 1.08 | -40 | 3.215 | 169.1 | 70.7 |
+| fs_hot | 1.32 | 125 | 2.432 | 168.7 | 68.3 |
 
 ## Least gain
 
 At tt, with quantization alone, the SNR at OSR 3 meets the quantization share of the target
-(65.17 dB, which leaves 20 % of the noise power of 64.2 dB to other sources) from G_A = 1.641
-level/LSB. The sizing's least gain is 1.653 level/LSB, -0.73 % from the model. The SAR alone
+(65.17 dB, which leaves 20 % of the noise power of 64.2 dB to other sources) from G_A = 1.631
+level/LSB. The sizing's least gain is 1.653 level/LSB, -1.3 % from the model. The SAR alone
 reads 0.288 LSB rms (54.3 dB). least_gain.png plots the sweep from 0.1 to 4 level/LSB.
 
 ## Test-mode sine
@@ -52,11 +57,11 @@ spectrum.png plot the run.
 |---|---|
 | mean d2, R_n = 1 | 196.46 level |
 | mean d2, R_n = 0 | 193.52 level |
-| G_D, their difference | 2.938 level/LSB |
+| G_D, their difference | 2.942 level/LSB |
 | G_A | 2.931 level/LSB |
 | d2_0 from 64 zero-residue conversions | 168.09 level |
-| SNDR, whole band | 59.5 dB |
-| SNDR, band of OSR 3 (500 kHz) | 71.5 dB |
+| SNDR, whole band | 59.6 dB |
+| SNDR, band of OSR 3 (500 kHz) | 71.4 dB |
 
 ## Centre study
 
@@ -71,15 +76,16 @@ constant K_VCO.
 
 | event | paper | centre once | corrected |
 |---|---|---|---|
-| C_SENSE 5 pF to 1 pF | 19.923 | 2.725 | 0.152 |
-| phi3 frequency +5 % | 2.730 | 2.655 | 0.141 |
-| trim code 19 to 20 | 1.242 | 1.047 | 0.155 |
+| C_SENSE 5 pF to 1 pF | 19.999 | 2.735 | 0.158 |
+| phi3 frequency +5 % | 2.885 | 2.714 | 0.111 |
+| trim code 19 to 20 | 1.285 | 1.040 | 0.104 |
 
 ## Equation (1)
 
-With G_D 25 % above and 20 % below G_A, d_out differs from equation (1) of the 40 nm paper by at
-most 6.82e-13 LSB over 65536 conversions of capacitors drawn over the whole range at tt, with
-the offset and the reset noise.
+With G_D 25 % above and 20 % below G_A, d_out differs from equation (1) of the 40 nm paper by
+less than 1e-9 LSB over 65536 conversions of capacitors drawn over the whole range at tt, with
+the offset and the reset noise. Below that bound the difference is the rounding of double
+arithmetic, whose value moves with the processor and the library.
 
 ## The paper's set-up
 

@@ -11,6 +11,11 @@ estimate of G_D. At each corner it takes the advance at zero residue, the I_CM a
 at the start-up code from the sizing, with C_u, C_par and C_in. The output is d_out = d1 - R_n +
 (d2 - d2_0) / G_D. The known dither is taken off, as equation (1) of the 40 nm paper implies.
 
+The ring's phase carries every input over the 2^17 conversions of a study, so a change in the
+last bits of the sizing would move a decode edge and, through the G_D averages, the last printed
+digit of several figures below. The model reads each number of the sizing at 8 significant
+digits, so the sheet does not depend on the processor that built the device tables.
+
 | quantity | value |
 |---|---|
 | C_u | 11.84 fF |
@@ -29,17 +34,17 @@ reset noise of X and the offset. snr_osr.png plots it against OSR.
 |---|---|---|---|---|---|
 | tt | 1.8 | 27 | 2.739 | 166.9 | 69.7 |
 | ss_cold | 1.62 | -40 | 3.128 | 167.3 | 70.7 |
-| ss_hot | 1.62 | 125 | 1.983 | 168.3 | 66.8 |
-| ff_cold | 1.98 | -40 | 3.709 | 167.7 | 72.4 |
+| ss_hot | 1.62 | 125 | 1.983 | 168.3 | 66.6 |
+| ff_cold | 1.98 | -40 | 3.709 | 167.7 | 72.1 |
 | ff_hot | 1.98 | 125 | 2.334 | 168.4 | 68.3 |
-| sf_cold | 1.62 | -40 | 3.248 | 168.1 | 70.9 |
+| sf_cold | 1.62 | -40 | 3.248 | 168.1 | 71.1 |
 | fs_hot | 1.98 | 125 | 2.405 | 169 | 68.4 |
 
 ## Least gain
 
 At tt, with quantization alone, the SNR at OSR 3 meets the quantization share of the target
-(65.17 dB, which leaves 20 % of the noise power of 64.2 dB to other sources) from G_A = 1.641
-level/LSB. The sizing's least gain is 1.653 level/LSB, -0.73 % from the model. The SAR alone
+(65.17 dB, which leaves 20 % of the noise power of 64.2 dB to other sources) from G_A = 1.64
+level/LSB. The sizing's least gain is 1.653 level/LSB, -0.76 % from the model. The SAR alone
 reads 0.288 LSB rms (54.3 dB). least_gain.png plots the sweep from 0.1 to 4 level/LSB.
 
 ## Test-mode sine
@@ -52,7 +57,7 @@ spectrum.png plot the run.
 |---|---|
 | mean d2, R_n = 1 | 186.87 level |
 | mean d2, R_n = 0 | 184.02 level |
-| G_D, their difference | 2.853 level/LSB |
+| G_D, their difference | 2.852 level/LSB |
 | G_A | 2.856 level/LSB |
 | d2_0 from 64 zero-residue conversions | 166.92 level |
 | SNDR, whole band | 59.5 dB |
@@ -71,15 +76,16 @@ constant K_VCO.
 
 | event | paper | centre once | corrected |
 |---|---|---|---|
-| C_SENSE 5 pF to 1 pF | 19.869 | 2.270 | 0.096 |
-| phi3 frequency +5 % | 3.392 | 2.886 | 0.136 |
-| trim code 28 to 29 | 1.256 | 1.056 | 0.063 |
+| C_SENSE 5 pF to 1 pF | 19.645 | 2.244 | 0.102 |
+| phi3 frequency +5 % | 2.842 | 2.854 | 0.122 |
+| trim code 28 to 29 | 1.215 | 1.062 | 0.079 |
 
 ## Equation (1)
 
-With G_D 25 % above and 20 % below G_A, d_out differs from equation (1) of the 40 nm paper by at
-most 1.85e-12 LSB over 65536 conversions of capacitors drawn over the whole range at tt, with
-the offset and the reset noise.
+With G_D 25 % above and 20 % below G_A, d_out differs from equation (1) of the 40 nm paper by
+less than 1e-9 LSB over 65536 conversions of capacitors drawn over the whole range at tt, with
+the offset and the reset noise. Below that bound the difference is the rounding of double
+arithmetic, whose value moves with the processor and the library.
 
 ## The paper's set-up
 
