@@ -14,6 +14,7 @@ from pathlib import Path
 from string import Template
 
 from kawcap import fields, kits
+from kawcap.waveform import WaveformError, check, mean_between, rising_crossings
 
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATE = ROOT / "benches" / "ring" / "ring.sp"
@@ -248,47 +249,12 @@ def deck(kit, corner, sizing, netlist, point):
 
 # MEASUREMENT
 
-def rising_crossings(times, values):
-    # A crossing counts only after the difference has been below a tenth of
-    # its peak, so a step that grazes zero cannot add a cycle.
-    peak = max(abs(value) for value in values)
-    if peak == 0:
-        return []
-    armed, crossings = False, []
-    for index in range(1, len(times)):
-        before, after = values[index - 1], values[index]
-        if before < -0.1 * peak:
-            armed = True
-        if armed and before < 0 <= after:
-            fraction = -before / (after - before)
-            crossings.append(times[index - 1] + fraction * (times[index] - times[index - 1]))
-            armed = False
-    return crossings
-
-
-def _interpolate(times, values, at):
-    for index in range(1, len(times)):
-        if times[index] >= at:
-            span = times[index] - times[index - 1]
-            fraction = (at - times[index - 1]) / span if span > 0 else 1.0
-            return values[index - 1] + fraction * (values[index] - values[index - 1])
-    return values[-1]
-
-
-def mean_between(times, values, start, end):
-    inside = [(t, v) for t, v in zip(times, values) if start < t < end]
-    samples = ([(start, _interpolate(times, values, start))] + inside
-               + [(end, _interpolate(times, values, end))])
-    area = sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(samples, samples[1:]))
-    return area / (end - start)
-
-
 def measure(times, difference, rail, settle_cycles, measured_cycles):
-    if len(times) < 2 or not len(times) == len(difference) == len(rail):
-        raise VerifyError("waveform has fewer than two samples or unequal columns")
-    if any(not math.isfinite(value) for column in (times, difference, rail) for value in column):
-        raise VerifyError("waveform holds a NaN or infinite sample")
-    crossings = rising_crossings(times, difference)
+    try:
+        check(times, rail)
+        crossings = rising_crossings(times, difference)
+    except WaveformError as error:
+        raise VerifyError(str(error)) from None
     seen = len(crossings) - settle_cycles - 1
     if seen < measured_cycles:
         raise VerifyError(f"{max(seen, 0)} whole cycles after {settle_cycles} settling cycles, "

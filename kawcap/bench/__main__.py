@@ -3,6 +3,7 @@ import sys
 
 from kawcap import fields
 from kawcap.bench import BenchError, leakage, ring, shifter
+from kawcap.waveform import WaveformError
 
 
 def main(argv=None):
@@ -18,7 +19,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         return {"ring": ring.main, "shifter": shifter.main, "leakage": leakage.main}[args.bench](args)
-    except (BenchError, fields.FieldError) as error:
+    except (BenchError, WaveformError, fields.FieldError) as error:
         print(f"kawcap bench {args.bench}: {error}", file=sys.stderr, flush=True)
         return 1
 

@@ -3,7 +3,7 @@ from pathlib import Path
 from kawcap import fields
 from kawcap.bench import (ROOT, TRIM_BITS, DeckTemplate, bias_settings, core_nets, environment, figure, instance,
                           parameter, read_columns, run_ngspice)
-from kawcap.verify import mean_between
+from kawcap.waveform import mean_between
 
 TEMPLATE = ROOT / "benches" / "shifter" / "shifter.sp"
 RISE_NS, FALL_NS, EDGE_NS = 2.0, 102.0, 0.2
