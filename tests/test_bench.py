@@ -173,3 +173,35 @@ def test_leakage_takes_the_larger_difference_in_either_order(first, second):
     columns = {"time": [0.0, 220.5e-9, 300e-9, 553.8e-9], "v(x)": [0.9, first, 0.9, second],
                "v(twin)": [0.9, 0.9, 0.9, 0.9]}
     assert leakage.worst_error(columns, [220.5, 553.8], 2.0) == pytest.approx(0.5)
+
+
+# COUNTS
+
+RUSAGE = """No. of Data Rows : 5068
+Transient timepoints = 5068
+Transient iterations = 12609
+No. of Data Rows : 2032
+Transient timepoints = 7100
+Transient iterations = 17601
+ring_done
+"""
+
+
+def test_counts_are_the_last_totals_that_rusage_printed():
+    assert bench.transient_counts(RUSAGE) == {"time_points": 7100, "iterations": 17601}
+
+
+@pytest.mark.parametrize("log, message", [
+    ("ring_done\n", "no transient timepoints"),
+    (RUSAGE.replace("Transient iterations", "Transient steps"), "no transient iterations"),
+    (RUSAGE.replace("= 7100", "= 7.1e3"), "'7.1e3'"),
+])
+def test_missing_or_garbled_counts_fail(log, message):
+    with pytest.raises(bench.BenchError, match=message):
+        bench.transient_counts(log)
+
+
+def test_a_count_prints_every_digit(capsys):
+    bench.figure("time_points", 1234567)
+    bench.figure("f_code0_mhz", 45.41151234)
+    assert capsys.readouterr().out == "time_points = 1234567\nf_code0_mhz = 45.4115\n"

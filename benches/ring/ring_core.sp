@@ -28,6 +28,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 @{runs}
+rusage tranpoints traniter
 echo ring_done
 quit
 .endc

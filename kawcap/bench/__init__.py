@@ -2,7 +2,6 @@ import math
 import os
 import re
 import subprocess
-import time
 from pathlib import Path
 from string import Template
 
@@ -96,7 +95,6 @@ def run_ngspice(folder, deck, name, done):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}.sp").write_text(deck)
-    started = time.monotonic()
     try:
         result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=subprocess.PIPE,
                                 stderr=subprocess.STDOUT, text=True, errors="replace",
@@ -111,7 +109,21 @@ def run_ngspice(folder, deck, name, done):
     errors = [line.strip() for line in result.stdout.splitlines() if re.match(r"\s*error\b", line, re.I)]
     if errors:
         raise BenchError(f"ngspice: {errors[0]}")
-    return result.stdout, time.monotonic() - started
+    return result.stdout
+
+
+def transient_counts(log):
+    """Accepted time points and Newton iterations of every transient of a run, from the counts that
+    ngspice's rusage prints, which add up over the transients of one session."""
+    found = {}
+    for name, words in (("time_points", "Transient timepoints"), ("iterations", "Transient iterations")):
+        values = re.findall(rf"^{words}\s*=\s*(\S+)\s*$", log, re.M)
+        if not values:
+            raise BenchError(f"ngspice printed no {words.lower()}: the deck needs rusage tranpoints traniter")
+        if not values[-1].isdigit():
+            raise BenchError(f"ngspice: {words} = {values[-1]!r}")
+        found[name] = int(values[-1])
+    return found
 
 
 def read_columns(path, names):
@@ -141,4 +153,4 @@ def read_columns(path, names):
 def figure(name, value):
     if value is None or not math.isfinite(value):
         raise BenchError(f"{name} could not be measured")
-    print(f"{name} = {value:.6g}", flush=True)
+    print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}", flush=True)

@@ -2,8 +2,8 @@ from pathlib import Path
 
 from kawcap import fields
 from kawcap.bench import (ROOT, TRIM_BITS, BenchError, DeckTemplate, bias_settings, core_nets, environment, figure,
-                          instance, parameter, read_columns, run_ngspice)
-from kawcap.verify import mean_between, rising_crossings
+                          instance, parameter, read_columns, run_ngspice, transient_counts)
+from kawcap.waveform import mean_between, rising_crossings
 
 TEMPLATE = ROOT / "benches" / "ring" / "ring_core.sp"
 CODES = (0, 32, 63)
@@ -96,7 +96,7 @@ def main(args):
     settings["ibias_scale"] = parameter("ibias_scale")
     folder = Path(env["dir"])
     text = deck(env, settings, predicted, args.steps_per_cycle, args.options)
-    _, seconds = run_ngspice(folder, text, "ring_core", "ring_done")
+    log = run_ngspice(folder, text, "ring_core", "ring_done")
     misses = {"icm": 0, "phi3": 0}
     for name, code, phi3, settle, measured, _ in points(predicted):
         columns = read_columns(folder / f"{name}.dat", COLUMNS)
@@ -106,5 +106,6 @@ def main(args):
         figure(f"rail_{name}_v", rail)
     figure("restorer_missed", misses["icm"])
     figure("restorer_missed_phi3", misses["phi3"])
-    figure("ring_seconds", seconds)
+    for name, count in transient_counts(log).items():
+        figure(name, count)
     return 0
