@@ -5,7 +5,7 @@ BUILD := build
 DESCRIPTION := designs/cdc.toml
 KITS := sky130 sg13g2
 KAWCAP := $(VENV)/bin/kawcap
-JOBS ?= $(shell getconf _NPROCESSORS_ONLN)
+JOBS ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 
 .PHONY: demo test venvs tables size build model verify signoff clean
 
@@ -28,7 +28,7 @@ $(HDL21_VENV)/.installed:
 	touch $@
 
 # Device tables are cached per corner and rebuilt when a model, limit or source changes.
-# JOBS counts processors with getconf, because nproc follows OMP_NUM_THREADS, which CI sets to 1.
+# JOBS counts the processors this job may run on. nproc alone follows OMP_NUM_THREADS, which CI sets to 1.
 tables: venvs
 	for kit in $(KITS); do $(VENV)/bin/python -m kawcap.devices --kit $$kit --out $(BUILD) --jobs $(JOBS) || exit 1; done
 
