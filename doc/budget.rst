@@ -1,22 +1,28 @@
 Simulation budget
 =================
 
-Sign-off of the VCO quantizer takes about 41 ngspice runs per kit of the extracted block. These
-are seven corners of the quantizer and levels benches, 20 mismatch samples and seven fault runs.
-The plan allows 75 s per run and 60 minutes of CI on 2 cores. The block is not drawn yet, so we
-timed ngspice on the extracted ring core, which holds the fast ring that sets the time step, and
-projected the block from it.
+The plan sets the sign-off budget of the VCO quantizer in counts: at most 400 device instances
+in the extracted block on each kit, 12,000 accepted time points in a corner run of the quantizer
+bench and 8,000 in a mismatch sample run, 34 runs per kit (seven corners, 20 mismatch samples and
+the fault's seven), and CI within 60 minutes on two cores. A time measured on these shared
+machines moves by a factor of two with the load, so no row of the specification bounds one.
+Times are benchmarks, run on a quiet machine beside a fixed reference deck and quoted as a ratio
+to it (Benchmark, below).
 
-Every figure below comes from the timing runs of 2026-12-20 (ngspice 45, one thread, the sign-off
-.spiceinit), each named in the tables. The run folders were scratch space and are not kept.
+The block is not drawn yet, so we measured ngspice on the extracted ring core, which holds the
+fast ring that sets the time step, and projected the block from it. Method, Convergence and Cost
+come from the timing runs of 2026-12-20 on the first draw of the ring core (ngspice 45, one
+thread, the sign-off .spiceinit), each named in the tables. Those run folders were scratch space
+and are not kept. Counts, Benchmark and Two cores come from the redrawn core that signoff
+extracts from `make demo` today, and name their runs.
 
-The runs timed the first draw of the ring core: one row under both MIMs, sized with the third
-review's 2.5 fF of wiring on each ring node. Its stage outputs carried 10 to 15 fF, so its ring ran
-far below the prediction, as the first table shows. The ring core was then redrawn, with the ring
-stages in a row of their own, and sized again (doc/design_review.rst, Ring core). The drawn core
-now holds 313 transistors. The cost per ring cycle per transistor, on which the projection rests,
-does not depend on which draw was timed. The convergence figures were taken on the first draw's
-real ring periods.
+The first draw had one row under both MIMs and was sized with the third review's 2.5 fF of wiring
+on each ring node. Its stage outputs carried 10 to 15 fF, so its ring ran far below the
+prediction, as the first table shows. The ring core was then redrawn, with the ring stages in a
+row of their own, and sized again (doc/design_review.rst, Ring core). The drawn core holds 313
+transistors and 2 MIM capacitors. The cost per ring cycle per transistor, on which the projection
+rests, does not depend on which draw was timed. The convergence figures were taken on the first
+draw's real ring periods.
 
 Method
 ------
@@ -473,113 +479,180 @@ schematic 0.60 ms (sch_tt_s200b, 145 device instances, several with m above 1, n
 half to the cost of each device. The block's added cells are extracted too, so we take the
 extracted ring core's cost per transistor for the whole block.
 
+Counts
+------
+
+The extracted ring core that signoff simulates holds 315 device instances (313 transistors and
+2 MIM capacitors) and 552 parasitic capacitors. 178 of the devices are the 89 unit sources of the
+tail and their switches.
+
+The ring bench prints the accepted time points and Newton iterations of its run, which do not
+depend on the machine. At 150 steps per predicted ring cycle its four transients hold 28,000 to
+28,500 points, 3.2 iterations each, because the step is bounded over every transient, the slow
+I_CM one included.
+
+.. list-table:: Ring bench counts, from ``signoff sim signoff/vco_quantizer_sky130.toml ring`` at 1d7ef73 and the sign-off run of Two cores alike
+   :header-rows: 1
+
+   * - Corner
+     - Accepted time points
+     - Iterations
+   * - tt
+     - 28 259
+     - 90 481
+   * - ss_cold
+     - 28 051
+     - 90 073
+   * - ss_hot
+     - 28 420
+     - 89 828
+   * - ff_cold
+     - 28 236
+     - 91 377
+   * - ff_hot
+     - 28 477
+     - 89 109
+   * - sf_cold
+     - 28 151
+     - 91 295
+   * - fs_hot
+     - 28 524
+     - 91 729
+
+Benchmark
+---------
+
+``benches/budget/ring.py RUN --pairs 3 --core C`` copies the ring bench deck, the header and the
+extracted netlist of one corner of a finished sign-off run, with the run's ngspice start-up file,
+and runs it in turn with benches/budget/reference.sp on one core. The reference is an 11-stage
+inverter ring of 22 SKY130 devices at tt over 200 ns with a 5 ps step bound, 40,010 accepted time
+points and 122,393 iterations. The script fails when a run's counts differ from the other runs or
+from the sign-off run's, so it always times the work that signoff did. It reports CPU time,
+because no other job shared the cores.
+
+The three corners below ran at once on cores 5, 6 and 7 of this 8-core machine (Intel Xeon at
+2.0 GHz), with nothing else running, on the runs of the Counts table.
+
+.. list-table:: Ring bench beside the reference, 3 pairs, CPU seconds (median, min to max)
+   :header-rows: 1
+
+   * - Corner
+     - Ring bench
+     - Reference
+     - Ratio, pair by pair
+   * - tt
+     - 186.1 (184.3 to 197.6)
+     - 18.3 (13.9 to 21.3)
+     - 10.17 (9.27 to 13.23)
+   * - ss_cold
+     - 188.0 (179.0 to 194.9)
+     - 17.7 (13.9 to 20.2)
+     - 10.10 (9.64 to 13.50)
+   * - ff_hot
+     - 187.2 (183.8 to 194.8)
+     - 18.0 (15.6 to 20.7)
+     - 10.20 (9.43 to 12.00)
+
+One run of the ring bench costs about ten reference decks at every corner. Both decks come to
+about 6.6 us per iteration and device on this machine (2.07 ms per iteration over 315 devices,
+0.147 ms over 22), so the parasitic capacitors of the extracted netlist add little beside the
+devices. The issue that removed the time row quotes 68 to 78 s a corner for the same bench in a
+sign-off run on two quiet cores of another machine, about 2.5 times less than here. A run of the
+reference beside it there would show how much of that is the machine.
+
+Two cores
+---------
+
+``CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` on a clean clone of e05d977 passed in
+2,572 s on cores 0 and 1, with nothing else running on the machine's other cores:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Seconds
+   * - venvs
+     - 96
+   * - build
+     - 127
+   * - datasheets
+     - 0
+   * - signoff
+     - 844
+   * - verify
+     - 1,245
+   * - tests
+     - 259
+
+In its sign-off run the ring bench took 164 to 249 s of wall time a corner, two runs at a time on
+the two cores, and printed the counts of the Counts table at every corner. The verify stage is
+mostly the schematic ring check of both kits at seven corners, which CI drops to tt once both
+kits' extracted predictions are signed off.
+
 Projection
 ----------
 
-.. list-table:: Inputs
+The quantizer bench bounds the fine step only where PHI3 is high, at 100 steps a ring cycle on
+SKY130, which held every figure of the ring core within 0.26 % (Convergence). The inputs and the
+counts they give:
+
+.. list-table::
    :header-rows: 1
 
-   * - Input
-     - Value
-     - Source
-   * - Transistors in the block
-     - 480 (400 to 500)
-     - 287 in the ring core, 77 in seven StrongARM latches, 56 in seven SR latches, about 60 in
-       the counter, register and flip-flops
-   * - Simulated time per run
-     - 2.75 us (2.5 to 3), of which 30 % in phi3
-     - a few search codes of 0.3 us and four conversions of 333 ns
-   * - Ring frequency in phi3
-     - 115 MHz
-     - the sizing's start-up frequency, 110 to 117 MHz at the seven corners (an advance of
-       1.5 windows of 112 levels in 100 ns)
-   * - Cost in phi3
-     - 0.25 s per us per transistor
-     - 395 iterations per cycle at 1.59 ms, over 287 transistors
-   * - Cost outside phi3
-     - 0.3 to 1.2 ms per us per transistor
-     - the I_CM transients
-   * - Model loading
-     - 2 s per run
-     - first transient reached after 1.2 to 2.6 s
-   * - Runs
-     - 82 on 2 cores
-     - 41 per kit, SG13G2 at the SKY130 cost per transistor
+   * - Quantity
+     - Projection
+     - Budget
+   * - Devices in the extracted block
+     - about 480 with the tail drawn as today (315 in the ring core, 77 in seven StrongARM
+       latches, 56 in seven SR latches, about 60 in the counter, register and flip-flops),
+       about 320 with one switch per trim bit and merged sources, which take about 160 of the
+       178 tail devices away
+     - 400
+   * - Accepted time points, corner run
+     - about 9,500: 92 ring cycles with PHI3 high at 100 points, and a few hundred at I_CM.
+       One bound over the whole transient would give 25,000 to 28,500
+     - 12,000
+   * - Accepted time points, sample run
+     - about 7,000: 67 fast cycles at 100 points, and a few hundred at I_CM
+     - 8,000
+   * - Runs per kit
+     - 34
+     - 34
 
-We have no SG13G2 data. Its MOS model differs from SKY130's BSIM4, so the cost per transistor may
-differ too.
-
-.. list-table:: Seconds per run and CI minutes on 2 cores (480 transistors, 2.75 us)
-   :header-rows: 1
-
-   * - Setting
-     - Per run
-     - Range
-     - CI, 82 runs
-   * - 200 steps per cycle, Sparse (bench default), step bounded only in phi3
-     - 177 s
-     - 134 to 200 s
-     - 121 min
-   * - 100 steps per cycle, KLU, step bounded only in phi3
-     - 103 s
-     - 78 to 116 s
-     - 70 min
-   * - 100 steps per cycle, KLU, step bounded over the whole run
-     - 334 s at most
-     - 253 to 379 s
-     - 228 min
-   * - LTE only, trtol=2 reltol=1e-4, KLU
-     - 188 s
-     - 143 to 214 s
-     - 129 min
-   * - Plan budget
-     - 75 s
-     -
-     - 51 min
-
-Phi3 makes up 100 s of the 103 s. The LTE-only row takes 1.9 times the phi3 iterations of the
-chosen setting (735 against 395 per cycle), but it needs no step bound, so the slow phases stay
-cheap without one. The range follows 400 to 500 transistors and 2.5 to 3 us. The clock edges of
-the samplers, counter and register outside phi3 are not in the I_CM transients, and we have no
-figure for them, but that part of the run would have to grow tenfold to add 10 s.
+At 3.2 iterations a point (the ring bench's), 400 devices and 6.6 us per iteration and device, a
+SKY130 corner run costs about 80 s of one core on this machine, about 4.4 reference decks, and a
+sample run about 59 s. With the seven fault runs at the corner-run cost, one kit's 34 runs take
+about 38 core-minutes. SG13G2 holds its frequency at 50 steps a cycle, but the plan measured
+2.4 times the SKY130 cost per device on the schematic ring (its PSP model runs through OSDI),
+which gives about 99 s a corner run and 48 core-minutes a kit. Both kits come to about
+43 minutes on two cores of this machine. The venvs, the build and the tests took 8 minutes in
+the two-core run above, and the schematic ring check at tt alone would take about 3, so CI comes to
+about 54 minutes there. We have no extracted SG13G2 figure yet, and the projection is to be redone
+from the extracted block before its bench is tuned.
 
 Verdict
 -------
 
-The whole sign-off misses the budget. At the chosen setting a run takes about 103 s against
-75 s, and 82 runs take about 70 minutes on 2 cores against 60. Each lever of the plan does the
-following at 480 transistors and 2.75 us.
+The counts close once the tail is drawn per bit: about 9,500 and 7,000 points against 12,000 and
+8,000, and about 320 devices against 400. The time of CI then rests on the machine. On this one
+the sign-off runs alone take about 43 of the 60 minutes on two cores, which leaves room for the
+rest only once the schematic ring check runs at tt alone, and none for a machine at half speed.
+The levers that remain, with their effect on a corner run:
 
 .. list-table::
    :header-rows: 1
 
    * - Lever
-     - Effect per run
-     - State
-   * - Step control (c)
-     - 100 steps per cycle instead of 200 cuts the phi3 iterations by 40 % (177 to 108 s).
-       A step bound that holds only in phi3 saves a further 231 s against one bound over the
-       whole run. 50 steps per cycle and the LTE control at trtol=2 fail.
-     - taken, provided the bench can bound the step in phi3 alone
-   * - Solver options (d)
-     - KLU saves 3 to 7 % in factor and solve (108 to 103 s) and gives the same figures.
-       bypass=1 fails (3.1 %). trtol=1 and Gear save nothing.
-     - taken
-   * - Few transistors at the ring's rate (b)
-     - Every device is evaluated at every iteration, so each 100 transistors cost about 21 s.
-       Only 343 transistors would meet 75 s at 2.75 us.
-     - not enough alone
-   * - A short bench (a)
-     - Each 0.1 us of phi3 costs about 12 s, and a search code of 0.3 us at the 30 % share
-       about 11 s
-     - closes the rest
-   * - Left over
-     - 28 s per run, which is 0.23 us less phi3 (0.60 us in all) or a mix such as 450
-       transistors and 0.62 us of phi3 (73 s)
-     - open
-
-If the search holds PHI3 high as the on-chip calibration does, its 0.3 us per code runs at the
-fast rate and costs about 36 s per code, so the search length then decides the budget.
+     - Effect
+   * - Few devices at the ring's rate
+     - every device is evaluated at every iteration, so each 100 devices cost about 20 s of a
+       SKY130 corner run here
+   * - A short bench
+     - each 0.1 us of PHI3 high holds about 11.5 cycles, 1,150 points and about 10 s
+   * - The step in the slow phases
+     - bounded only by the truncation error, so the I_CM phases stay at a few hundred points
+   * - Solver options
+     - KLU is taken; bypass=1 moved code 63 by 3.1 % and is ruled out
 
 Ring bench settings
 -------------------

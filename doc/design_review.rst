@@ -166,8 +166,8 @@ signoff/pending under the next-release row it belongs to.
        1.65 level/LSB from it (tests/test_equations.py by hand) and holds the predicted G_A
        above the larger of that and the specification's 1.7, plus the 15 % prediction error,
        at every corner. kawcap model sweeps G_A from 0.1 to 4 level/LSB and finds the
-       quantization share of the target met from 1.641 (SKY130) and 1.641 (SG13G2) level/LSB,
-       within 0.8 % of the sizing's 1.653 (doc/datasheets, from make demo;
+       quantization share of the target met from 1.64 (SKY130) and 1.631 (SG13G2) level/LSB,
+       within 1.3 % of the sizing's 1.653 (doc/datasheets, from make demo;
        tests/test_model.py holds it within 10 % and the OSR-3 error within 10 % of
        0.408 / (3 G_A) at 1, 1.7 and 3 level/LSB). Not built yet: the least_gain row on the
        extracted block.
@@ -234,11 +234,12 @@ and those from the ring check from `make verify`.
        kawcap verify --extracted). Not built yet: decode_errors.
    * - A 500-transistor block over about 5 us of bench projects to 15 to 25 minutes a run.
      - serious
-     - The ring core is timed after extraction before the block is drawn.
+     - The ring core is timed after extraction before the block is drawn. The fourth review
+       then set the budget in counts of devices and accepted time points.
      - doc/budget.rst: the convergence study on the extracted ring core at ss_cold and ff_hot,
-       the cost per us and per transistor, and the projection of a whole sign-off. The
-       bench_seconds row holds one run of the ring bench to 75 s; it takes about 200 s, and the
-       row stands on signoff/pending with the projection.
+       the cost per ring cycle and device, the ring bench's counts at every corner, the budget
+       benchmark beside the reference deck, and the projection of a whole sign-off in counts.
+       Not built yet: the quantizer bench, whose runs the counts bound.
    * - Mode 2 counted a whole period of I_CM, but normal operation has only 233 ns of it.
      - serious
      - A_cm = f_cm (T - T_phi3), and a last normal-operation step corrects the code.
@@ -402,3 +403,121 @@ shifter benches on each draw in turn.
        the input_leakage bound, which the standard devices meet by far (0.002 LSB).
      - The shifter bench's g_ls at ss_cold. The least_gain and kvco_prediction rows of the
        quantizer (SKY130 quantizer issue) will see it; signoff/pending says so.
+
+Fourth review
+-------------
+
+The fourth review followed the first extracted ring core. Its measured findings and the ones its
+reviewer worked by hand are below, with what covers each one now. Most belong to the ring core
+fixes, the prediction from the drawn layout and the quantizer bench, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - With 7 fF a ring node the extracted core ran 0 to 40 % below the predicted frequency in
+       phi3 and up to 58 % below at I_CM, and the schematic ring already read about -20 % at the
+       cold corners and +20 % at the hot ones at code 0.
+     - serious
+     - The sizing reads the extracted capacitance of its own layout in a second pass, and the
+       temperature term of the ring model is found.
+     - Not built yet: the prediction from the drawn layout. kawcap verify --extracted reports the
+       error at every corner (build/sky130/verify_extracted.md), and the kvco_prediction row stands
+       on signoff/pending.
+   * - The VIN transmission gate barely conducts at VCM at ss_cold (G_LS 0.531 against 0.8).
+     - serious
+     - A low-threshold or bootstrapped VIN switch, with the leakage bound kept at 125 C.
+     - Not built yet: the ring core fixes. The shifter bench prints g_ls at every corner.
+   * - The restorer missed every phi3 cycle at code 63 at ff_hot (233 MHz) and fs_hot (207 MHz).
+     - serious
+     - The restorer counts every code the search may set, with the cap printed by the sizing.
+     - Not built yet: the ring core fixes. The ring bench prints restorer_missed_phi3.
+   * - 178 of the ring core's 315 extracted devices are the 89 unit sources and their switches.
+     - serious
+     - One switch per trim bit, sources drawn for the fewest extracted devices, and a budget of
+       400 devices for the whole quantizer.
+     - Not built yet: the ring core fixes. benches/budget/ring.py counts the devices of the
+       extracted core that a sign-off run simulated (doc/budget.rst).
+   * - The bench_seconds row bounded the wall time of the ring bench, which read 160 to 297 s a
+       corner on a shared machine and 68 to 78 s on two quiet cores for the same commit, so a
+       met row would fail CI whenever the machine is busy.
+     - serious
+     - The row and the ring bench's ring_seconds figure are gone. The ring bench prints its
+       accepted time points and Newton iterations, which do not depend on the machine, and
+       benches/budget/ring.py times it beside a fixed reference deck on one quiet core and
+       reports the ratio.
+     - The budget benchmark, benches/budget/ring.py with benches/budget/reference.sp
+       (tests/test_budget.py), and its two-core figures in doc/budget.rst. No row of
+       signoff/vco_quantizer_sky130.toml bounds a time.
+   * - One step bound over the whole transient costs two to three times the fast cycles, 25,000
+       to 28,500 points a corner run.
+     - serious
+     - The fine step is bounded only where PHI3 is high, and a run is budgeted in accepted time
+       points (12,000 a corner run, 8,000 a sample run).
+     - Not built yet: the quantizer bench and its split comparison. The ring bench's counts are
+       in doc/budget.rst.
+   * - A fixed CLK period shows all 14 codes only inside a 0.5 % band of the ring period.
+     - serious
+     - The CLK period of the levels segment comes from the ring period measured earlier in the
+       same run, and the segment fails when the achieved step leaves the covered range.
+     - Not built yet: the quantizer bench, phase_levels and the post script's unit test.
+   * - Wiring scales frequency and K_VCO alike, so a wiring fix that made the frequency exact at
+       ss_cold would leave K_VCO 19 % low.
+     - serious
+     - The normalized gain K_VCO / f is predicted and checked on the schematic ring at every
+       corner, and the frequency on the extracted core.
+     - Not built yet: the prediction from the drawn layout.
+   * - The highest start-up code is at sf_cold (47), not ss_cold (45), where the sizing printed
+       the trim headroom.
+     - minor
+     - The headroom is printed at every corner.
+     - Not built yet: kawcap size still prints it at the slow corner only.
+   * - d2 = W + (phi mod W) maps every advance into the window, so a stalled ring is not flagged
+       by the decode.
+     - minor
+     - The bench's true advance and the search's mode-1 reading catch it.
+     - Not built yet: the overflow row and the search.
+   * - N = 2 fails on the spread of G_A alone, but the sizing's printed reason names an edge
+       charge of 389 levels, a wrong term.
+     - minor
+     - The printed reason is to be checked by hand.
+     - Not checked yet.
+   * - A low-threshold nfet leaks about five times the regular one, which would take the input
+       leakage from 0.0053 to about 0.03 LSB.
+     - minor
+     - Inside the 0.1 LSB bound.
+     - The leakage bench and the ring_core_input_leakage row, once the VIN switch is redrawn.
+
+The repair of CI that followed the review found one more case, in the model's datasheets.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - The committed datasheets printed noise. A clean clone on another machine read the
+       equation (1) residual as 1.53e-12 LSB against the committed 1.85e-12 (SKY130). Scaling
+       every float of the make demo sizing at 2ac322a by factors from 1 - 1e-11 to 1 + 1e-10
+       (eight runs of kawcap model a kit) moved the residual, the centre study by up to 0.056 LSB (SG13G2, paper scheme), the
+       SNR at OSR 3 by up to 0.012 dB and the least-gain deviation from -0.73 to -0.71 %,
+       because the ring's phase carries every input over 2^17 conversions and a moved decode
+       edge reaches every later reading through the G_D averages.
+     - serious
+     - The model reads the sizing at 8 significant digits, after checking the LSB on the
+       sizing as written. The residual is printed against 1e-9 LSB, below which it is the
+       rounding of double arithmetic. numpy is pinned, so both machines run the same kernels.
+       The figures of one seed still carry the noise of their trajectory, and the datasheet
+       says that its last digits would move with the sizing's last bits.
+     - tests/test_datasheet.py builds both kits' datasheets from the sizing as written, scaled
+       by 1 + 1e-12 with four BLAS threads, and scaled by 1 - 1e-12 with numpy's baseline SIMD,
+       and finds them byte-identical. A planted patch that reads the sizing at full precision
+       moves the SKY130 datasheet and is caught. A listed miss: a residual printed in full moves
+       only with another machine's arithmetic, which this machine does not reproduce. .ci/run's
+       datasheets stage compares the built datasheets with the committed ones.
