@@ -131,7 +131,9 @@ def test_cpu_time_against_the_time_the_fake_spins(tmp_path, monkeypatch):
     assert (found["0.5"]["time_points"], found["0.5"]["iterations"]) == (1000, 4000)
 
 
-@pytest.mark.parametrize("failure, message", [("exit", "failed or stopped early"), ("counts", "no transient timepoints")])
+@pytest.mark.parametrize("failure, message", [
+    ("exit", "failed or stopped early"), ("counts", "no transient timepoints"),
+])
 def test_a_failed_run_or_one_without_counts_fails(tmp_path, monkeypatch, failure, message):
     monkeypatch.setenv("FAKE_FAIL", failure)
     deck = tmp_path / "ring_core.sp"

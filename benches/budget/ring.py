@@ -34,7 +34,8 @@ def prepare(run, scratch):
     # signoff keeps the start-up file of its runs beside spec/, as spice/.spiceinit
     spiceinit = run.parents[2] / "spice" / ".spiceinit"
     if not spiceinit.is_file():
-        raise BudgetError(f"no {spiceinit}: the run's start-up file sets the compatibility mode, which moves the counts")
+        raise BudgetError(f"no {spiceinit}: the run's start-up file sets the compatibility mode, "
+                          "which moves the counts")
     shutil.copy(spiceinit, scratch / ".spiceinit")
     deck = (scratch / "ring_core.sp").read_text().replace(str(run), str(scratch))
     (scratch / "ring_core.sp").write_text(deck)

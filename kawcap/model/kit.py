@@ -16,9 +16,9 @@ CORNER_FIELDS = ("vdd", "temp", "startup_code", "advance_levels", "advance_cm_le
 # The model's LSB at X must equal the sizing's to this relative error
 LSB_AGREEMENT = 1e-9
 
-# The converter's phase carries every input over 2^17 conversions, so a change in the last bits of
-# the sizing (another processor's device tables) moves a decode edge and, through the G_D averages,
-# a printed figure. The model therefore reads each number at this precision.
+# The converter's phase carries every input over 2^17 to 2^18 conversions, so a change in the last
+# bits of the sizing (another processor's device tables) moves a decode edge and, through the G_D
+# averages, a printed figure. The model therefore reads each number at this precision.
 SIGNIFICANT_DIGITS = 8
 
 

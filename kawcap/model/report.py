@@ -126,8 +126,8 @@ def datasheet(kit, figures, sizing_path):
             output is d_out = d1 - R_n + (d2 - d2_0) / G_D. The known dither is taken off, as
             equation (1) of the 40 nm paper implies."""),
         "",
-        _paragraph(f"""The ring's phase carries every input over the 2^17 conversions of a study, so a change
-            in the last bits of the sizing would move a decode edge and, through the G_D averages,
+        _paragraph(f"""The ring's phase carries every input over the 2^17 to 2^18 conversions of a study,
+            so a change in the last bits of the sizing would move a decode edge and, through the G_D averages,
             the last printed digit of several figures below. The model reads each
             number of the sizing at {kit_model.SIGNIFICANT_DIGITS} significant digits, so the sheet does
             not depend on the processor that built the device tables."""),

@@ -11,10 +11,10 @@ estimate of G_D. At each corner it takes the advance at zero residue, the I_CM a
 at the start-up code from the sizing, with C_u, C_par and C_in. The output is d_out = d1 - R_n +
 (d2 - d2_0) / G_D. The known dither is taken off, as equation (1) of the 40 nm paper implies.
 
-The ring's phase carries every input over the 2^17 conversions of a study, so a change in the
-last bits of the sizing would move a decode edge and, through the G_D averages, the last printed
-digit of several figures below. The model reads each number of the sizing at 8 significant
-digits, so the sheet does not depend on the processor that built the device tables.
+The ring's phase carries every input over the 2^17 to 2^18 conversions of a study, so a change
+in the last bits of the sizing would move a decode edge and, through the G_D averages, the last
+printed digit of several figures below. The model reads each number of the sizing at 8
+significant digits, so the sheet does not depend on the processor that built the device tables.
 
 | quantity | value |
 |---|---|
