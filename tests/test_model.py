@@ -271,6 +271,24 @@ def test_sizing_reader_refuses_an_lsb_that_c_x_does_not_give(tmp_path):
         kit.load(path).converter("tt")
 
 
+@pytest.mark.parametrize("scale, refused", [(1 + 2e-9, True), (1 - 2e-9, True), (1 + 0.5e-9, False)])
+def test_lsb_is_checked_on_the_sizing_as_written_not_on_the_rounded_copy(tmp_path, scale, refused):
+    # 2e-9 is past the LSB agreement but vanishes in the model's 8 significant digits
+    path = sizing_copy(tmp_path, lambda data: data["corners"]["ff_hot"].update(
+        lsb_mv=data["corners"]["ff_hot"]["lsb_mv"] * scale))
+    if refused:
+        with pytest.raises(kit.ModelError, match="corner ff_hot: LSB"):
+            kit.load(path)
+    else:
+        kit.load(path)
+
+
+def test_rounded_copy_keeps_eight_digits_and_leaves_other_values_alone():
+    data = {"a": 1.23456784999, "b": [0.000123456786, 7, True, "tt"], "c": {"d": 5.0}}
+    assert kit.rounded(data) == {"a": 1.2345678, "b": [0.00012345679, 7, True, "tt"], "c": {"d": 5.0}}
+    assert isinstance(kit.rounded(data)["b"][1], int) and kit.rounded(data)["b"][2] is True
+
+
 def test_sizing_reader_refuses_text_that_is_not_json(tmp_path):
     path = tmp_path / "sizing.json"
     path.write_text("kit = sky130\n")
