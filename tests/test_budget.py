@@ -117,17 +117,19 @@ def test_a_missing_pdk_root_fails(tmp_path, monkeypatch):
         budget.prepare(signoff_copy(tmp_path), tmp_path / "scratch")
 
 
-def test_cpu_time_against_the_time_the_fake_spins(tmp_path, monkeypatch):
+def test_cpu_time_against_the_fakes_own_account(tmp_path, monkeypatch):
     deck = tmp_path / "ring_core.sp"
     shutil.copy(CASES / RUN / "ring_core.sp", deck)
-    found = {}
+    found, own = {}, {}
     for spin in ("0", "0.5"):
         monkeypatch.setenv("FAKE_CPU_S", spin)
         found[spin] = budget.run_once(deck, "ring_done", None, str(FAKE))
+        own[spin] = float(deck.with_suffix(".log").read_text().split("fake_cpu = ")[1].split()[0])
 
-    # The interpreter's own start is in both and drops out of the difference
-    assert 0.45 <= found["0.5"]["cpu"] - found["0"]["cpu"] < 0.7
-    assert found["0.5"]["wall"] >= 0.5
+    # A second measurement: what the fake counted itself. The interpreter's start and exit, which
+    # it cannot count, are in both runs and drop out of the difference.
+    assert found["0.5"]["cpu"] - found["0"]["cpu"] == pytest.approx(own["0.5"] - own["0"], rel=0.1)
+    assert found["0.5"]["wall"] >= 0.9 * found["0.5"]["cpu"]
     assert (found["0.5"]["time_points"], found["0.5"]["iterations"]) == (1000, 4000)
 
 

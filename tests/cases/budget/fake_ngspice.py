@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # Stands in for ngspice in tests/test_budget.py: spins FAKE_CPU_S seconds of CPU, prints the
-# rusage counts and the deck's end marker, or fails as FAKE_FAIL asks.
+# rusage counts, its own CPU time and the deck's end marker, or fails as FAKE_FAIL asks.
 import os
 import re
 import sys
@@ -18,4 +18,5 @@ if os.environ.get("FAKE_FAIL") != "counts":
     points = 1000 if marker == "ring_done" else 400
     print(f"Transient timepoints = {points}")
     print(f"Transient iterations = {4 * points}")
+print(f"fake_cpu = {time.process_time()!r}")
 print(marker)
