@@ -41,12 +41,12 @@ build: size
 model: size
 	for kit in $(KITS); do $(KAWCAP) model $(BUILD)/$$kit/sizing.json --out $(BUILD) || exit 1; done
 
-# The extracted ring core exists on SKY130 only; signoff sim runs the ring bench on it, unless
-# RING_RUNS names the ring bench's folder of a finished signoff run.
-RING_RUNS ?=
+# The extracted ring core exists on SKY130 only; signoff sim runs the ring and shifter benches on it,
+# unless SIGNOFF_RUNS names the spec folder of a finished signoff run.
+SIGNOFF_RUNS ?=
 verify: build
 	for kit in $(KITS); do $(KAWCAP) verify --kit $$kit --build $(BUILD) --jobs $(JOBS) || exit 1; done
-	$(KAWCAP) verify --kit sky130 --build $(BUILD) --extracted $(if $(RING_RUNS),--runs $(RING_RUNS))
+	$(KAWCAP) verify --kit sky130 --build $(BUILD) --extracted $(if $(SIGNOFF_RUNS),--runs $(SIGNOFF_RUNS))
 
 signoff: build
 	signoff run signoff/vco_quantizer_sky130.toml

@@ -13,8 +13,9 @@ The block is not drawn yet, so we measured ngspice on the extracted ring core, w
 fast ring that sets the time step, and projected the block from it. Method, Convergence and Cost
 come from the timing runs of 2026-12-20 on the first draw of the ring core (ngspice 45, one
 thread, the sign-off .spiceinit), each named in the tables. Those run folders were scratch space
-and are not kept. Counts, Benchmark and Two cores come from the redrawn core that signoff
-extracts from `make demo` today, and name their runs.
+and are not kept. Benchmark and Two cores come from the redrawn core with a switch for each tail
+unit, Counts and Extraction from the core with one switch a trim bit that `make demo` draws
+today, and each names its runs.
 
 The first draw had one row under both MIMs and was sized with the third review's 2.5 fF of wiring
 on each ring node. Its stage outputs carried 10 to 15 fF, so its ring ran far below the
@@ -482,9 +483,95 @@ extracted ring core's cost per transistor for the whole block.
 Counts
 ------
 
-The extracted ring core that signoff simulates holds 315 device instances (313 transistors and
-2 MIM capacitors) and 552 parasitic capacitors. 178 of the devices are the 89 unit sources of the
-tail and their switches.
+The extracted ring core that signoff simulates held 315 device instances (313 transistors and
+2 MIM capacitors) and 552 parasitic capacitors, when each of the 89 unit sources of the tail had a
+switch of its own. With one switch for each trim bit and for the base it holds 237 device
+instances (235 transistors and 2 MIM capacitors) and 563 parasitic capacitors: 89 unit sources, 11
+switch fingers and the 28 transistors of the seven enable gates make 128 of them. The restorer's
+four added boost units bring the core to 241 device instances and 563 parasitic capacitors, as
+the sign-off run of the ring core fixes extracts it (its netlists/ring_core.spice).
+
+Extraction
+----------
+
+Magic writes one device for each drawn channel, and signoff's netlist keeps them as Magic writes
+them. We drew four 1/0.5 um pfets in parallel on separate diffusions, the same four as fingers of
+one diffusion, the fingers again with their gates joined in poly, and one 4/0.5 um pfet, and ran
+``signoff extract`` on each. The first three gave four device lines of w=1 each and the last one
+line of w=4. No line carries m or nf. signoff's LVS merges parallel devices and compares their
+total width, so it accepts a schematic of w=1 m=4 against all four drawings. Only a wider finger
+removes devices from the simulated netlist.
+
+A wider finger does not carry the current of the narrow ones. At the tail's gate drive
+(benches/review/tail_width.sp, 0.95 V, L = 0.5 um, tt) a pfet of 32 um carries 0.32 times the
+current per um of a 1 um one at 27 C, 0.22 times at -40 C and 0.57 times at 125 C. A trim bit
+drawn as one wide finger would therefore break the binary weights, and by an amount that moves
+with temperature, and the replica, which is drawn from the same 1 um device, would no longer set
+its current. Each trim bit is drawn as 2^b unit sources of the sizing's own device, so the weights
+and the mismatch of each bit stay what the sizing assumes (the bit's area, the LSB's sigma over
+the square root of 2^b). The switch, which only has to drop little, takes the summed width of its
+units in the fewest fingers of at most 13 um, the widest device a row can tap. The sources are
+the floor of the count: 89 devices for 26 base and 63 trim LSBs.
+
+The ring bench prints the accepted time points and Newton iterations of its run, which do not
+depend on the machine. At 150 steps per predicted ring cycle its four transients hold 28,100 to
+28,500 points, 3.2 iterations each, because the step is bounded over every transient, the slow
+I_CM one included.
+
+.. list-table:: Ring bench counts on the core with one switch a bit, from ``signoff run signoff/vco_quantizer_sky130.toml`` on the ``make demo`` build of the ring core fixes
+   :header-rows: 1
+
+   * - Corner
+     - Accepted time points
+     - Iterations
+   * - tt
+     - 28 250
+     - 90 840
+   * - ss_cold
+     - 28 118
+     - 90 616
+   * - ss_hot
+     - 28 514
+     - 90 869
+   * - ff_cold
+     - 28 418
+     - 91 946
+   * - ff_hot
+     - 28 481
+     - 89 493
+   * - sf_cold
+     - 28 196
+     - 91 754
+   * - fs_hot
+     - 28 500
+     - 92 587
+
+The core with a switch for each unit held 28,051 to 28,524 points and 89,109 to 91,729
+iterations in the same bench (``signoff sim signoff/vco_quantizer_sky130.toml ring`` at 1d7ef73),
+so the count of points follows the predicted periods and not the devices. The Benchmark below
+timed that core.
+
+Extraction
+----------
+
+Magic writes one device for each drawn channel, and signoff's netlist keeps them as Magic writes
+them. We drew four 1/0.5 um pfets in parallel on separate diffusions, the same four as fingers of
+one diffusion, the fingers again with their gates joined in poly, and one 4/0.5 um pfet, and ran
+``signoff extract`` on each. The first three gave four device lines of w=1 each and the last one
+line of w=4. No line carries m or nf. signoff's LVS merges parallel devices and compares their
+total width, so it accepts a schematic of w=1 m=4 against all four drawings. Only a wider finger
+removes devices from the simulated netlist.
+
+A wider finger does not carry the current of the narrow ones. At the tail's gate drive
+(benches/review/tail_width.sp, 0.95 V, L = 0.5 um, tt) a pfet of 32 um carries 0.32 times the
+current per um of a 1 um one at 27 C, 0.22 times at -40 C and 0.57 times at 125 C. A trim bit
+drawn as one wide finger would therefore break the binary weights, and by an amount that moves
+with temperature, and the replica, which is drawn from the same 1 um device, would no longer set
+its current. Each trim bit is drawn as 2^b unit sources of the sizing's own device, so the weights
+and the mismatch of each bit stay what the sizing assumes (the bit's area, the LSB's sigma over
+the square root of 2^b). The switch, which only has to drop little, takes the summed width of its
+units in the fewest fingers of at most 13 um, the widest device a row can tap. The sources are
+the floor of the count: 89 devices for 26 base and 63 trim LSBs.
 
 The ring bench prints the accepted time points and Newton iterations of its run, which do not
 depend on the machine. At 150 steps per predicted ring cycle its four transients hold 28,000 to
@@ -603,10 +690,10 @@ counts they give:
      - Projection
      - Budget
    * - Devices in the extracted block
-     - about 480 with the tail drawn as today (315 in the ring core, 77 in seven StrongARM
-       latches, 56 in seven SR latches, about 60 in the counter, register and flip-flops),
-       about 320 with one switch per trim bit and merged sources, which take about 160 of the
-       178 tail devices away
+     - about 434 with the tail drawn per bit (241 in the ring core, 77 in seven StrongARM
+       latches, 56 in seven SR latches, about 60 in the counter, register and flip-flops). The
+       sources cannot merge (Extraction), so the samplers, counters and slow logic must save
+       about 34 devices
      - 400
    * - Accepted time points, corner run
      - about 9,500: 92 ring cycles with PHI3 high at 100 points, and a few hundred at I_CM.
@@ -633,8 +720,9 @@ from the extracted block before its bench is tuned.
 Verdict
 -------
 
-The counts close once the tail is drawn per bit: about 9,500 and 7,000 points against 12,000 and
-8,000, and about 320 devices against 400. The time of CI then rests on the machine. On this one
+The time points close: about 9,500 and 7,000 against 12,000 and 8,000. The devices do not yet:
+about 434 against 400 with the tail drawn per bit, because the 89 unit sources must stay separate
+devices. The time of CI then rests on the machine. On this one
 the sign-off runs alone take about 43 of the 60 minutes on two cores, which leaves room for the
 rest only once the schematic ring check runs at tt alone, and none for a machine at half speed.
 The levers that remain, with their effect on a corner run:

@@ -166,7 +166,7 @@ signoff/pending under the next-release row it belongs to.
        1.65 level/LSB from it (tests/test_equations.py by hand) and holds the predicted G_A
        above the larger of that and the specification's 1.7, plus the 15 % prediction error,
        at every corner. kawcap model sweeps G_A from 0.1 to 4 level/LSB and finds the
-       quantization share of the target met from 1.64 (SKY130) and 1.631 (SG13G2) level/LSB,
+       quantization share of the target met from 1.64 (SKY130) and 1.649 (SG13G2) level/LSB,
        within 1.3 % of the sizing's 1.653 (doc/datasheets, from make demo;
        tests/test_model.py holds it within 10 % and the OSR-3 error within 10 % of
        0.408 / (3 G_A) at 1, 1.7 and 3 level/LSB). Not built yet: the least_gain row on the
@@ -430,18 +430,30 @@ fixes, the prediction from the drawn layout and the quantizer bench, which are n
        on signoff/pending.
    * - The VIN transmission gate barely conducts at VCM at ss_cold (G_LS 0.531 against 0.8).
      - serious
-     - A low-threshold or bootstrapped VIN switch, with the leakage bound kept at 125 C.
-     - Not built yet: the ring core fixes. The shifter bench prints g_ls at every corner.
+     - The nfet of the VIN switch is a low-threshold 4/0.35 um device, the shortest that the
+       lvtn rules allow, and the pfet stays a regular 6/0.5 um one. Low-threshold pfets were
+       tried and leaked 0.37 to 1.7 LSB at ff_hot and fs_hot with X at its highest, against the
+       0.1 LSB bound. The sizing takes G_LS less the plate's settling through the switch,
+       averaged over phi3.
+     - The shifter_gain row (shifter bench, G_LS within 10 % of the sizing's at every corner) and
+       the ring_core_input_leakage row (leakage bench), both in signoff/vco_quantizer_sky130.toml.
+       Figures in the closing note of the ring core fixes, from the sign-off run of `.ci/run`.
    * - The restorer missed every phi3 cycle at code 63 at ff_hot (233 MHz) and fs_hot (207 MHz).
      - serious
-     - The restorer counts every code the search may set, with the cap printed by the sizing.
-     - Not built yet: the ring core fixes. The ring bench prints restorer_missed_phi3.
+     - Five boost units (about 2.4 uA) join the restorer's tail while EN is high, in place of
+       one. On the extracted core of the first draw that counted every cycle at code 63 and with
+       the ring 1.25 times faster, at every corner. The sizing prints the highest code the
+       search may set, 63, with no cap, because ss_cold and sf_cold need the top of the range.
+     - The restorer_top_code row (ring bench, restorer_missed_top, at most 0 at every corner) and
+       restorer_edges at I_CM.
    * - 178 of the ring core's 315 extracted devices are the 89 unit sources and their switches.
      - serious
-     - One switch per trim bit, sources drawn for the fewest extracted devices, and a budget of
-       400 devices for the whole quantizer.
-     - Not built yet: the ring core fixes. benches/budget/ring.py counts the devices of the
-       extracted core that a sign-off run simulated (doc/budget.rst).
+     - Each bit and the base share one switch, in the fewest fingers of at most 13 um (11 in
+       all). The sources stay 1 um unit devices, because the extraction keeps every finger as a
+       device and a wider finger carries 0.22 to 0.57 times the current per um of a 1 um one at
+       the tail's gate drive (doc/budget.rst, Extraction).
+     - The device count of the extracted core in doc/budget.rst, Counts, and the tail layout
+       tests in tests/test_layout.py. The whole quantizer's 400 devices are not met yet.
    * - The bench_seconds row bounded the wall time of the ring bench, which read 160 to 297 s a
        corner on a shared machine and 68 to 78 s on two quiet cores for the same commit, so a
        met row would fail CI whenever the machine is busy.
@@ -475,7 +487,8 @@ fixes, the prediction from the drawn layout and the quantizer bench, which are n
        the trim headroom.
      - minor
      - The headroom is printed at every corner.
-     - Not built yet: kawcap size still prints it at the slow corner only.
+     - The "trim headroom" rows of kawcap size, and the needed-against-predicted code table of
+       kawcap verify --extracted.
    * - d2 = W + (phi mod W) maps every advance into the window, so a stalled ring is not flagged
        by the decode.
      - minor
@@ -521,3 +534,50 @@ The repair of CI that followed the review found one more case, in the model's da
        moves the SKY130 datasheet and is caught. A listed miss: a residual printed in full moves
        only with another machine's arithmetic, which this machine does not reproduce. .ci/run's
        datasheets stage compares the built datasheets with the committed ones.
+
+Ring core fixes
+---------------
+
+Redrawing the SKY130 ring core with a low-threshold VIN nfet, a stronger restorer and one switch
+a trim bit turned up these cases. The extracted figures come from the ring, shifter and leakage
+benches of ``signoff run signoff/vco_quantizer_sky130.toml`` on the ``make demo`` build of these
+fixes, and the trial designs from runs on copies of the previous core's extracted netlist with the
+devices in question replaced.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - The restorer grew by four boost units, which moved the join of the two halves, and DRC
+       found two met2 stub ends 0.08 um apart there (m2.2 and Magic's met2.2). The jogs stood a
+       wire pitch apart, which clears the stubs but not the via pads at their ends.
+     - serious
+     - The jogs of the join stand two pad lengths and a metal space apart.
+     - tests/test_layout.py joins two stand-in cells whose neighbouring stubs end 0.305 um and
+       0 um apart and checks the met2 space. Both cases fail on the previous join. DRC of the
+       ring core in the sign-off run.
+   * - The sizing reads the VIN switch's resistance from the 1 um tables. A 4 um low-threshold
+       nfet carries 1.45 times the current per um of a 1 um one at ss_cold, so the sizing's
+       5.23 kOhm there is 1.5 times the 3.51 kOhm that benches/review/vin_switch.sp gives with
+       25 mV across.
+     - minor
+     - None yet. The error lowers the predicted share of G_LS in phi3 by about half a percent
+       at ss_cold (0.786 against 0.8), the safe side for the least gain.
+     - The shifter_gain row measures G_LS on the extracted core. tests/test_sizing.py checks the
+       resistance and the settled share against hand figures.
+   * - G_LS on the extracted core reads 3.7 to 7.9 % below the sizing's 0.8 at every corner,
+       most at the fast corners, because C_T carries more wiring than the estimate of 0.8 times
+       the tail gates.
+     - minor
+     - None yet. The prediction from the drawn layout reads the capacitance of T.
+     - The shifter_gain row, within 10 %.
+   * - The tail's kick on T as PHI3 falls reads 17 % below to 77 % above the predicted kick per
+       LSB (kick error in build/sky130/verify_extracted.md).
+     - minor
+     - Not looked into. The figure is printed and bounds nothing, because T is held at VB again
+       within the PHI3-low phase.
+     - None. The shifter bench prints kick_error_pct.

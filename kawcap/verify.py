@@ -472,8 +472,9 @@ def add_arguments(parser):
     parser.add_argument("--corners", help="comma-separated corner names (default: all seven)")
     parser.add_argument("--extracted", action="store_true",
                         help="run the ring bench through signoff sim on the extracted ring core instead")
-    parser.add_argument("--runs", help="with --extracted: read the ring bench's CORNER/command.log files in "
-                                       "this folder of a finished signoff run instead of running signoff sim")
+    parser.add_argument("--runs", help="with --extracted: the spec folder of a finished signoff run, whose "
+                                       "ring/CORNER and shifter/CORNER command.log files are read instead of "
+                                       "running signoff sim")
 
 
 @contextmanager
@@ -635,7 +636,7 @@ def bench_figures(figures):
 
 
 def run_extracted(kit, corners, runs=None, bench=RING_BENCH,
-                  needed=("f_icm_mhz", "rail_icm_v", "restorer_missed")):
+                  needed=("f_icm_mhz", "rail_icm_v", "restorer_missed", "restorer_missed_top")):
     """A bench's printed figures at each corner, from signoff sim or from the folder of a finished
     signoff run, and the failures met on the way."""
     failures = []
@@ -674,32 +675,43 @@ def verify_extracted(args, kit, corners):
     build = Path(args.build) / kit.name
     sizing_path = build / "sizing.json"
     predicted = extracted_predictions(sizing_path, kit.name, [corner["name"] for corner in corners])
-    results, failures = run_extracted(kit, corners, Path(args.runs) if args.runs else None)
+    runs = Path(args.runs) if args.runs else None
+    results, failures = run_extracted(kit, corners, runs / RING_BENCH if runs else None)
     figures, misses = {}, {}
     for corner in corners:
         name = corner["name"]
         printed = results.get(name, {})
         figures[name] = compare(predicted[name], bench_figures(printed), EXTRACTED_FIGURES)
-        misses[name] = (printed.get("restorer_missed"), printed.get("restorer_missed_phi3"))
+        misses[name] = (printed.get("restorer_missed"), printed.get("restorer_missed_phi3"),
+                        printed.get("restorer_missed_top"))
     failures += restorer_failures(misses)
-    shifted, troubles = run_extracted(kit, corners, None, SHIFTER_BENCH, [name for name, *_ in SHIFTER_FIGURES])
+    codes, troubles = trim_codes(sizing_path, corners, results)
+    failures += troubles
+    shifted, troubles = run_extracted(kit, corners, runs / SHIFTER_BENCH if runs else None, SHIFTER_BENCH,
+                                      [name for name, *_ in SHIFTER_FIGURES])
     failures += troubles
     report = {"kit": kit.name, "status": "fail" if failures else "pass", "sizing": _shown(sizing_path),
               "sizing_sha256": _digest(sizing_path), "figures": figures,
               "largest": largest_errors(figures), "restorer_missed": misses, "points": results,
-              "shifter": shifted, "failures": failures}
+              "shifter": shifted, "trim_codes": codes, "failures": failures}
     (build / "verify_extracted.json").write_text(json.dumps(report, indent=2) + "\n")
+    source = f"the sign-off run in {runs}" if runs else "signoff sim"
     lines = [f"# Ring core check, {kit.name}, extracted", "",
              f"Predictions of {report['sizing']} (sha256 {report['sizing_sha256']}) with the wiring estimate "
-             "and the VB dip, against the ring bench run by signoff sim on the extracted ring core. "
+             f"and the VB dip, against the ring bench of {source} on the extracted ring core. "
              "Each cell gives the predicted and simulated value and the error (sim - predicted) / predicted.", ""]
     lines += table(figures, EXTRACTED_FIGURES)
     lines += ["", "Largest errors:", ""] + largest_lines(report["largest"], EXTRACTED_FIGURES)
-    lines += ["", "Restorer: measured ring cycles without exactly one rising edge of CKA, at I_CM and in phi3 "
-              "(codes 0, 32 and 63 together): "
+    lines += ["", "Restorer: measured ring cycles without exactly one rising edge of CKA, at I_CM, in phi3 "
+              "(codes 0, 32 and 63 together) and at the top code 63: "
               + ", ".join(f"{name} " + " and ".join("failed" if value is None else format(value, "g") for value in pair)
                           for name, pair in misses.items())]
-    lines += ["", "Level shifter at the start-up code (shifter bench, signoff sim): G_LS against the sizing's, "
+    lines += ["", "Trim: the code at which the extracted core reaches the centre, from the ring bench's "
+              "frequencies at codes 0, 32 and 63 and at I_CM with the predicted PHI3 edge charge, beside the "
+              "start-up code the sizing predicts and the sizing's headroom (top code against the corner's "
+              "need). A needed code outside 0 to 63 is beyond the trim range.", ""]
+    lines += code_table(codes, [corner["name"] for corner in corners])
+    lines += ["", "Level shifter at the start-up code (shifter bench): G_LS against the sizing's, "
               "T against VB just after T is released, against the predicted VB dip, and the step of T and the "
               "tail's kick on it as PHI3 falls.", ""]
     lines += shifter_table(shifted, [corner["name"] for corner in corners])
@@ -710,9 +722,87 @@ def verify_extracted(args, kit, corners):
     return 1 if failures else 0
 
 
+def trim_predictions(path, corner_names):
+    """Per corner: the centre and phase lengths, the predicted start-up code, headroom, and the PHI3 edge
+    advance at that code (the advance less its phi3 and I_CM parts)."""
+    try:
+        data = fields.load(path)
+        centre = fields.number(data, "centre_levels", positive=True)
+        phi3 = fields.number(data, "converter.phi3_ns", positive=True) * 1e-9
+        period = fields.number(data, "converter.period_ns", positive=True) * 1e-9
+        levels = 2 * fields.whole(data, "converter.stages", 1)
+        highest = fields.whole(data, "trim.highest_code", 1)
+        found = {}
+        for name in corner_names:
+            prefix = f"corners.{name}"
+            advance = fields.number(data, f"{prefix}.advance_levels", positive=True)
+            f_3 = fields.number(data, f"{prefix}.f_startup_mhz", positive=True) * 1e6
+            cm = fields.number(data, f"{prefix}.advance_cm_levels", positive=True)
+            found[name] = {"centre": centre, "phi3": phi3, "rest": period - phi3, "levels": levels,
+                           "highest": highest, "edge": advance - levels * f_3 * phi3 - cm,
+                           "code": fields.whole(data, f"{prefix}.startup_code", 0, highest),
+                           "headroom": fields.number(data, f"trim.headroom.{name}", positive=True)}
+        return found
+    except fields.FieldError as error:
+        raise VerifyError(str(error)) from None
+
+
+def needed_code(measured, given):
+    """The code at which the ring's advance reaches the centre, with the measured I_CM advance and the
+    predicted edge advance, interpolated in the measured frequencies at codes 0, 32 and 63 and extrapolated
+    past either end from the nearest two."""
+    points = [(code, measured[f"f_code{code}"] * 1e6) for code in CODES]
+    if any(high <= low for (_, low), (_, high) in zip(points, points[1:])):
+        raise VerifyError("the ring's frequency does not rise from code 0 to 32 to 63: "
+                          + ", ".join(f"{frequency / 1e6:g} MHz" for _, frequency in points))
+    advance_cm = given["levels"] * measured["f_icm"] * 1e6 * given["rest"]
+    wanted = (given["centre"] - advance_cm - given["edge"]) / (given["levels"] * given["phi3"])
+    (low_code, low), (high_code, high) = points[:2] if wanted <= points[1][1] else points[1:]
+    return low_code + (wanted - low) * (high_code - low_code) / (high - low)
+
+
+def trim_codes(path, corners, results):
+    """The needed and predicted code at each corner, and the corners whose figures could not give one."""
+    given = trim_predictions(path, [corner["name"] for corner in corners])
+    found, failures = {}, []
+    for corner in corners:
+        name = corner["name"]
+        measured = bench_figures(results.get(name, {}))
+        if not all(key in measured for key in ("f_icm", *(f"f_code{code}" for code in CODES))):
+            failures.append(f"{name}: the ring bench gave no frequency at I_CM and codes 0, 32 and 63")
+            continue
+        try:
+            need = needed_code(measured, given[name])
+        except VerifyError as error:
+            failures.append(f"{name}: {error}")
+            continue
+        found[name] = {"needed": need, "predicted": given[name]["code"], "headroom": given[name]["headroom"],
+                       "in_range": 0 <= need <= given[name]["highest"]}
+    return found, failures
+
+
+def code_table(codes, corner_names):
+    lines = ["| corner | needed code | predicted code | headroom | in the trim range |", "|---|---|---|---|---|"]
+    for name in corner_names:
+        if name not in codes:
+            lines.append(f"| {name} | failed | | | |")
+            continue
+        entry = codes[name]
+        lines.append(f"| {name} | {entry['needed']:.1f} | {entry['predicted']} | {entry['headroom']:.3f} | "
+                     f"{'yes' if entry['in_range'] else 'no'} |")
+    return lines
+
+
 def restorer_failures(misses):
-    """Corners whose restorer missed a ring cycle at I_CM; misses in phi3 are only reported."""
-    return [f"{name}: the restorer missed {icm:g} ring cycles at I_CM" for name, (icm, _) in misses.items() if icm]
+    """Corners whose restorer missed a ring cycle at I_CM or at the top code; misses at the lower codes
+    in phi3 are only reported, in the sum over the three codes."""
+    found = []
+    for name, (icm, _, top) in misses.items():
+        if icm:
+            found.append(f"{name}: the restorer missed {icm:g} ring cycles at I_CM")
+        if top:
+            found.append(f"{name}: the restorer missed {top:g} ring cycles at the top code")
+    return found
 
 
 def shifter_table(results, corner_names):

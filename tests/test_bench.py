@@ -63,6 +63,36 @@ def test_runs_cover_icm_and_three_codes_with_trims_set():
     assert "alter @vphi3[pulse] = [ 0 1.8 1 0.2n 0.2n 1 2 ]" in ring.run_lines(1.8, found[0], 200)
 
 
+def test_misses_are_tallied_at_icm_over_phi3_and_at_the_top_code():
+    counted = [(0, False, 1), (0, True, 2), (32, True, 0), (63, True, 10)]
+    assert ring.tally(counted) == {"icm": 1, "phi3": 12, "top": 10}
+    assert ring.tally([(63, True, 0), (0, True, 3)]) == {"icm": 0, "phi3": 3, "top": 0}
+    with pytest.raises(bench.BenchError, match="no run at the top code 63"):
+        ring.tally([(0, False, 0), (63, False, 0)])
+
+
+@pytest.mark.parametrize("highest, message", [(63, None), (47, "trim.highest_code is 47"),
+                                              (None, "trim.highest_code")])
+def test_ring_bench_counts_the_restorer_at_the_sizing_s_highest_code(tmp_path, highest, message):
+    import json
+
+    data = json.loads(SIZING.read_text())
+    data["corners"]["tt"]["with_wiring"] = {"f_icm_mhz": 1.0, "f_code_mhz": {"0": 50.0, "32": 100.0, "63": 150.0}}
+    data["bias"] = {"ibias_ua": 1.0}
+    data.setdefault("dac", {})["vcm_ratio"] = 0.5
+    if highest is None:
+        data["trim"].pop("highest_code", None)
+    else:
+        data["trim"]["highest_code"] = highest
+    path = tmp_path / "sizing.json"
+    path.write_text(json.dumps(data))
+    if message is None:
+        assert ring.predictions(path, "tt")[0]["code63"] > 0
+    else:
+        with pytest.raises(Exception, match=message):
+            ring.predictions(path, "tt")
+
+
 # DECKS AND FILES
 
 def test_instance_follows_the_subcircuit_port_order():

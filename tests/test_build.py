@@ -143,15 +143,25 @@ def test_sg13g2_netlists(built_sg13g2):
     assert {model for _, model, *_ in found.values()} == {"sg13_lv_nmos", "sg13_lv_pmos"}
 
 
+# The units of a bit share one switch of their summed width, in fingers of at most 13 um on SKY130
+# (its layout's widest device) and of any width on SG13G2, which has no layout yet.
+SHARED_SWITCHES = {
+    "sky130": {40: ("8.4", "2"), 32: ("6.72", "2"), 16: ("6.72", "1"), 8: ("3.36", "1"), 4: ("1.68", "1"),
+               2: ("0.84", "1"), 1: ("0.42", "1")},
+    "sg13g2": {40: ("12u", "1"), 32: ("9.6u", "1"), 16: ("4.8u", "1"), 8: ("2.4u", "1"), 4: ("1.2u", "1"),
+               2: ("0.6u", "1"), 1: ("0.3u", "1")},
+}
+
+
 @pytest.mark.parametrize("kit, switch", [("sky130", "sky130_fd_pr__pfet_01v8_hvt"), ("sg13g2", "sg13_lv_pmos")])
 def test_unit_count_is_m_on_both_kits(built, built_sg13g2, kit, switch):
     folder = {"sky130": built, "sg13g2": built_sg13g2}[kit]
     text = netlist(folder, "ring_check")
-    for units in (40, 1, 2, 4, 8, 16, 32):
+    alone = devices(netlist(folder, "tail_unit"), "tail_unit")["msw"]
+    for units, (width, fingers) in SHARED_SWITCHES[kit].items():
         found = devices(text, f"tail_unit_x{units}")
         assert found["msrc"][4] == str(units)
-        assert found["msw"][1:] == devices(netlist(folder, "tail_unit"), "tail_unit")["msw"][1:4] + (str(units),)
-        assert found["msw"][1] == switch
+        assert found["msw"][1:] == (switch, width, alone[3], fingers)
         assert {found[name][4] for name in ("mpa", "mpb", "mna", "mnb")} == {"1"}
 
 

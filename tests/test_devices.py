@@ -232,7 +232,7 @@ def test_length_interpolation_is_log_linear(built, sky130):
     lambda t: t.vgs_at("nmos", 0.5, 1e-3, 0.8),
     lambda t: t.vgs_at("nmos", 0.5, 1e-20, 0.8),
     lambda t: t.vds_for("nmos", 0.5, 0.6, 1.0),
-    lambda t: t.id("nmos_lvt", 0.5, 0.6, 0.8),
+    lambda t: t.id("nmos_zvt", 0.5, 0.6, 0.8),
 ])
 def test_query_outside_the_table_is_refused(sky130, query):
     with pytest.raises(TableError):

@@ -76,10 +76,21 @@ def test_every_registry_port_is_labelled_on_metal(checked, written, name):
     assert found == {port: True for port in cells.ports(name, checked)}
 
 
-def test_units_draw_parallel_copies(tmp_path):
+def test_units_draw_parallel_sources_and_share_one_switch(tmp_path):
     path = write_cells(sizing(tail_unit__units=4), tmp_path)["tail_unit"][0]
     layout, cell = read(path, "tail_unit")
-    assert gates(layout, cell).count() == 4 + 2 * 4
+    # four 0.5 x 2 um sources, one 1.68 x 0.5 um switch and the four gates of the enable NAND
+    drawn = sorted((each.bbox().width(), each.bbox().height()) for each in gates(layout, cell).each())
+    assert drawn.count((2000, 500)) == 4 and drawn.count((500, 1680)) == 1
+    assert len(drawn) == 4 + 1 + 4
+
+
+def test_a_shared_switch_wider_than_the_row_allows_is_split_evenly(tmp_path):
+    # 40 units of 0.42 um make 16.8 um, over the 13 um widest device: two fingers of 8.4 um
+    path = write_cells(sizing(tail_unit__units=40), tmp_path)["tail_unit"][0]
+    layout, cell = read(path, "tail_unit")
+    switches = [each.bbox() for each in gates(layout, cell).each() if each.bbox().height() > 5000]
+    assert sorted(box.height() for box in switches) == [8400, 8400]
 
 
 def test_hvt_switch_is_marked(written):
@@ -97,18 +108,18 @@ def test_hvt_switch_is_marked(written):
                                                           switch[0].right + 180, switch[0].top + 180)
 
 
-def test_neighbouring_hvt_switches_share_one_marker(tmp_path):
-    path = write_cells(sizing(tail_unit__units=4), tmp_path)["tail_unit"][0]
+def test_neighbouring_hvt_switch_fingers_share_one_marker(tmp_path):
+    path = write_cells(sizing(tail_unit__units=40), tmp_path)["tail_unit"][0]
     layout, cell = read(path, "tail_unit")
     marker = region(layout, cell, "hvtp")
-    # units are drawn src0 src1 src2 src3 | sw0 sw1 sw2 sw3
+    # 40 sources, then the two switch fingers
     assert marker.count() == 1
     assert marker.width_check(380).is_empty()
     assert marker.space_check(380).is_empty()
-    switches = [each for each in gates(layout, cell).each() if each.bbox().width() == 500]
-    assert len(switches) == 4
+    switches = [each for each in gates(layout, cell).each() if each.bbox().height() == 8400]
+    assert len(switches) == 2
     assert all(marker.interacting(db.Region(each)).count() == 1 for each in switches)
-    assert (gates(layout, cell) & marker).count() == 4
+    assert (gates(layout, cell) & marker).count() == 2
 
 
 def test_standard_switch_has_no_marker(tmp_path):
@@ -391,3 +402,62 @@ def test_join_whose_stubs_cross_in_every_order_is_refused():
     left, right = halves(rules, {"J": "right", "K": "right"}, {"J": "left", "K": "left"})
     with pytest.raises(LayoutError, match="the stubs of J, K cross in every order"):
         Joined(rules, "probe", left, right, ["J", "K"], ["VDD"]).draw()
+
+
+class Stand:
+    """A cell that only has its nets' tracks, for the join alone."""
+
+    def __init__(self, width, height, tracks):
+        self.width, self.height, self.tracks = width, height, tracks
+
+    def assemble(self):
+        from kawcap.layout.draw import Sheet
+
+        return Sheet(), {net: ("met2", db.Box(0, y - 130, self.width, y + 130)) for net, y in self.tracks.items()}
+
+
+@pytest.mark.parametrize("apart", [305, 0])
+def test_join_keeps_a_metal_space_between_the_ends_of_neighbouring_stubs(apart):
+    # J's left stub ends one jog before K's right stub begins, at 0.305 um or 0 um below it
+    from kawcap.layout.join import Joined
+
+    rules = Rules(LAYOUT)
+    left = Stand(20000, 12000, {"J": 5510, "K": 9000})
+    right = Stand(10000, 12000, {"J": 2000, "K": 5510 + apart})
+    canvas = Joined(rules, "probe", left, right, ["J", "K"], []).draw()
+    met2 = db.Region(canvas.cell.shapes(canvas.layer(LAYOUT["layers"]["met2"])))
+    assert met2.space_check(rules.space("met2")).is_empty()
+
+
+# THRESHOLD MARKERS
+
+def pfet_pair(flavours):
+    """Two pfets in a row, of the given flavours in that order, with nfets under them."""
+    rules = Rules(LAYOUT)
+    size = rules.nm(1.0), rules.nm(0.35)
+    slots = [Slot(Mos(f"mn{index}", "n", *size, "VSS", f"G{index}", f"D{index}"),
+                  Mos(f"mp{index}", "p", *size, "VDD", f"G{index}", f"D{index}", flavour=flavour))
+             for index, flavour in enumerate(flavours)]
+    template = Template(rules, "probe", slots, [])
+    canvas = template.draw()
+    return rules, canvas
+
+
+@pytest.mark.parametrize("flavours", [("pmos_lvt", "pmos"), ("pmos", "pmos_lvt")])
+def test_lvtn_keeps_clear_of_a_regular_pfet_beside_it(flavours):
+    # lvtn.3b: 0.235 um from the other pfet's source and drain, over 0.18 um of enclosure
+    rules, canvas = pfet_pair(flavours)
+    lvtn = db.Region(canvas.cell.shapes(canvas.layer(LAYOUT["layers"]["lvtn"])))
+    diff = db.Region(canvas.cell.shapes(canvas.layer(LAYOUT["layers"]["diff"])))
+    nwell = db.Region(canvas.cell.shapes(canvas.layer(LAYOUT["layers"]["nwell"])))
+    pfets = (diff & nwell).outside(lvtn)
+    assert lvtn.count() == 1 and pfets.count() == 1
+    assert lvtn.separation_check(pfets, 235).is_empty()
+
+
+def test_two_regular_pfets_keep_the_diffusion_space():
+    rules, canvas = pfet_pair(("pmos", "pmos"))
+    diff = db.Region(canvas.cell.shapes(canvas.layer(LAYOUT["layers"]["diff"])))
+    nwell = db.Region(canvas.cell.shapes(canvas.layer(LAYOUT["layers"]["nwell"])))
+    boxes = sorted(each.bbox() for each in (diff & nwell).each())
+    assert boxes[1].left - boxes[0].right == rules.space("diff")

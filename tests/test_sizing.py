@@ -157,8 +157,12 @@ def test_kvco_at_tt_by_hand(typical):
     rail_slope = (ring.rail(current * 1.02) - ring.rail(current / 1.02)) / (2 * math.log(1.02)) / current
     hand = slope * frequency / current * gm / (1 + gds * rail_slope)
     assert result["kvco"] == pytest.approx(hand, rel=0.05)
-    # and the gain from it: 14 levels x 100 ns x K_VCO x G_LS x LSB
-    assert result["gain"] == pytest.approx(14 * 100e-9 * result["kvco"] * plan["g_ls"] * result["lsb"], rel=1e-9)
+    # and the gain from it: 14 levels x 100 ns x K_VCO x G_LS in phi3 x LSB, where G_LS in phi3 is
+    # G_LS less the plate's settling through the VIN switch
+    assert result["g_ls_phi3"] == pytest.approx(plan["g_ls"] * quantizer.settled_share(result["input_tau"], 100e-9))
+    assert 0.97 * plan["g_ls"] < result["g_ls_phi3"] < plan["g_ls"]
+    assert result["gain"] == pytest.approx(14 * 100e-9 * result["kvco"] * result["g_ls_phi3"] * result["lsb"],
+                                           rel=1e-9)
 
 
 def test_icm_at_tt_by_hand(typical):
@@ -326,3 +330,40 @@ def test_plate_is_drawn_at_c_f(typical):
     plate = typical.core["level_shifter"]["c_f"]
     assert plate["l"] == 12.0
     assert plate["w"] * 12.0 * 2.0 / 1000 == pytest.approx(typical.chosen["c_f"], abs=12.0 * 0.0025 * 2.0 / 1000)
+
+
+# VIN SWITCH
+
+def test_settled_share_against_hand_figures():
+    # tau of 1 ns over 100 ns loses 1 %, and tau equal to phi3 leaves exp(-1)
+    assert quantizer.settled_share(1e-9, 100e-9) == pytest.approx(0.99, rel=1e-9)
+    assert quantizer.settled_share(100e-9, 100e-9) == pytest.approx(math.exp(-1), rel=1e-9)
+    assert quantizer.settled_share(2e-9, 100e-9) < quantizer.settled_share(1e-9, 100e-9)
+
+
+class SwitchTable:
+    width_um = 1.0
+
+    def __init__(self):
+        self.asked = []
+
+    def id(self, flavour, length, vgs, vds, vsb=0.0):
+        self.asked.append((flavour, length, round(vgs, 6), vds, round(vsb, 6)))
+        return {"nmos_lvt": 25e-6, "pmos": 10e-6}[flavour]
+
+
+def test_switch_resistance_against_a_hand_figure():
+    # 25 uA and 10 uA at 25 mV per um: 1 mS x 4 um + 0.4 mS x 6 um = 6.4 mS, 156.25 Ohm
+    table = SwitchTable()
+    switch = {"n": {"w": 4.0, "l": 0.35, "flavour": "nmos_lvt"}, "p": {"w": 6.0, "l": 0.5, "flavour": "pmos"}}
+    assert quantizer.switch_resistance(table, switch, 1.8, 0.8) == pytest.approx(156.25, rel=1e-9)
+    # the nfet's gate drive is VDD - VCM over a body VCM below, the pfet's the reverse
+    assert table.asked == [("nmos_lvt", 0.35, 1.0, 0.025, 0.8), ("pmos", 0.5, 0.8, 0.025, 1.0)]
+
+
+def test_input_switch_takes_a_low_threshold_nfet_only_where_the_kit_has_one():
+    chosen = core.input_switch({"nmos": 0, "pmos": 0, "nmos_lvt": 0, "pmos_lvt": 0})
+    assert chosen["n"]["flavour"] == "nmos_lvt" and chosen["p"]["flavour"] == "pmos"
+    assert core.input_switch({"nmos": 0, "pmos": 0})["n"] == {"w": 6.0, "l": 0.5, "flavour": "nmos"}
+    with pytest.raises(SizingError, match="VIN switch: the device tables have none of pmos"):
+        core.input_switch({"nmos_lvt": 0})

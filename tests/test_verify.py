@@ -280,7 +280,8 @@ def test_extracted_runs_of_a_finished_signoff_run_are_read(tmp_path):
     kit = kits.get("sky130")
     corners = [{"name": "tt"}, {"name": "ss_cold"}]
     (tmp_path / "tt").mkdir()
-    (tmp_path / "tt" / "command.log").write_text("f_icm_mhz = 0.7\nrail_icm_v = 0.6\nrestorer_missed = 0\n")
+    (tmp_path / "tt" / "command.log").write_text("f_icm_mhz = 0.7\nrail_icm_v = 0.6\nrestorer_missed = 0\n"
+                                                 "restorer_missed_top = 0\n")
     (tmp_path / "ss_cold").mkdir()
     (tmp_path / "ss_cold" / "command.log").write_text("f_icm_mhz = 0.5\nrestorer_missed = 1\n")
     results, failures = verify.run_extracted(kit, corners, tmp_path)
@@ -298,7 +299,48 @@ def test_shifter_table_marks_a_figure_that_is_missing():
     assert lines[4] == "| ff_hot | " + " | ".join(["failed"] * len(verify.SHIFTER_FIGURES)) + " |"
 
 
-def test_a_restorer_miss_at_icm_fails_and_one_in_phi3_does_not():
-    misses = {"tt": (0.0, 10.0), "ff_hot": (1.0, 0.0), "ss_cold": (None, None)}
-    assert verify.restorer_failures(misses) == ["ff_hot: the restorer missed 1 ring cycles at I_CM"]
-    assert verify.restorer_failures({"tt": (0.0, 0.0)}) == []
+def test_a_restorer_miss_at_icm_or_the_top_code_fails_and_one_below_it_does_not():
+    misses = {"tt": (0.0, 10.0, 0.0), "ff_hot": (1.0, 0.0, 0.0), "fs_hot": (0.0, 10.0, 10.0),
+              "ss_cold": (None, None, None)}
+    assert verify.restorer_failures(misses) == ["ff_hot: the restorer missed 1 ring cycles at I_CM",
+                                                "fs_hot: the restorer missed 10 ring cycles at the top code"]
+    assert verify.restorer_failures({"tt": (0.0, 0.0, 0.0)}) == []
+
+
+TRIM_GIVEN = {"centre": 168.0, "levels": 14, "phi3": 100e-9, "rest": 700e-9 / 3, "edge": 5.0, "highest": 63}
+
+
+def ring(f_icm, f_0, f_32, f_63):
+    return {"f_icm": f_icm, "f_code0": f_0, "f_code32": f_32, "f_code63": f_63}
+
+
+def test_needed_code_against_a_hand_figure():
+    # I_CM advance 14 x 1 MHz x 233.3 ns = 3.267 levels, so phi3 must give 168 - 3.267 - 5 = 159.73
+    # levels, 114.10 MHz over 100 ns: 32 + 14.10 x 31 / 40 = 42.92 between codes 32 and 63
+    assert verify.needed_code(ring(1.0, 60.0, 100.0, 140.0), TRIM_GIVEN) == pytest.approx(42.92, abs=0.01)
+    # doubling the I_CM frequency asks for 3.267 levels less, 2.33 MHz, 1.81 codes
+    assert verify.needed_code(ring(2.0, 60.0, 100.0, 140.0), TRIM_GIVEN) == pytest.approx(41.11, abs=0.01)
+
+
+def test_needed_code_past_either_end_is_extrapolated():
+    # 32 + 14.10 x 31 / 10 = 75.7, and (114.10 - 120) x 32 / 30 = -6.30
+    assert verify.needed_code(ring(1.0, 60.0, 100.0, 110.0), TRIM_GIVEN) == pytest.approx(75.69, abs=0.01)
+    assert verify.needed_code(ring(1.0, 120.0, 150.0, 180.0), TRIM_GIVEN) == pytest.approx(-6.30, abs=0.01)
+
+
+@pytest.mark.parametrize("frequencies", [(100.0, 100.0, 140.0), (60.0, 100.0, 90.0), (100.0, 60.0, 140.0)])
+def test_needed_code_refuses_a_ring_that_does_not_speed_up_with_the_code(frequencies):
+    with pytest.raises(verify.VerifyError, match="does not rise"):
+        verify.needed_code(ring(1.0, *frequencies), TRIM_GIVEN)
+
+
+def test_trim_codes_name_the_corner_without_figures(tmp_path, monkeypatch):
+    given = {**TRIM_GIVEN, "code": 40, "headroom": 1.3}
+    monkeypatch.setattr(verify, "trim_predictions", lambda path, names: {name: given for name in names})
+    printed = {"f_icm_mhz": 1.0, "f_code0_mhz": 60.0, "f_code32_mhz": 100.0, "f_code63_mhz": 110.0}
+    found, failures = verify.trim_codes(tmp_path, [{"name": "tt"}, {"name": "ss_cold"}],
+                                        {"tt": printed, "ss_cold": {"f_icm_mhz": 1.0}})
+    assert found["tt"]["predicted"] == 40 and not found["tt"]["in_range"]
+    assert failures == ["ss_cold: the ring bench gave no frequency at I_CM and codes 0, 32 and 63"]
+    assert verify.code_table(found, ["tt", "ss_cold"])[2:] == ["| tt | 75.7 | 40 | 1.300 | no |",
+                                                              "| ss_cold | failed | | | |"]

@@ -6,7 +6,7 @@ from kawcap.bench import (ROOT, TRIM_BITS, BenchError, DeckTemplate, bias_settin
 from kawcap.waveform import mean_between, rising_crossings
 
 TEMPLATE = ROOT / "benches" / "ring" / "ring_core.sp"
-CODES = (0, 32, 63)
+CODES = (0, 32, 63)  # the last is the highest code the search may set
 SETTLE = {"icm": 2, "code": 15}
 MEASURED = {"icm": 6, "code": 10}
 # The stop time holds every cycle at a third of the predicted frequency at I_CM, where the ring model
@@ -30,6 +30,9 @@ def predictions(sizing, corner):
     bits = fields.whole(data, "trim.bits", 1)
     if bits != TRIM_BITS:
         raise BenchError(f"sizing: trim.bits is {bits}, the bench drives {TRIM_BITS}")
+    highest = fields.whole(data, "trim.highest_code", 0)
+    if highest != CODES[-1]:
+        raise BenchError(f"sizing: trim.highest_code is {highest}, the bench counts the restorer at code {CODES[-1]}")
     return found, bias_settings(data)
 
 
@@ -78,6 +81,19 @@ def restorer_misses(ring, clock):
     return misses
 
 
+def tally(counted):
+    """Missed cycles at I_CM, over every phi3 code and at the top code, from (code, PHI3 high, missed)
+    of each run."""
+    misses = {"icm": 0, "phi3": 0, "top": None}
+    for code, phi3, missed in counted:
+        misses["phi3" if phi3 else "icm"] += missed
+        if phi3 and code == CODES[-1]:
+            misses["top"] = missed
+    if misses["top"] is None:
+        raise BenchError(f"no run at the top code {CODES[-1]} with PHI3 high")
+    return misses
+
+
 def measure(columns, vdd, settle, measured):
     times = columns["time"]
     crossings = rising_crossings(times, columns["ring_difference"])
@@ -97,15 +113,17 @@ def main(args):
     folder = Path(env["dir"])
     text = deck(env, settings, predicted, args.steps_per_cycle, args.options)
     log = run_ngspice(folder, text, "ring_core", "ring_done")
-    misses = {"icm": 0, "phi3": 0}
+    counted = []
     for name, code, phi3, settle, measured, _ in points(predicted):
         columns = read_columns(folder / f"{name}.dat", COLUMNS)
         frequency, rail, missed = measure(columns, env["vdd"], settle, measured)
-        misses["phi3" if phi3 else "icm"] += missed
+        counted.append((code, phi3, missed))
         figure(f"f_{name}_mhz", frequency)
         figure(f"rail_{name}_v", rail)
+    misses = tally(counted)
     figure("restorer_missed", misses["icm"])
     figure("restorer_missed_phi3", misses["phi3"])
+    figure("restorer_missed_top", misses["top"])
     for name, count in transient_counts(log).items():
         figure(name, count)
     return 0

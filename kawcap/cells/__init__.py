@@ -74,9 +74,9 @@ def snap(value, grid):
     return float(steps * Decimal(repr(grid)))
 
 
-def _dimension(kit, entry, key, field):
+def _dimension(kit, entry, key, field, flavour=""):
     value = _number(entry, key, field)
-    least = {"w": kit.w_min_um, "l": kit.l_min_um}[key]
+    least = {"w": kit.w_min_um, "l": kit.l_min(flavour)}[key]
     greatest = {"w": kit.w_max_um, "l": kit.l_max_um}[key]
     if value < least:
         raise SizeError(f"{field} = {value:g} um is below the kit minimum of {least:g} um")
@@ -123,7 +123,7 @@ def _cell(kit, name, table):
         except kits.KitError as error:
             raise SizeError(str(error)) from None
         sizes[entry.size] = {"w": _dimension(kit, size, "w", f"{field}.w"),
-                             "l": _dimension(kit, size, "l", f"{field}.l"), "flavour": flavour}
+                             "l": _dimension(kit, size, "l", f"{field}.l", flavour), "flavour": flavour}
     known = list(sizes)
     if cell.UNITS:
         sizes["units"] = _count(table, "units", f"{where}.units", 1, kit.units_max)

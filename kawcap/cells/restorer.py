@@ -15,8 +15,8 @@ PORTS = (
 )
 
 # A pfet pair compares the two stage outputs, which swing only between VSS and the ring's rail,
-# so it works from the lowest I_CM rail. While EN is high the boost source adds tail current, so
-# the comparator keeps up with the ring in phi3. CKA rises with INP.
+# so it works from the lowest I_CM rail. While EN is high the boost sources add tail current, so
+# the comparator keeps up with the ring at the top code in phi3. CKA rises with INP.
 DEVICES = (
     # TAIL
     Device("mtail", "p", "tail", "TAIL", "VB", "VDD", "VDD", units=True),
@@ -39,6 +39,7 @@ DEVICES = (
 )
 
 UNITS = True
+COUNTS = {"boost": (1, 64)}
 LAID_OUT = True
 
 
@@ -50,7 +51,7 @@ def generator(kit, sizing):
     from kawcap.generators.netlist import module
 
     sizes = sizing["cells"][NAME]
-    return module(kit, NAME, PORTS, DEVICES, sizes, sizes["units"])
+    return module(kit, NAME, PORTS, DEVICES, sizes, sizes["units"], counts={"mbst": sizes["boost"]})
 
 
 def slots(rules, sizes, nets=None):
@@ -62,8 +63,9 @@ def slots(rules, sizes, nets=None):
         return mos(rules, devices[name], sizes, flip, name + suffix, nets)
 
     found = [Slot(p=one("mtail", index % 2 == 1, str(index))) for index in range(sizes["units"])]
+    found += [Slot(p=one("mbsw"))]
+    found += [Slot(p=one("mbst", index % 2 == 0, str(index))) for index in range(sizes["boost"])]
     found += [
-        Slot(p=one("mbsw")), Slot(p=one("mbst", True)),
         Slot(one("mne"), one("mpe")),
         Slot(one("mld"), one("mip")), Slot(one("mlo", True), one("min", True)),
         Slot(one("mn5"), one("mp5")), Slot(one("mn6", True), one("mp6", True)),

@@ -79,7 +79,11 @@ def grids(corner):
 
 def table_flavours(kit):
     """Table flavour: (the kit flavour it instances, width per finger, lengths)."""
-    found = {flavour: (flavour, WIDTH_UM, LENGTHS_UM[kit.name]) for flavour in models.flavours(kit)}
+    found = {}
+    for flavour in models.flavours(kit):
+        shortest = kit.l_min(flavour)
+        found[flavour] = (flavour, WIDTH_UM, sorted({shortest} | {length for length in LENGTHS_UM[kit.name]
+                                                                  if length >= shortest}))
     for flavour in ("nmos", "pmos"):
         found[flavour + NARROW] = (flavour, kit.w_min_um, NARROW_LENGTHS_UM[kit.name])
     return found

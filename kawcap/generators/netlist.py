@@ -10,8 +10,9 @@ def port(name, direction):
     return DIRECTIONS[direction](name=name)
 
 
-def module(kit, name, ports, devices, sizes, units=1, capacitors=()):
-    """A cell from its port list and device table, with the unit count as m on the devices that carry it."""
+def module(kit, name, ports, devices, sizes, units=1, capacitors=(), counts=None):
+    """A cell from its port list and device table, with the unit count as m on the devices that carry it
+    and the count of counts as m on the devices it names."""
     cell = h.Module(name=name)
     nets = {name: cell.add(port(name, direction)) for name, direction in ports}
     for device in devices:
@@ -19,7 +20,8 @@ def module(kit, name, ports, devices, sizes, units=1, capacitors=()):
             if net not in nets:
                 nets[net] = cell.add(h.Signal(name=net))
         size = sizes[device.size]
-        factory = kit.hdl21_device(size["flavour"], size["w"], size["l"], units if device.units else 1)
+        count = (counts or {}).get(device.name, units if device.units else 1)
+        factory = kit.hdl21_device(size["flavour"], size["w"], size["l"], count)
         connections = dict(d=nets[device.drain], g=nets[device.gate], s=nets[device.source], b=nets[device.body])
         cell.add(factory(**connections), name=device.name)
     add_capacitors(kit, cell, nets, capacitors, sizes)

@@ -36,6 +36,10 @@ class Kit:
     hdl21_package: str
     hdl21_device: object  # (flavour, w, l, units) -> an Hdl21 instance factory, run in .venv-hdl21 only
     layout: dict = None  # rule table of our layout generator, None where nothing is drawn yet
+    flavour_l_min_um: dict = None  # flavour: its shortest length, where longer than l_min_um
+
+    def l_min(self, flavour):
+        return max(self.l_min_um, (self.flavour_l_min_um or {}).get(flavour, 0.0))
 
     def flavour(self, name, kind, where):
         """The model of flavour name for an n or p device, or a KitError naming the field where it was asked for."""

@@ -24,6 +24,7 @@ LAYOUT = {
         "met4": (71, 20),
         "capm": (89, 44),
         "hvtp": (78, 44),
+        "lvtn": (125, 44),
         "nsdm": (93, 44),
         "psdm": (94, 20),
         "npc": (95, 20),
@@ -55,18 +56,18 @@ LAYOUT = {
         "p": {"implant": "psdm", "tap_implant": "nsdm", "well": "nwell"},
     },
     # Threshold markers over the diffusion of each flavour
-    "flavours": {"nmos": [], "pmos": [], "pmos_hvt": ["hvtp"]},
+    "flavours": {"nmos": [], "pmos": [], "pmos_hvt": ["hvtp"], "nmos_lvt": ["lvtn"], "pmos_lvt": ["lvtn"]},
 
     # RULES
     "width": {
         "diff": 0.15, "tap": 0.15, "poly": 0.15, "li": 0.17, "met1": 0.14, "met2": 0.14,
         "nwell": 0.84, "nsdm": 0.38, "psdm": 0.38, "npc": 0.27, "hvtp": 0.38,
-        "met3": 0.3, "met4": 0.3, "capm": 1.0,
+        "lvtn": 0.38, "met3": 0.3, "met4": 0.3, "capm": 1.0,
     },
     "space": {
         "diff": 0.27, "tap": 0.27, "poly": 0.21, "licon": 0.17, "li": 0.17, "mcon": 0.19,
         "met1": 0.14, "via1": 0.17, "met2": 0.14, "nwell": 1.27, "nsdm": 0.38, "psdm": 0.38, "npc": 0.27,
-        "hvtp": 0.38, "via2": 0.2, "met3": 0.3, "via3": 0.2, "met4": 0.3, "capm": 0.84,
+        "hvtp": 0.38, "lvtn": 0.38, "via2": 0.2, "met3": 0.3, "via3": 0.2, "met4": 0.3, "capm": 0.84,
     },
     "area": {"li": 0.0561, "met1": 0.083, "met2": 0.0676, "met3": 0.24, "met4": 0.24},
     "cut": {"licon": 0.17, "mcon": 0.17, "via1": 0.15, "via2": 0.2, "via3": 0.2},
@@ -90,7 +91,9 @@ LAYOUT = {
     },
     # Enclosure of a marked device's diffusion (hvtp.3). Magic also keeps an hvt channel 0.36 um from any
     # other pfet channel, which this enclosure and the diffusion spacing give.
-    "marker_enclosure": {"hvtp": 0.18},
+    "marker_enclosure": {"hvtp": 0.18, "lvtn": 0.18},
+    # A marker keeps this far from the source and drain of an unmarked pfet beside it (lvtn.3b)
+    "marker_clearance": {"lvtn": 0.235},
     "gate": {
         "width_min": 0.42,  # diff.2, as Magic checks it
         "length_min": 0.15,
@@ -118,7 +121,8 @@ def hdl21_device(flavour, w, l, units):
 
     # The package's own parameters carry the unit count as m, which LVS multiplies by. Generic
     # Hdl21 Mos parameters would arrive as mult, which it does not.
-    devices = {"nmos": "NMOS_1p8V_STD", "pmos": "PMOS_1p8V_STD", "pmos_hvt": "PMOS_1p8V_HIGH"}
+    devices = {"nmos": "NMOS_1p8V_STD", "pmos": "PMOS_1p8V_STD", "pmos_hvt": "PMOS_1p8V_HIGH",
+               "nmos_lvt": "NMOS_1p8V_LOW", "pmos_lvt": "PMOS_1p8V_LOW"}
     device = getattr(sky130_hdl21.primitives, devices[flavour])
     return device(sky130_hdl21.MosParams(w=w, l=l, m=units))
 
@@ -150,7 +154,11 @@ KIT = Kit(
         "nmos": ("n", "sky130_fd_pr__nfet_01v8"),
         "pmos": ("p", "sky130_fd_pr__pfet_01v8"),
         "pmos_hvt": ("p", "sky130_fd_pr__pfet_01v8_hvt"),
+        "nmos_lvt": ("n", "sky130_fd_pr__nfet_01v8_lvt"),
+        "pmos_lvt": ("p", "sky130_fd_pr__pfet_01v8_lvt"),
     },
+    # Gates under lvtn are at least 0.35 um long (poly.1b)
+    flavour_l_min_um={"nmos_lvt": 0.35, "pmos_lvt": 0.35},
     hdl21_package="sky130_hdl21",
     hdl21_device=hdl21_device,
     layout=LAYOUT,

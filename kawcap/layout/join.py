@@ -52,7 +52,10 @@ class Joined:
         lefts = self.edges(left_ports, width, "left")
         rights = self.edges(right_ports, self.right.width, "right")
         nets = self.order(lefts, rights, clear)
-        pitch = rules.pitch
+        # A left stub ends a jog before the next net's right stub begins, so the jogs stand far enough
+        # apart for the two stub ends to keep a metal space.
+        along = rules.via_pad(horizontal)[1]
+        pitch = rules.up(max(rules.pitch, 2 * along + rules.space(horizontal)))
         first = width + pitch
         strap = first + len(nets) * pitch
         start = rules.up(max(strap + pitch, width + rules.space(kit["mos"]["p"]["well"])))

@@ -55,11 +55,13 @@ class Template:
         enclosure = max(rules.nm(well["diff_enclosure"]), rules.nm(well["tap_enclosure"])) if any(wells) else 0
         self.edge = rules.up(max(rules.space("diff") / 2, enclosure))  # so that cells abut
         self.origins, x = [], self.edge
-        for place in self.columns:
+        for index, place in enumerate(self.columns):
+            if index:
+                x += self.gap(self.slots[index - 1], self.slots[index])
             origin = x - (place.left - place.reach)
             self.origins.append(origin)
-            x = origin + place.right + place.reach + rules.space("diff")
-        self.width = x - rules.space("diff") + self.edge
+            x = origin + place.right + place.reach
+        self.width = x + self.edge
 
         # CAPACITORS
         self.mims = [self.mim(*capacitor) for capacitor in self.capacitors]
@@ -68,6 +70,19 @@ class Template:
             need = (2 * self.plates.margin + sum(self.plates.size(mim) for mim in self.mims)
                     + (len(self.mims) - 1) * self.plates.spacing())
             self.width = max(self.width, rules.up(need))
+
+    def gap(self, left, right):
+        """Diffusion space between two slots, wider where a marker over one pfet must keep clear of the
+        other's source and drain."""
+        rules, kit = self.rules, self.kit
+        gap = rules.space("diff")
+        if left.p and right.p:
+            marks = [set(kit["flavours"].get(device.flavour, [])) for device in (left.p, right.p)]
+            for layer in marks[0] ^ marks[1]:
+                clearance = kit.get("marker_clearance", {}).get(layer)
+                if clearance:
+                    gap = max(gap, rules.nm(kit["marker_enclosure"][layer]) + rules.nm(clearance))
+        return rules.up(gap)
 
     def mim(self, name, top, bottom, w, l):
         rules = self.rules

@@ -1,15 +1,24 @@
-from kawcap.sizing.equations import Equation
+from kawcap.sizing.equations import Equation, SizingError
 
 DIP_SHARE = 0.1  # tail current moved by the turn-on kick on VB at the start-up code
 STACK_DEVICES_MAX = 24
 PLATE_L_UM = 12.0  # both MIMs fit the height of the ring core's slow half, so its channel stays short
-INPUT_SWITCH_L_UM = 0.5  # the VIN switch holds off over the whole X excursion at 125 C
-INPUT_SWITCH_W_UM = 6.0  # and settles the plate behind C_F and C_T within a few ns of phi3
+# VIN SWITCH
+# A regular-threshold nfet barely conducts at VCM at ss_cold, so the nfet is a low-threshold one where
+# the kit has it. A low-threshold pfet leaks hundreds of nA at the hot fast corners with X at its
+# highest, so the pfet stays regular. Both hold off over the whole X excursion at 125 C.
+INPUT_SWITCH = {
+    "n": ({"w": 4.0, "l": 0.35, "flavour": "nmos_lvt"}, {"w": 6.0, "l": 0.5, "flavour": "nmos"}),
+    "p": ({"w": 6.0, "l": 0.5, "flavour": "pmos"},),
+}
 DELAY_L_UM = 1.0  # the two gates that hold the shifter's release back behind EN
 HOLD_W_UM = 4.0  # T follows VB through the hold switch within a fraction of that delay
 PRECHARGE_W_UM = 2.0  # the plate stays at VCM while the rail and EN move under C_F
 DRIVER_W_UM = {"n": 2.0, "p": 4.0}  # EN drives every tail unit's enable gate across the row
 RESTORER_TAIL_UA = 2.0
+# In phi3 the restorer counted the extracted ring at 1.25 times its top-code frequency at every corner
+# with five boost units and missed every cycle at the top code at ff_hot and fs_hot with one.
+RESTORER_BOOST_UA = 2.4
 
 
 def icm_stack(design):
@@ -79,10 +88,22 @@ def plate_side(design):
     return side
 
 
-def restorer_units(design):
+def input_switch(flavours):
+    """The VIN switch's nfet and pfet, the first choice of each whose flavour the kit has."""
+    found = {}
+    for kind, choices in INPUT_SWITCH.items():
+        known = [dict(choice) for choice in choices if choice["flavour"] in flavours]
+        if not known:
+            raise SizingError(f"VIN switch: the device tables have none of "
+                              f"{', '.join(choice['flavour'] for choice in choices)}")
+        found[kind] = known[0]
+    return found
+
+
+def restorer_units(design, current_ua=RESTORER_TAIL_UA):
     plan = design.chosen
     unit = plan["density"] * plan["width"]
-    return max(1, round(RESTORER_TAIL_UA * 1e-6 / unit))
+    return max(1, round(current_ua * 1e-6 / unit))
 
 
 def cells(design):
@@ -100,8 +121,8 @@ def cells(design):
             "logic_n": dict(minimum), "logic_p": dict(minimum),
             "nor_p": {"w": design.snap(2 * minimum["w"]), "l": kit.l_min_um},
             "delay_n": {"w": minimum["w"], "l": DELAY_L_UM}, "delay_p": {"w": minimum["w"], "l": DELAY_L_UM},
-            "input_n": {"w": INPUT_SWITCH_W_UM, "l": INPUT_SWITCH_L_UM},
-            "input_p": {"w": INPUT_SWITCH_W_UM, "l": INPUT_SWITCH_L_UM},
+            "input_n": dict(design.input_switch["n"]),
+            "input_p": dict(design.input_switch["p"]),
             "driver_n": {"w": DRIVER_W_UM["n"], "l": kit.l_min_um},
             "driver_p": {"w": DRIVER_W_UM["p"], "l": kit.l_min_um},
             "precharge_n": {"w": PRECHARGE_W_UM, "l": kit.l_min_um},
@@ -113,6 +134,6 @@ def cells(design):
             "tail": dict(replica), "boost_switch": dict(minimum),
             "pair": dict(minimum), "load": {"w": minimum["w"], "l": 0.5},
             "logic_n": dict(minimum), "logic_p": dict(minimum),
-            "units": restorer_units(design),
+            "units": restorer_units(design), "boost": restorer_units(design, RESTORER_BOOST_UA),
         },
     }

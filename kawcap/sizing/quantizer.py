@@ -24,6 +24,7 @@ RAIL_MARGIN = 1.6  # I_CM aims the rail this far above the restorer's need: make
 ESTIMATED_DROP_V = 0.05  # switch drop taken before the switch is sized
 AC_VDS_LOW = 0.05  # the tables' lowest drain voltage for capacitances, where a disabled drain node sits
 STEP_V = 5e-3  # gate step for the K_VCO difference
+SWITCH_VDS_V = 0.025  # the tables' lowest drain voltage, where a closed switch's resistance is read
 
 
 def gm_id_refusal(needed, ceiling, corner, length):
@@ -52,6 +53,23 @@ def gain_refusal(gains, target):
     return ""
 
 
+def switch_resistance(table, switch, vdd, vcm):
+    """The closed VIN switch at VCM, its nfet (gate at VDD) beside its pfet (gate at VSS), each with
+    its body on its rail."""
+    conductance = 0.0
+    for kind, (vgs, vsb) in (("n", (vdd - vcm, vcm)), ("p", (vcm, vdd - vcm))):
+        device = switch[kind]
+        current = table.id(device["flavour"], device["l"], vgs, SWITCH_VDS_V, vsb)
+        conductance += current / SWITCH_VDS_V * device["w"] / table.width_um
+    return 1 / conductance
+
+
+def settled_share(tau, phi3):
+    """Mean over phi3 of the plate's settled share, 1 - exp(-t / tau): the share of G_LS that the ring
+    integrates when the plate moves from VCM to VIN as phi3 begins."""
+    return 1 - tau / phi3 * (1 - math.exp(-phi3 / tau))
+
+
 class Design:
     """One kit's quantizer sizing from the description, the kit's device tables and the specification."""
 
@@ -73,6 +91,7 @@ class Design:
         self.levels_per_cycle = 2 * self.stages
         self.trim_codes = 2 ** vco["trim_bits"]
         self.prediction = vco["prediction_error_pct"] / 100.0
+        self.input_switch = core.input_switch(tables[self.corners[0]].flavours)
 
     def snap(self, value):
         # the build snaps again with the same function, so predictions and drawn sizes agree
@@ -480,9 +499,11 @@ class Design:
         half_step = abs(advances[neighbour] - advance) / 2
         kvco = (point(code, vsg + STEP_V)[1] - point(code, vsg - STEP_V)[1]) / (2 * STEP_V)
         lsb = self.lsb_volts(name, plan["c_in"])
-        gain = self.levels_per_cycle * self.phi3 * kvco * self.shifter * lsb
+        settled, tau, resistance = self.shifter_settling(name, plan)
+        shifter = self.shifter * settled
+        gain = self.levels_per_cycle * self.phi3 * kvco * shifter * lsb
         span = self.corner[name]["params"]["vres_span_mv"] / 1000.0
-        swing = self.shifter * span
+        swing = shifter * span
         excursion = max(abs(point(code, vsg - swing)[0] - advance), abs(point(code, vsg + swing)[0] - advance))
 
         vt_sigma = self.facts["vt_matching_mv_um"]["pmos"] / 1000.0
@@ -499,8 +520,20 @@ class Design:
             "half_step": half_step, "mismatch": mismatch, "budget": budget, "terms": terms,
             "f_icm": idle_f, "rail_icm": idle_rail, "drop": drop, "gm_id": gm_id,
             "edge_charge": edge_charge, "t_kick": kick, "codes": codes_seen, "lowest": advances[0],
-            "highest": advances[-1], "supply": supply,
+            "highest": advances[-1], "supply": supply, "g_ls_phi3": shifter, "input_tau": tau,
+            "input_resistance": resistance,
         }
+
+    def shifter_settling(self, name, plan):
+        """(share of G_LS that phi3 integrates, time constant, switch resistance) at one corner."""
+        sensor, sar = self.design["sensor"], self.design["sar"]
+        table = self.tables[name]
+        vdd = table.corner["vdd"]
+        _, vcm = eq.x_excursion(self.c_unit, sar["bits"], sensor["c_sense_min_pf"], sensor["c_sense_max_pf"],
+                                sensor["c_ref_pf"], self.c_par, plan["c_in"], vdd, name)
+        resistance = switch_resistance(table, self.input_switch, vdd, vcm)
+        tau = resistance * plan["c_f"] * plan["c_t"] / (plan["c_f"] + plan["c_t"]) * 1e-12
+        return settled_share(tau, self.phi3), tau, resistance
 
     # COUNTER LENGTH
 
@@ -633,15 +666,23 @@ class Design:
             "C_T": (plan["c_t"], "pF"), "C_in at X": (plan["c_in"], "pF")}))
         self.add(self.switch_record)
         self.excursion(plan["c_in"])
-        slow = "ss_cold" if "ss_cold" in plan["trim"]["needs"] else max(plan["trim"]["needs"],
-                                                                          key=plan["trim"]["needs"].get)
+        # HEADROOM
+        # The halved-tail fault fails only where the top code has under about 1.5 times the need.
         top = (plan["base"] + self.trim_codes - 1) * plan["units"] * plan["width"]
-        self.headroom = top / plan["trim"]["needs"][slow]
-        self.add(Equation("trim headroom", self.headroom, "", f"top code against the need at {slow}",
-                          {"top width": (top, "um"), "need": (plan["trim"]["needs"][slow], "um")}, slow))
+        self.headroom = {name: top / need for name, need in plan["trim"]["needs"].items()}
+        for name, need in plan["trim"]["needs"].items():
+            self.add(Equation("trim headroom", self.headroom[name], "", "top code against the corner's need",
+                              {"top width": (top, "um"), "need": (need, "um")}, name))
+        self.add(Equation("highest search code", self.trim_codes - 1, "",
+                          "no cap: the slow corners need the top of the range, so the restorer counts "
+                          "the top code at every corner", {}))
         for name, result in plan["corners"].items():
             self.lsb_volts(name, plan["c_in"], record=True)
             self.add(result["budget"])
+            self.add(Equation("G_LS in phi3", result["g_ls_phi3"], "", "G_LS less the plate's settling on VIN "
+                              "through the switch, averaged over phi3", {
+                                  "G_LS": (plan["g_ls"], ""), "switch": (result["input_resistance"] / 1e3, "kOhm"),
+                                  "tau": (result["input_tau"] * 1e9, "ns")}, name))
             self.add(Equation("G_A", result["gain"], "level/LSB", f"at least {self.gain_target:.3f}", {
                 "K_VCO": (result["kvco"] / 1e6, "MHz/V"), "start-up code": (result["startup_code"], ""),
                 "gm/I_D": (result["gm_id"], "1/V")}, name))
@@ -780,7 +821,7 @@ class Design:
             "icm": {"current_ua": self.icm_nominal * 1e6,
                     **({"stack": self.core["bias"]["stack"], "drawn_ua": self.icm_drawn * 1e6} if self.core else {})},
             "trim": {"bits": self.design["vco"]["trim_bits"], "base_units": plan["base"],
-                     "headroom_ss_cold": self.headroom},
+                     "headroom": dict(self.headroom), "highest_code": self.trim_codes - 1},
             "level_shifter": {"c_f_pf": plan["c_f"], "c_t_pf": plan["c_t"], "g_ls": plan["g_ls"],
                               **({"c_vb_pf": self.decap * 1e12} if self.core else {})},
             "cells": self.cells(),

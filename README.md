@@ -58,7 +58,16 @@ and the least-gain bound from the kit's locked limits file in signoff/.
   ff_hot, where the ring's own leakage takes most of I_CM. The tail switch is the shortest
   (plain pfet first, then high-threshold) whose disabled units add at most half the phase margin
   to A_cm. The charge that each LSB's drain node gives the rail at the PHI3 edge is counted in the
-  advance.
+  advance. The sizing prints the trim headroom (the top code against the corner's need) at every
+  corner, and the highest code the start-up search may set: 63, with no cap, because the slow
+  corners need the top of the range, so the restorer must count the top code at every corner.
+- The VIN switch is a low-threshold nfet (4/0.35 µm, the shortest that the kit's lvtn rules allow)
+  beside a regular pfet (6/0.5 µm). A regular nfet barely conducts at VCM at ss_cold, and a
+  low-threshold pfet leaks hundreds of nA at the hot fast corners with X at its highest. G_A uses
+  G_LS less the plate's settling on VIN through the switch, averaged over φ3 (0.786 at ss_cold to
+  0.798 at ff_cold against 0.8 on SKY130, from `make demo`). The switch resistance comes from the 1 µm tables and reads 1.5 times
+  the 4 µm nfet's at ss_cold (benches/review/vin_switch.sp), which keeps that share low by about
+  half a percent.
 - The device tables sweep every polarity at 1 µm and, over short lengths, at the kit's narrowest
   width; a device between the two is interpolated in width, because a narrow finger carries a
   different current and capacitance per µm. The tail is drawn in 1 µm devices, where the tables
@@ -73,10 +82,10 @@ the schematic (no wiring) and, under `with_wiring`, on the extracted block.
 | cell | kits | contents | state |
 |---|---|---|---|
 | ring_stage | SKY130, SG13G2 | two current-starved inverters on the tail rail and a weak cross-coupled pair | SKY130: netlist, layout, DRC, LVS, extraction; SG13G2: netlist |
-| tail_unit | SKY130, SG13G2 | `units` pfet sources with their gates on T, each with its series switch, and the NAND of PHI3 and TRIM | SKY130: netlist, layout, DRC, LVS, extraction; SG13G2: netlist |
+| tail_unit | SKY130, SG13G2 | `units` pfet sources with their gates on T, one series switch of their summed width (in fingers of at most 13 µm on SKY130), and the NAND of PHI3 and TRIM | SKY130: netlist, layout, DRC, LVS, extraction; SG13G2: netlist |
 | bias | SKY130 | the diode-connected replica that makes VB from IBIAS, the I_CM source as series stacks of the replica device, and the VB decoupling MIM | netlist, layout, DRC, LVS, extraction |
 | level_shifter | SKY130 | C_F (cap_mim_m3_1), the switches that precharge its plate to VCM and connect it to VIN, the switch that holds T at VB, and the gates that make EN and the non-overlapping switch phases from PHI3 | netlist, layout, DRC, LVS, extraction |
-| restorer | SKY130 | a pfet-pair comparator of stage 0's outputs with a bias tail from VB and a boost tail while EN is high, and two inverters to full-swing clocks | netlist, layout, DRC, LVS, extraction |
+| restorer | SKY130 | a pfet-pair comparator of stage 0's outputs with a bias tail of about 2 µA from VB, a boost tail of about 2.4 µA more while EN is high, and two inverters to full-swing clocks | netlist, layout, DRC, LVS, extraction |
 | ring_core | SKY130 | seven ring stages, the base and six trim tails, bias, level shifter and restorer | netlist, layout, DRC, LVS, extraction, ring, shifter and leakage benches |
 | ring_check | SKY130, SG13G2 | seven ring stages in a loop on a base tail and six binary trim tails, for the ring check bench only | netlist |
 
@@ -122,14 +131,22 @@ The benches run through signoff on the extracted ring core, one ngspice thread e
 
 | bench | command | figures |
 |---|---|---|
-| ring | `python -m kawcap.bench ring` | frequency and rail at I_CM and at codes 0, 32 and 63, the ring cycles in which the restorer's CKA did not rise exactly once, and the run's accepted time points and Newton iterations |
+| ring | `python -m kawcap.bench ring` | frequency and rail at I_CM and at codes 0, 32 and 63, the ring cycles in which the restorer's CKA did not rise exactly once (at I_CM, at the top code 63 and over the three codes), and the run's accepted time points and Newton iterations |
 | shifter | `python -m kawcap.bench shifter` | G_LS from VIN stepped by ±span in φ3, the step of T at each PHI3 edge, the VB dip and the tail's kick per LSB on T |
 | leakage | `python -m kawcap.bench leakage` | vin_error_lsb: node X and an unloaded twin, each the predicted C_X less the block's own input and a coupling capacitor as large, reset to VCM, driven over the lowest and highest X in φ2 and back to VCM ± span |
 
-`kawcap verify --kit sky130 --extracted` (part of `make verify`) runs `signoff sim` on the ring
-bench at all seven corners and compares each figure with the sizing's `with_wiring` prediction,
-which holds the extracted wiring estimate, the VB dip of each code and the drawn I_CM. It writes
-build/sky130/verify_extracted.md and fails when a run fails or the restorer misses a cycle.
+The project rows of signoff/vco_quantizer_sky130.toml hold the restorer to no missed cycle at
+I_CM and at the top code, G_LS within 10 % of the sizing's and the input leakage within 0.1 LSB
+at every corner.
+
+`kawcap verify --kit sky130 --extracted` (part of `make verify`) reads the ring and shifter
+benches of a finished sign-off run (`--runs`, the run's spec folder) or runs them through
+`signoff sim`, and compares each figure with the sizing's `with_wiring` prediction, which holds the
+extracted wiring estimate, the VB dip of each code and the drawn I_CM. It also gives, at every
+corner, the code at which the extracted core reaches the centre (interpolated in the measured
+frequencies at codes 0, 32 and 63, with the measured I_CM advance and the predicted edge charge)
+beside the start-up code the sizing predicts. It writes build/sky130/verify_extracted.md and fails
+when a run fails or the restorer misses a cycle at I_CM or at the top code.
 
 ## Behavioural model
 

@@ -32,13 +32,13 @@ reset noise of X and the offset. snr_osr.png plots it against OSR.
 
 | corner | VDD (V) | temperature (°C) | G_A (level/LSB) | d2_0 (level) | SNR at OSR 3 (dB) |
 |---|---|---|---|---|---|
-| tt | 1.8 | 27 | 2.739 | 166.9 | 69.7 |
-| ss_cold | 1.62 | -40 | 3.128 | 167.3 | 70.7 |
-| ss_hot | 1.62 | 125 | 1.983 | 168.3 | 66.6 |
-| ff_cold | 1.98 | -40 | 3.709 | 167.7 | 72.1 |
-| ff_hot | 1.98 | 125 | 2.334 | 168.4 | 68.3 |
-| sf_cold | 1.62 | -40 | 3.248 | 168.1 | 71.1 |
-| fs_hot | 1.98 | 125 | 2.405 | 169 | 68.4 |
+| tt | 1.8 | 27 | 2.723 | 166.9 | 69.5 |
+| ss_cold | 1.62 | -40 | 3.075 | 167.3 | 70.3 |
+| ss_hot | 1.62 | 125 | 1.958 | 168.3 | 66.6 |
+| ff_cold | 1.98 | -40 | 3.698 | 167.7 | 72.2 |
+| ff_hot | 1.98 | 125 | 2.325 | 168.4 | 68.3 |
+| sf_cold | 1.62 | -40 | 3.226 | 168.1 | 70.9 |
+| fs_hot | 1.98 | 125 | 2.392 | 169 | 68.3 |
 
 ## Least gain
 
@@ -55,13 +55,13 @@ spectrum.png plot the run.
 
 | figure | value |
 |---|---|
-| mean d2, R_n = 1 | 186.87 level |
-| mean d2, R_n = 0 | 184.02 level |
-| G_D, their difference | 2.852 level/LSB |
-| G_A | 2.856 level/LSB |
+| mean d2, R_n = 1 | 186.75 level |
+| mean d2, R_n = 0 | 183.93 level |
+| G_D, their difference | 2.828 level/LSB |
+| G_A | 2.84 level/LSB |
 | d2_0 from 64 zero-residue conversions | 166.92 level |
-| SNDR, whole band | 59.5 dB |
-| SNDR, band of OSR 3 (500 kHz) | 71.5 dB |
+| SNDR, whole band | 59.4 dB |
+| SNDR, band of OSR 3 (500 kHz) | 71.4 dB |
 
 ## Centre study
 
@@ -76,9 +76,9 @@ constant K_VCO.
 
 | event | paper | centre once | corrected |
 |---|---|---|---|
-| C_SENSE 5 pF to 1 pF | 19.645 | 2.244 | 0.102 |
-| phi3 frequency +5 % | 2.842 | 2.854 | 0.122 |
-| trim code 28 to 29 | 1.215 | 1.062 | 0.079 |
+| C_SENSE 5 pF to 1 pF | 20.142 | 2.290 | 0.094 |
+| phi3 frequency +5 % | 3.188 | 2.909 | 0.117 |
+| trim code 28 to 29 | 1.515 | 1.100 | 0.084 |
 
 ## Equation (1)
 
