@@ -284,6 +284,15 @@ def test_every_flavour_is_built(sky130, sg13g2):
             assert table.leak(flavour, table.lengths[flavour][-1], table.corner["vdd"]) < on * 1e-3
 
 
+def test_low_threshold_flavours_are_swept_from_their_shortest_length_to_the_switch_length(sky130):
+    # lvtn gates are at least 0.35 um long, and only the VIN switch uses them
+    assert sky130.lengths["nmos_lvt"] == [0.35, 0.5]
+    assert sky130.lengths["pmos_lvt"] == [0.35, 0.5]
+    assert sky130.lengths["nmos"] == [0.15, 0.25, 0.5, 1.0, 2.0, 4.0]
+    with pytest.raises(TableError):
+        sky130.id("nmos_lvt", 0.25, 0.9, 0.9)
+
+
 def test_rebuild_is_skipped_when_up_to_date(built):
     lines = []
     assert tables.build("sky130", built, jobs=1, names=["tt"], report=lines.append) == 0
@@ -591,7 +600,8 @@ def test_missing_init_file_fails(tmp_path, monkeypatch):
 
 # THRESHOLD MATCHING
 @pytest.mark.parametrize("kit_name, flavour, value", [("sky130", "pmos", 5.856), ("sky130", "pmos_hvt", 5.5),
-                                                      ("sky130", "nmos", 3.356), ("sg13g2", "nmos", 3.9),
+                                                      ("sky130", "nmos", 3.356), ("sky130", "nmos_lvt", 5.456),
+                                                      ("sg13g2", "nmos", 3.9),
                                                       ("sg13g2", "pmos", 2.2)])
 def test_vt_matching_read_from_models(kit_name, flavour, value):
     assert models.vt_matching_mv_um(kits.get(kit_name), flavour) == pytest.approx(value, rel=1e-9, abs=0)

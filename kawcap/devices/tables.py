@@ -26,6 +26,9 @@ NARROW_LENGTHS_UM = {
     "sg13g2": [0.13, 0.25, 0.5, 1.0],
 }
 NARROW = "_narrow"
+# A flavour with a longer shortest length (SKY130's low-threshold ones, for the VIN switch) is swept
+# from that length up to this one only, which keeps a kit's tables within their time budget.
+SWITCH_L_UM = 0.5
 VGS_STEP = 0.01
 VDS_LIST = [0.025, 0.05, 0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.6, 0.8, 1.0, 1.2, 1.4, 1.6, 1.8]
 VSB_LIST = [0.0, 0.3, 0.6, 0.9, 1.2, 1.5]  # a ring pfet's body sits up to VDD above its source
@@ -82,8 +85,10 @@ def table_flavours(kit):
     found = {}
     for flavour in models.flavours(kit):
         shortest = kit.l_min(flavour)
-        found[flavour] = (flavour, WIDTH_UM, sorted({shortest} | {length for length in LENGTHS_UM[kit.name]
-                                                                  if length >= shortest}))
+        lengths = LENGTHS_UM[kit.name]
+        if shortest > kit.l_min_um:
+            lengths = sorted({shortest, *(length for length in lengths if shortest < length <= SWITCH_L_UM)})
+        found[flavour] = (flavour, WIDTH_UM, lengths)
     for flavour in ("nmos", "pmos"):
         found[flavour + NARROW] = (flavour, kit.w_min_um, NARROW_LENGTHS_UM[kit.name])
     return found

@@ -215,13 +215,18 @@ projection of a whole sign-off in counts.
 (budget 2 minutes), and `benches/budget/sizing.sh KIT` times `kawcap size` once the tables exist
 (budget 10 s). None of the three is a test. On the development machine, with nothing else
 running, the two shell scripts gave 81 s (SKY130) and 38 s (SG13G2) for the tables and 5.4 s and
-4.8 s for the sizing.
+4.8 s for the sizing. The SKY130 tables then took on the two low-threshold flavours, swept at
+0.35 and 0.5 µm only, and `benches/budget/tables.sh sky130` gave 101.5 s, with one other ngspice
+job on another core.
 
 ## Review runs
 
 benches/review/ holds the short runs that checked the cases of the plan's second review
 (doc/design_review.rst): `ngspice -b benches/review/x_above_vdd.sp` and
-`python3 benches/review/least_gain.py`. They gate nothing.
+`python3 benches/review/least_gain.py`. `ngspice -b benches/review/tail_width.sp` gives the current
+per µm of a tail source against its finger width, and `ngspice -b benches/review/vin_switch.sp` the
+resistance of the closed VIN switch at ss_cold (doc/budget.rst, Extraction; doc/design_review.rst,
+Ring core fixes). They gate nothing.
 
 ## Not built yet
 
