@@ -487,9 +487,10 @@ The extracted ring core that signoff simulates held 315 device instances (313 tr
 2 MIM capacitors) and 552 parasitic capacitors, when each of the 89 unit sources of the tail had a
 switch of its own. With one switch for each trim bit and for the base it holds 237 device
 instances (235 transistors and 2 MIM capacitors) and 563 parasitic capacitors: 89 unit sources, 11
-switch fingers and the 28 transistors of the seven enable gates make 128 of them. The restorer's
-four added boost units bring the core to 241 device instances and 563 parasitic capacitors, as
-the sign-off run of the ring core fixes extracts it (its netlists/ring_core.spice).
+switch fingers and the 28 transistors of the seven enable gates make 128 of them (``signoff run
+signoff/vco_quantizer_sky130.toml --only drc,lvs,pex`` on that build). The restorer's added boost
+unit brings the core to 238 device instances and 564 parasitic capacitors, as the sign-off run of
+the ring core fixes extracts it (its netlists/ring_core.spice).
 
 Extraction
 ----------
@@ -514,8 +515,8 @@ units in the fewest fingers of at most 13 um, the widest device a row can tap. T
 the floor of the count: 89 devices for 26 base and 63 trim LSBs.
 
 The ring bench prints the accepted time points and Newton iterations of its run, which do not
-depend on the machine. At 150 steps per predicted ring cycle its four transients hold 28,100 to
-28,500 points, 3.2 iterations each, because the step is bounded over every transient, the slow
+depend on the machine. At 150 steps per predicted ring cycle its four transients hold 28,091 to
+28,737 points, 3.2 iterations each, because the step is bounded over every transient, the slow
 I_CM one included.
 
 .. list-table:: Ring bench counts on the core with one switch a bit, from ``signoff run signoff/vco_quantizer_sky130.toml`` on the ``make demo`` build of the ring core fixes
@@ -525,26 +526,26 @@ I_CM one included.
      - Accepted time points
      - Iterations
    * - tt
-     - 28 250
-     - 90 840
+     - 28 208
+     - 90 207
    * - ss_cold
-     - 28 118
-     - 90 616
+     - 28 091
+     - 90 256
    * - ss_hot
-     - 28 514
-     - 90 869
+     - 28 432
+     - 89 926
    * - ff_cold
-     - 28 418
-     - 91 946
+     - 28 200
+     - 90 867
    * - ff_hot
-     - 28 481
-     - 89 493
+     - 28 593
+     - 89 302
    * - sf_cold
-     - 28 196
-     - 91 754
+     - 28 135
+     - 91 025
    * - fs_hot
-     - 28 500
-     - 92 587
+     - 28 737
+     - 92 862
 
 The core with a switch for each unit held 28,051 to 28,524 points and 89,109 to 91,729
 iterations in the same bench (``signoff sim signoff/vco_quantizer_sky130.toml ring`` at 1d7ef73),
@@ -690,10 +691,10 @@ counts they give:
      - Projection
      - Budget
    * - Devices in the extracted block
-     - about 434 with the tail drawn per bit (241 in the ring core, 77 in seven StrongARM
+     - about 431 with the tail drawn per bit (238 in the ring core, 77 in seven StrongARM
        latches, 56 in seven SR latches, about 60 in the counter, register and flip-flops). The
        sources cannot merge (Extraction), so the samplers, counters and slow logic must save
-       about 34 devices
+       about 31 devices
      - 400
    * - Accepted time points, corner run
      - about 9,500: 92 ring cycles with PHI3 high at 100 points, and a few hundred at I_CM.
@@ -721,7 +722,7 @@ Verdict
 -------
 
 The time points close: about 9,500 and 7,000 against 12,000 and 8,000. The devices do not yet:
-about 434 against 400 with the tail drawn per bit, because the 89 unit sources must stay separate
+about 431 against 400 with the tail drawn per bit, because the 89 unit sources must stay separate
 devices. The time of CI then rests on the machine. On this one
 the sign-off runs alone take about 43 of the 60 minutes on two cores, which leaves room for the
 rest only once the schematic ring check runs at tt alone, and none for a machine at half speed.

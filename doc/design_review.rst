@@ -440,10 +440,15 @@ fixes, the prediction from the drawn layout and the quantizer bench, which are n
        Figures in the closing note of the ring core fixes, from the sign-off run of `.ci/run`.
    * - The restorer missed every phi3 cycle at code 63 at ff_hot (233 MHz) and fs_hot (207 MHz).
      - serious
-     - Five boost units (about 2.4 uA) join the restorer's tail while EN is high, in place of
-       one. On the extracted core of the first draw that counted every cycle at code 63 and with
-       the ring 1.25 times faster, at every corner. The sizing prints the highest code the
-       search may set, 63, with no cap, because ss_cold and sf_cold need the top of the range.
+     - Two boost units (about 0.5 uA each) join the restorer's tail while EN is high, in place
+       of one, and the first inverter's nfet is three times the minimum, which lowers its
+       threshold. At ff_hot DN had peaked at 0.91 V, so CKB never fell. On copies of the
+       previous core's extracted netlist with these devices this counted every cycle at code 63,
+       with VIN 20 to 49 mV below VCM so that the ring ran 1.28 to 1.31 times faster, and at
+       I_CM, at every corner, for about 0.4 to 0.5 uA more in phi3. Five boost units alone also
+       counted every cycle there, for 1.3 to 1.6 uA more, and a first nfet four times the minimum
+       alone let CKA fall only to 0.39 VDD in one cycle at sf_cold. The sizing prints the highest code the search
+       may set, 63, with no cap, because ss_cold and sf_cold need the top of the range.
      - The restorer_top_code row (ring bench, restorer_missed_top, at most 0 at every corner) and
        restorer_edges at I_CM.
    * - 178 of the ring core's 315 extracted devices are the 89 unit sources and their switches.
@@ -552,8 +557,8 @@ devices in question replaced.
      - Severity
      - Fix or reason for none
      - Covering test or run
-   * - The restorer grew by four boost units, which moved the join of the two halves, and DRC
-       found two met2 stub ends 0.08 um apart there (m2.2 and Magic's met2.2). The jogs stood a
+   * - A first version of the restorer fix, with four added boost units, moved the join of the
+       two halves, and DRC found two met2 stub ends 0.08 um apart there (m2.2 and Magic's met2.2). The jogs stood a
        wire pitch apart, which clears the stubs but not the via pads at their ends.
      - serious
      - The jogs of the join stand two pad lengths and a metal space apart.

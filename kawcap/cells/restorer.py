@@ -16,7 +16,9 @@ PORTS = (
 
 # A pfet pair compares the two stage outputs, which swing only between VSS and the ring's rail,
 # so it works from the lowest I_CM rail. While EN is high the boost sources add tail current, so
-# the comparator keeps up with the ring at the top code in phi3. CKA rises with INP.
+# the comparator keeps up with the ring at the top code in phi3. At the top code at ff_hot DN peaks
+# near half of VDD, so the first inverter's nfet is the stronger one, which lowers its threshold.
+# CKA rises with INP.
 DEVICES = (
     # TAIL
     Device("mtail", "p", "tail", "TAIL", "VB", "VDD", "VDD", units=True),
@@ -32,7 +34,7 @@ DEVICES = (
     Device("mlo", "n", "load", "DN", "DP", "VSS", "VSS"),
 
     # OUTPUT
-    Device("mn5", "n", "logic_n", "CKB", "DN", "VSS", "VSS"),
+    Device("mn5", "n", "skew_n", "CKB", "DN", "VSS", "VSS"),
     Device("mp5", "p", "logic_p", "CKB", "DN", "VDD", "VDD"),
     Device("mn6", "n", "logic_n", "CKA", "CKB", "VSS", "VSS"),
     Device("mp6", "p", "logic_p", "CKA", "CKB", "VDD", "VDD"),

@@ -16,9 +16,11 @@ HOLD_W_UM = 4.0  # T follows VB through the hold switch within a fraction of tha
 PRECHARGE_W_UM = 2.0  # the plate stays at VCM while the rail and EN move under C_F
 DRIVER_W_UM = {"n": 2.0, "p": 4.0}  # EN drives every tail unit's enable gate across the row
 RESTORER_TAIL_UA = 2.0
-# In phi3 the restorer counted the extracted ring at 1.25 times its top-code frequency at every corner
-# with five boost units and missed every cycle at the top code at ff_hot and fs_hot with one.
-RESTORER_BOOST_UA = 2.4
+# With one boost unit and a minimum first inverter the restorer missed every cycle at the top code at
+# ff_hot and fs_hot. Two units and an nfet three times the minimum in the first inverter counted the
+# extracted ring at 1.25 times its top-code frequency at every corner.
+RESTORER_BOOST_UA = 1.0
+RESTORER_SKEW = 3
 
 
 def icm_stack(design):
@@ -134,6 +136,7 @@ def cells(design):
             "tail": dict(replica), "boost_switch": dict(minimum),
             "pair": dict(minimum), "load": {"w": minimum["w"], "l": 0.5},
             "logic_n": dict(minimum), "logic_p": dict(minimum),
+            "skew_n": {"w": design.snap(RESTORER_SKEW * minimum["w"]), "l": kit.l_min_um},
             "units": restorer_units(design), "boost": restorer_units(design, RESTORER_BOOST_UA),
         },
     }

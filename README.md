@@ -85,7 +85,7 @@ the schematic (no wiring) and, under `with_wiring`, on the extracted block.
 | tail_unit | SKY130, SG13G2 | `units` pfet sources with their gates on T, one series switch of their summed width (in fingers of at most 13 µm on SKY130), and the NAND of PHI3 and TRIM | SKY130: netlist, layout, DRC, LVS, extraction; SG13G2: netlist |
 | bias | SKY130 | the diode-connected replica that makes VB from IBIAS, the I_CM source as series stacks of the replica device, and the VB decoupling MIM | netlist, layout, DRC, LVS, extraction |
 | level_shifter | SKY130 | C_F (cap_mim_m3_1), the switches that precharge its plate to VCM and connect it to VIN, the switch that holds T at VB, and the gates that make EN and the non-overlapping switch phases from PHI3 | netlist, layout, DRC, LVS, extraction |
-| restorer | SKY130 | a pfet-pair comparator of stage 0's outputs with a bias tail of about 2 µA from VB, a boost tail of about 2.4 µA more while EN is high, and two inverters to full-swing clocks | netlist, layout, DRC, LVS, extraction |
+| restorer | SKY130 | a pfet-pair comparator of stage 0's outputs with a bias tail of about 2 µA from VB, two boost units of about 0.5 µA each while EN is high, and two inverters to full-swing clocks, the first with an nfet three times the minimum | netlist, layout, DRC, LVS, extraction |
 | ring_core | SKY130 | seven ring stages, the base and six trim tails, bias, level shifter and restorer | netlist, layout, DRC, LVS, extraction, ring, shifter and leakage benches |
 | ring_check | SKY130, SG13G2 | seven ring stages in a loop on a base tail and six binary trim tails, for the ring check bench only | netlist |
 
