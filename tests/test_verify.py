@@ -344,3 +344,60 @@ def test_trim_codes_name_the_corner_without_figures(tmp_path, monkeypatch):
     assert failures == ["ss_cold: the ring bench gave no frequency at I_CM and codes 0, 32 and 63"]
     assert verify.code_table(found, ["tt", "ss_cold"])[2:] == ["| tt | 75.7 | 40 | 1.300 | no |",
                                                               "| ss_cold | failed | | | |"]
+
+
+@pytest.mark.parametrize("f_63, in_range", [(114.095 + 0.01, True), (114.095 - 0.01, False)])
+def test_a_needed_code_just_past_the_top_code_is_out_of_the_trim_range(monkeypatch, tmp_path, f_63, in_range):
+    # the ring needs 114.095 MHz in phi3 (test_needed_code_against_a_hand_figure): a code-63 frequency
+    # just above it puts the need just under 63, one just below it just over 63
+    given = {**TRIM_GIVEN, "code": 40, "headroom": 1.3}
+    monkeypatch.setattr(verify, "trim_predictions", lambda path, names: {name: given for name in names})
+    printed = {"f_icm_mhz": 1.0, "f_code0_mhz": 60.0, "f_code32_mhz": 100.0, "f_code63_mhz": f_63}
+    found, failures = verify.trim_codes(tmp_path, [{"name": "tt"}], {"tt": printed})
+    assert failures == [] and found["tt"]["in_range"] is in_range
+    assert found["tt"]["needed"] == pytest.approx(63, abs=0.1)
+
+
+def test_a_needed_code_below_zero_is_out_of_the_trim_range(monkeypatch, tmp_path):
+    given = {**TRIM_GIVEN, "code": 5, "headroom": 2.0}
+    monkeypatch.setattr(verify, "trim_predictions", lambda path, names: {name: given for name in names})
+    printed = {"f_icm_mhz": 1.0, "f_code0_mhz": 120.0, "f_code32_mhz": 150.0, "f_code63_mhz": 180.0}
+    found, _ = verify.trim_codes(tmp_path, [{"name": "ff_hot"}], {"ff_hot": printed})
+    assert found["ff_hot"]["needed"] < 0 and not found["ff_hot"]["in_range"]
+
+
+def trim_sizing(tmp_path):
+    data = json.loads((CASES / "sky130_sizing.json").read_text())
+    data["centre_levels"] = 168.0
+    data["converter"] = {"phi3_ns": 100.0, "period_ns": 1000.0 / 3, "stages": 7}
+    data["trim"].update({"highest_code": 63, "headroom": {"tt": 1.5}})
+    data["corners"]["tt"].update({"advance_levels": 167.0, "f_startup_mhz": 114.0, "advance_cm_levels": 3.0,
+                                  "startup_code": 28})
+    return data
+
+
+def test_trim_predictions_against_a_hand_edge_advance(tmp_path):
+    # 167 levels less 14 x 114 MHz x 100 ns (159.6) less 3 at I_CM leave 4.4 levels of edge charge
+    path = tmp_path / "sizing.json"
+    path.write_text(json.dumps(trim_sizing(tmp_path)))
+    found = verify.trim_predictions(path, ["tt"])["tt"]
+    assert found["edge"] == pytest.approx(4.4, abs=1e-9)
+    assert found["rest"] == pytest.approx(700e-9 / 3, rel=1e-9) and found["code"] == 28
+
+
+@pytest.mark.parametrize("path, value", [("trim.headroom.tt", None), ("corners.tt.startup_code", 64),
+                                         ("corners.tt.advance_cm_levels", "x")])
+def test_trim_predictions_refuse_a_missing_or_garbled_field(tmp_path, path, value):
+    data = trim_sizing(tmp_path)
+    *parents, last = path.split(".")
+    table = data
+    for key in parents:
+        table = table[key]
+    if value is None:
+        del table[last]
+    else:
+        table[last] = value
+    target = tmp_path / "sizing.json"
+    target.write_text(json.dumps(data))
+    with pytest.raises(verify.VerifyError, match=path.replace(".", r"\.")):
+        verify.trim_predictions(target, ["tt"])
