@@ -154,6 +154,19 @@ def test_unknown_flavour_is_refused(flavour):
         cells.check(data)
 
 
+@pytest.mark.parametrize("length, refused", [(0.345, True), (0.35, False)])
+def test_low_threshold_gate_just_under_its_shortest_length_is_refused(length, refused):
+    # lvtn gates are at least 0.35 um long, where other sky130 gates may be 0.15 um
+    data = fixture("sky130")
+    data["cells"]["level_shifter"]["input_n"] = {"w": 4.0, "l": length, "flavour": "nmos_lvt"}
+    if refused:
+        with pytest.raises(cells.SizeError, match=r"cells\.level_shifter\.input_n\.l = 0\.345 um is below the "
+                                                  r"kit minimum of 0\.35 um"):
+            cells.check(data)
+    else:
+        assert cells.check(data)["cells"]["level_shifter"]["input_n"]["l"] == 0.35
+
+
 def test_flavour_of_the_wrong_kind_is_refused():
     data = fixture("sky130")
     data["cells"]["ring_stage"]["driver_n"]["flavour"] = "pmos_hvt"

@@ -17,8 +17,9 @@ PRECHARGE_W_UM = 2.0  # the plate stays at VCM while the rail and EN move under 
 DRIVER_W_UM = {"n": 2.0, "p": 4.0}  # EN drives every tail unit's enable gate across the row
 RESTORER_TAIL_UA = 2.0
 # With one boost unit and a minimum first inverter the restorer missed every cycle at the top code at
-# ff_hot and fs_hot. Two units and an nfet three times the minimum in the first inverter counted the
-# extracted ring at 1.25 times its top-code frequency at every corner.
+# ff_hot and fs_hot. Two units and an nfet three times the minimum in the first inverter counted every
+# cycle at every corner on the previous draw's extracted netlist with those devices edited in, with the
+# ring at 1.28 to 1.31 times its top-code frequency.
 RESTORER_BOOST_UA = 1.0
 RESTORER_SKEW = 3
 
