@@ -7,9 +7,9 @@ KITS := sky130 sg13g2
 KAWCAP := $(VENV)/bin/kawcap
 JOBS ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 
-.PHONY: demo test venvs tables size build model verify signoff clean
+.PHONY: demo test venvs tables size build passes model verify signoff clean
 
-demo: build model
+demo: passes model
 
 test: venvs
 	$(VENV)/bin/python -m pytest -q
@@ -38,17 +38,22 @@ size: tables
 build: size
 	for kit in $(KITS); do $(KAWCAP) build $(BUILD)/$$kit/sizing.json --out $(BUILD) || exit 1; done
 
-model: size
+# Where a kit's ring core is drawn, the sizing is run again on the wiring that signoff extract reads
+# from it, until the wiring settles (three passes at most).
+passes: build
+	for kit in $(KITS); do $(KAWCAP) passes $(DESCRIPTION) --kit $$kit --build $(BUILD) || exit 1; done
+
+model: passes
 	for kit in $(KITS); do $(KAWCAP) model $(BUILD)/$$kit/sizing.json --out $(BUILD) || exit 1; done
 
 # The extracted ring core exists on SKY130 only; signoff sim runs the ring and shifter benches on it,
 # unless SIGNOFF_RUNS names the spec folder of a finished signoff run.
 SIGNOFF_RUNS ?=
-verify: build
+verify: passes
 	for kit in $(KITS); do $(KAWCAP) verify --kit $$kit --build $(BUILD) --jobs $(JOBS) || exit 1; done
 	$(KAWCAP) verify --kit sky130 --build $(BUILD) --extracted $(if $(SIGNOFF_RUNS),--runs $(SIGNOFF_RUNS))
 
-signoff: build
+signoff: passes
 	signoff run signoff/vco_quantizer_sky130.toml
 
 clean:

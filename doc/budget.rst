@@ -492,6 +492,14 @@ signoff/vco_quantizer_sky130.toml --only drc,lvs,pex`` on that build). The resto
 unit brings the core to 238 device instances and 564 parasitic capacitors, as the sign-off run of
 the ring core fixes extracts it (its netlists/ring_core.spice).
 
+Sized on the wiring of its own drawn layout (``kawcap passes``), the core holds 343 device
+instances (341 transistors and 2 MIM capacitors) and 697 parasitic capacitors, as ``signoff
+extract`` writes it from the ``make demo`` build of the prediction from the drawn layout. The
+drawn T carries twice the wiring of the estimate, so C_T, C_F and the input capacitance at X grew,
+the tail density fell and the trim LSB became two unit sources: 170 sources for 22 base and 63
+trim LSBs, and 206 pfets of 1/0.5 um in all with the replica, the I_CM stacks and the restorer's
+tail and boost.
+
 Extraction
 ----------
 

@@ -423,11 +423,13 @@ fixes, the prediction from the drawn layout and the quantizer bench, which are n
        phi3 and up to 58 % below at I_CM, and the schematic ring already read about -20 % at the
        cold corners and +20 % at the hot ones at code 0.
      - serious
-     - The sizing reads the extracted capacitance of its own layout in a second pass, and the
-       temperature term of the ring model is found.
-     - Not built yet: the prediction from the drawn layout. kawcap verify --extracted reports the
-       error at every corner (build/sky130/verify_extracted.md), and the kvco_prediction row stands
-       on signoff/pending.
+     - The sizing reads the extracted capacitance of its own layout in passes (kawcap passes),
+       and the temperature term of the ring model is found: the keeper holds the rising node at
+       -40 C, and the drivers' Miller charge is counted twice (Prediction from the drawn layout,
+       below). The model does not take the term in yet.
+     - kawcap verify --extracted compares K_VCO, the frequency at the start-up code and at I_CM
+       with the last pass's prediction (build/sky130/verify_extracted.md), and kawcap verify the
+       schematic ring (build/KIT/verify.md). The kvco_prediction row stands on signoff/pending.
    * - The VIN transmission gate barely conducts at VCM at ss_cold (G_LS 0.531 against 0.8).
      - serious
      - The nfet of the VIN switch is a low-threshold 4/0.35 um device, the shortest that the
@@ -487,7 +489,10 @@ fixes, the prediction from the drawn layout and the quantizer bench, which are n
      - serious
      - The normalized gain K_VCO / f is predicted and checked on the schematic ring at every
        corner, and the frequency on the extracted core.
-     - Not built yet: the prediction from the drawn layout.
+     - kawcap size prints K_VCO / f with its factors at every corner; kawcap verify compares it
+       on the schematic ring of both kits against 8 % (tests/test_verify.py checks the simulated
+       ratio and the target by hand). The same hold term that slows the cold corners moves it:
+       not met.
    * - The highest start-up code is at sf_cold (47), not ss_cold (45), where the sizing printed
        the trim headroom.
      - minor
@@ -502,8 +507,9 @@ fixes, the prediction from the drawn layout and the quantizer bench, which are n
    * - N = 2 fails on the spread of G_A alone, but the sizing's printed reason names an edge
        charge of 389 levels, a wrong term.
      - minor
-     - The printed reason is to be checked by hand.
-     - Not checked yet.
+     - Checked by hand: the term is right and the spread of G_A does not refuse N = 2
+       (Prediction from the drawn layout, below). The reason now names the weak-inversion tail.
+     - tests/test_sizing.py, the N = 2 reason.
    * - A low-threshold nfet leaks about five times the regular one, which would take the input
        leakage from 0.0053 to about 0.03 LSB.
      - minor
@@ -586,3 +592,103 @@ devices in question replaced.
      - Not looked into. The figure is printed and bounds nothing, because T is held at VB again
        within the PHI3-low phase.
      - None. The shifter bench prints kick_error_pct.
+
+Prediction from the drawn layout
+--------------------------------
+
+Sizing the SKY130 ring core on the wiring of its own extracted layout, and looking for the ring
+model's temperature term, turned up these cases. The schematic figures come from ``kawcap verify``
+on the ``make demo`` build, the extracted ones from ``signoff run
+signoff/vco_quantizer_sky130.toml`` on the same build, read by ``kawcap verify --extracted``. The
+decomposition of the ring's charge used copies of the schematic ring check decks of the build
+before this change (12ebfca), with the supply current and stage 3's device currents printed; those
+run folders were scratch space and are not kept. benches/review/keeper_hold.sp reproduces the
+mechanism on its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - The schematic ring read 21.8 % below the prediction at code 0 at ss_cold and 23.5 % above
+       it at fs_hot. The tail current and the rail were within 2 and 4 % of the prediction at
+       every corner, so the error lay in the charge the ring draws per node per cycle: 1.29
+       times the model's C V at ss_cold and 0.83 times at ff_hot.
+     - serious
+     - Found, not fixed. Two terms make it up. At -40 C the rising node's pfet driver, its body
+       at VDD and its source on the rail, is weaker than the cross-coupled keeper nfet whose gate
+       is still high, so the keeper holds the node near ground until the complement falls and
+       the driver's current flows to ground meanwhile. At ss_cold code 0 that held current peaks
+       at 7.1 uA and carries 3.1 fC of the node's 9.7 fC a cycle (32 %), against 0.4 % at 125 C
+       (benches/review/keeper_hold.sp, ss at 1.62 V). Second, the model doubles the gate-drain
+       capacitance of every device for the Miller effect, but a driver's input has finished its
+       edge before the output moves, so only the keepers', whose two ends swing at once, should
+       be doubled: that count matched the capacitive charge within 2 % at ss_cold and ff_hot,
+       where the present one is 13 to 15 % high. A hold charge of C V_x (1 - I_dp / I_kn), with
+       V_x the input voltage at which the complement's nfet overcomes its keeper and the
+       driver-to-keeper current ratio at full gate drive, matched the held charge within 6 % at
+       the SKY130 code-0 points. With both terms, at the simulated rail and current, the SKY130
+       phi3 points fell within -16.5 to +8 % and SG13G2's within -20 to -10 %, against -22 to
+       +24 % and -10 to +5 % for the model as it stands, because
+       at high rails and on SG13G2 the driver's input and output edges overlap and the driver's
+       Miller charge returns. Neither a curve fitted in the keeper ratio over both kits' 40 phi3
+       points (13 % at worst) nor a transient of the ring from the device tables (19 %) reached
+       10 %, so the model is unchanged until the overlap is modelled or the ring is redrawn so
+       that the driver beats its keeper at every corner (a pfet body on the rail, or a weaker
+       keeper).
+     - kawcap verify prints the targets (frequencies and K_VCO within 10 %, K_VCO / f within
+       8 %) and the largest errors on both kits (build/KIT/verify.md). Not met; the
+       kvco_prediction row stands on signoff/pending with the figures.
+   * - On the drawn core T carries 580 fF of wiring, 147 fF of it to the level shifter's plate,
+       against the first pass's estimate of 0.8 times the tail gates (about 180 fF), so G_LS
+       read 3.7 to 7.9 % low.
+     - serious
+     - kawcap passes sizes, draws and extracts the ring core until the wiring it reads lies
+       within 2 % of what the sizing used (three passes at most). T's wiring to the plate lies in
+       parallel with C_F, so the MIM is drawn that much smaller, and the rest joins C_T. The
+       first pass now takes 8.2 fF a ring node and as much again as the tail gates on T, what
+       the drawn core reads, and settles in three passes. C_T rose from 0.41 to 0.84 pF and C_F
+       to 3.4 pF; C_in at X rose with them, the tail density fell from 476 to 309 nA/um, and the
+       trim LSB became two 1 um devices.
+     - tests/test_passes.py (the wiring read by hand, settling just either side of 2 %, a loop
+       that settles and one that does not, a missing signoff) and tests/test_sizing.py (the
+       second pass's C_T and MIM by hand, the pass and netlist named). The shifter_gain row.
+   * - The core sized on its drawn wiring holds 343 extracted device instances against 238: the
+       trim LSB is now two 1 um unit sources, so the tail has 170 of them. The whole quantizer's
+       budget is 400.
+     - serious
+     - None yet. A 2 um unit device would halve the sources, but the device tables hold the
+       per-um figures of 1 um devices only, and a wider finger carries less current per um
+       (doc/budget.rst, Extraction). Less wiring on T, which sets C_T and so C_in at X and the
+       tail density, is the other way back.
+     - The device count in doc/budget.rst, Counts. The 400-device budget stands open until the
+       block is drawn.
+   * - The core sized on its drawn wiring runs 260 MHz at code 63 at ff_hot, where the restorer
+       with about 1 uA of boost missed 10 cycles (restorer_top_code).
+     - serious
+     - The restorer's boost is 2 uA.
+     - The restorer_top_code row, met at every corner in the sign-off run.
+   * - The sizing refused N = 2 naming a PHI3 edge charge of 389 levels, which the fourth review
+       took for a wrong term.
+     - minor
+     - Checked by hand: the figure is right. At N = 2 the least gain needs gm/I_D of 19.5 /V at
+       ss_hot against the 125 C ceiling of 21.4, so the tail runs at 1.2 nA/um and needs
+       9,017 um at tt, whose drain nodes carry 5,456 fC into the rail at the PHI3 edge against
+       14.0 fC a level. The ratio of edge charge to phi3 charge depends on the density alone,
+       so no width rescues it. The span excursion at N = 2 would be 22 to 27 levels against
+       W/2 = 28, so the review's reason (about 30 levels at ff_cold) does not hold. The printed
+       reason now names the gm/I_D, the density, the width and the edge charge.
+     - tests/test_sizing.py checks that the N = 2 reason names the least gain's gm/I_D and the
+       edge charge.
+   * - The sizing's estimate of the edge charge before the switch is sized counts the switch
+       as a second source in inversion and gives 6.25 levels at tt, where the evaluation, with
+       the switch's own off-state capacitance, gives 3.75.
+     - minor
+     - None yet. Only the first estimate of the loop uses it, and the closing plan is evaluated
+       with the drawn switch.
+     - None.
+   * - The ring bench's two start-up runs take its deck from about 28,300 to 44,500 accepted
+       time points a corner.
+     - minor
+     - The start-up code is where K_VCO is compared, and no other run holds it. The quantizer
+       bench will take the measurement over, at 12,000 points a corner run.
+     - The ring bench's time_points figure (doc/budget.rst, Counts).

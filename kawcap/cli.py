@@ -77,7 +77,11 @@ def size(args):
 
     design = description.load(args.description)
     try:
-        result = sizing.size(design, args.kit, args.build)
+        wiring = None
+        if args.extracted:
+            layout = args.layout or Path(args.build) / args.kit / "gds" / "ring_core.gds"
+            wiring = sizing.drawn_wiring(args.extracted, layout, args.pass_number)
+        result = sizing.size(design, args.kit, args.build, wiring=wiring)
     except sizing.SizingError as error:
         raise SystemExit(f"kawcap: sizing {args.kit}: {error}") from None
     print(sizing.table(result))
@@ -105,7 +109,17 @@ def main(argv=None):
     command.add_argument("description")
     command.add_argument("--kit", required=True)
     command.add_argument("--build", default="build")
+    command.add_argument("--extracted", help="extracted netlist of the ring core drawn by the previous pass")
+    command.add_argument("--layout", help="that ring core's GDS (default BUILD/KIT/gds/ring_core.gds)")
+    command.add_argument("--pass", dest="pass_number", type=int, default=2,
+                         help="the number of this pass, printed with the wiring")
     command.set_defaults(handler=size)
+
+    from kawcap import passes
+
+    command = commands.add_parser("passes", help="size, draw and extract the ring core until its wiring settles")
+    passes.add_arguments(command)
+    command.set_defaults(handler=lambda args: sys.exit(passes.run(args)))
 
     from kawcap import verify
 

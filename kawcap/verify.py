@@ -55,15 +55,21 @@ FIGURES = [
     ("f_code0", "f code 0", "MHz", True),
     ("f_code32", "f code 32", "MHz", True),
     ("f_code63", "f code 63", "MHz", True),
+    ("f_startup", "f start-up code", "MHz", True),
     ("kvco", "K_VCO", "MHz/V", True),
+    ("kvco_per_f", "K_VCO / f", "1/V", True),
     ("rail_code0", "rail code 0", "V", False),
     ("rail_code32", "rail code 32", "V", False),
     ("rail_code63", "rail code 63", "V", False),
 ]
 
-
-# The extracted ring core, where T comes from the level shifter, so K_VCO is left to the quantizer bench
-EXTRACTED_FIGURES = [figure for figure in FIGURES if figure[0] != "kvco"]
+# Largest error each figure may show at any corner: the schematic ring, and the extracted ring core
+# against the last pass of the sizing
+TARGETS_PCT = {
+    "schematic": {"f_code0": 10, "f_code32": 10, "f_code63": 10, "f_startup": 10, "kvco": 10, "kvco_per_f": 8},
+    "extracted": {"f_startup": 10, "kvco": 15, "f_icm": 25},
+}
+EXTRACTED_FIGURES = FIGURES
 SIGNOFF_CONFIG = "signoff/vco_quantizer_{kit}.toml"
 RING_BENCH = "ring"
 SHIFTER_BENCH = "shifter"
@@ -142,6 +148,8 @@ def _sizing(data, kit_name, corner_names):
             "f_icm": fields.number(data, f"{prefix}.f_icm_mhz", positive=True),
             "rail_icm": fields.number(data, f"{prefix}.rail_icm_v", positive=True),
             "kvco": fields.number(data, f"{prefix}.kvco_mhz_per_v", nonzero=True),
+            "f_startup": fields.number(data, f"{prefix}.f_at_startup_mhz", positive=True),
+            "kvco_per_f": fields.number(data, f"{prefix}.kvco_per_f_per_v", nonzero=True),
         }
         for code in CODES:
             predicted[f"f_code{code}"] = fields.number(data, f"{prefix}.f_code_mhz.{code}", positive=True)
@@ -367,9 +375,27 @@ def simulated_figures(results):
             figures[f"f_code{code}"] = results[f"code{code}"]["frequency_mhz"]
             figures[f"rail_code{code}"] = results[f"code{code}"]["rail_v"]
     if "kvco_up" in results and "kvco_down" in results:
-        figures["kvco"] = ((results["kvco_down"]["frequency_mhz"]
-                            - results["kvco_up"]["frequency_mhz"]) / (2 * TUNE_STEP_V))
+        up, down = results["kvco_up"]["frequency_mhz"], results["kvco_down"]["frequency_mhz"]
+        figures["kvco"] = (down - up) / (2 * TUNE_STEP_V)
+        figures["f_startup"] = (up + down) / 2
+        figures["kvco_per_f"] = figures["kvco"] / figures["f_startup"]
     return figures
+
+
+def target_lines(largest, kind, figures=FIGURES):
+    """Each target of this kind of check against the largest error of its figure; a figure with no
+    passed run at any corner is not met."""
+    headings = {name: heading for name, heading, *_ in figures}
+    lines = []
+    for name, bound in TARGETS_PCT[kind].items():
+        entry = largest.get(name)
+        if entry is None:
+            lines.append(f"- {headings[name]} within {bound:g} %: not met, no run passed")
+            continue
+        verdict = "met" if abs(entry["error_pct"]) <= bound else "not met"
+        lines.append(f"- {headings[name]} within {bound:g} %: {verdict}, largest {entry['error_pct']:+.1f} % "
+                     f"at {entry['corner']}")
+    return lines
 
 
 def error_pct(simulated, predicted):
@@ -457,6 +483,7 @@ def markdown(kit_name, report):
         lines += ["The netlist is older than the sizing, so the build may not match it.", ""]
     lines += table(report["figures"])
     lines += ["", "Largest errors:", ""] + largest_lines(report["largest"])
+    lines += ["", "Targets:", ""] + target_lines(report["largest"], "schematic")
     if report["failures"]:
         lines += ["", "Failed runs:", ""] + [f"- {failure}" for failure in report["failures"]]
     return "\n".join(lines) + "\n"
@@ -579,6 +606,8 @@ def verify_kit(args):
     print("\n".join(table(figures)))
     print("\nLargest errors:")
     print("\n".join(largest_lines(report["largest"])))
+    print("\nTargets:")
+    print("\n".join(target_lines(report["largest"], "schematic")))
     if failures:
         print(f"kawcap verify: {len(failures)} of {len(jobs)} runs failed")
         return 1
@@ -601,6 +630,9 @@ def extracted_predictions(path, kit_name, corner_names):
             for code in CODES:
                 predicted[f"f_code{code}"] = fields.number(data, f"{prefix}.f_code_mhz.{code}", positive=True)
                 predicted[f"rail_code{code}"] = fields.number(data, f"{prefix}.rail_code_v.{code}", positive=True)
+            predicted["f_startup"] = fields.number(data, f"{prefix}.f_at_startup_mhz", positive=True)
+            predicted["kvco"] = fields.number(data, f"{prefix}.kvco_mhz_per_v", nonzero=True)
+            predicted["kvco_per_f"] = fields.number(data, f"{prefix}.kvco_per_f_per_v", nonzero=True)
             found[name] = predicted
         return found
     except fields.FieldError as error:
@@ -629,14 +661,18 @@ def bench_figures(figures):
     found = {}
     for name, printed in (("f_icm", "f_icm_mhz"), ("rail_icm", "rail_icm_v"),
                           *((f"f_code{code}", f"f_code{code}_mhz") for code in CODES),
-                          *((f"rail_code{code}", f"rail_code{code}_v") for code in CODES)):
+                          *((f"rail_code{code}", f"rail_code{code}_v") for code in CODES),
+                          ("f_startup", "f_startup_mhz"), ("kvco", "kvco_startup_mhz_per_v")):
         if printed in figures:
             found[name] = figures[printed]
+    if "f_startup" in found and "kvco" in found:
+        found["kvco_per_f"] = found["kvco"] / found["f_startup"]
     return found
 
 
 def run_extracted(kit, corners, runs=None, bench=RING_BENCH,
-                  needed=("f_icm_mhz", "rail_icm_v", "restorer_missed", "restorer_missed_top")):
+                  needed=("f_icm_mhz", "rail_icm_v", "restorer_missed", "restorer_missed_top", "f_startup_mhz",
+                          "kvco_startup_mhz_per_v")):
     """A bench's printed figures at each corner, from signoff sim or from the folder of a finished
     signoff run, and the failures met on the way."""
     failures = []
@@ -675,6 +711,11 @@ def verify_extracted(args, kit, corners):
     build = Path(args.build) / kit.name
     sizing_path = build / "sizing.json"
     predicted = extracted_predictions(sizing_path, kit.name, [corner["name"] for corner in corners])
+    try:
+        data = fields.load(sizing_path)
+        wiring = {"pass": fields.whole(data, "wiring.pass", 1), "source": fields.field(data, "wiring.source")}
+    except fields.FieldError as error:
+        raise VerifyError(str(error)) from None
     runs = Path(args.runs) if args.runs else None
     results, failures = run_extracted(kit, corners, runs / RING_BENCH if runs else None)
     figures, misses = {}, {}
@@ -697,11 +738,14 @@ def verify_extracted(args, kit, corners):
     (build / "verify_extracted.json").write_text(json.dumps(report, indent=2) + "\n")
     source = f"the sign-off run in {runs}" if runs else "signoff sim"
     lines = [f"# Ring core check, {kit.name}, extracted", "",
-             f"Predictions of {report['sizing']} (sha256 {report['sizing_sha256']}) with the wiring estimate "
-             f"and the VB dip, against the ring bench of {source} on the extracted ring core. "
+             f"Predictions of {report['sizing']} (sha256 {report['sizing_sha256']}) with the wiring of pass "
+             f"{wiring['pass']} ({wiring['source']}) and the VB dip, against the ring bench of {source} on the "
+             "extracted ring core. K_VCO is -df/dT at the start-up code, T read from the labelled node with VIN "
+             "a few millivolts either side of VCM. "
              "Each cell gives the predicted and simulated value and the error (sim - predicted) / predicted.", ""]
     lines += table(figures, EXTRACTED_FIGURES)
     lines += ["", "Largest errors:", ""] + largest_lines(report["largest"], EXTRACTED_FIGURES)
+    lines += ["", "Targets:", ""] + target_lines(report["largest"], "extracted", EXTRACTED_FIGURES)
     lines += ["", "Restorer: measured ring cycles without exactly one rising edge of CKA, at I_CM, in phi3 "
               "(codes 0, 32 and 63 together) and at the top code 63: "
               + ", ".join(f"{name} " + " and ".join("failed" if value is None else format(value, "g") for value in pair)

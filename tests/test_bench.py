@@ -58,8 +58,8 @@ def test_runs_cover_icm_and_three_codes_with_trims_set():
     lines = ring.run_lines(1.8, found[2], 200)
     assert "alter vtrim5 = 1.8" in lines and "alter vtrim4 = 0" in lines
     assert "alter @vphi3[pulse] = [ 0 1.8 2n 0.2n 0.2n 1 2 ]" in lines
-    # 2 x (15 + 10 + 1) cycles of 5 ns after the 2 ns start, at 1/200 of a cycle
-    assert "tran 5e-11 2.62e-07 0 2.5e-11" in lines
+    # 2 x (8 + 10 + 1) cycles of 5 ns after the 2 ns start, at 1/200 of a cycle
+    assert "tran 5e-11 1.92e-07 0 2.5e-11" in lines
     assert "alter @vphi3[pulse] = [ 0 1.8 1 0.2n 0.2n 1 2 ]" in ring.run_lines(1.8, found[0], 200)
 
 

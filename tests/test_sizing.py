@@ -249,15 +249,20 @@ def test_rail_at_icm_either_side_of_the_restorer_need(rail, refused, monkeypatch
         design.icm()
 
 
-def test_level_shifter_at_tt_by_hand(typical):
-    # C_T is every tail gate at the typical bias plus 0.8 of it for wiring (the extracted SKY130 ring
-    # core); C_F = G_LS / (1 - G_LS) C_T
-    plan = typical.chosen
-    table = typical.tables["tt"]
-    vsg = typical.gate_drive("tt", plan["density"], plan["length"])
+def tail_gates_pf(design):
+    """Every tail gate at the typical bias and rail, in pF."""
+    plan = design.chosen
+    vsg = design.gate_drive("tt", plan["density"], plan["length"])
     vds = 1.8 - plan["targets"]["tt"]["rail"]
     gates = (plan["base"] + 63) * plan["units"] * plan["width"]
-    c_t = gates * table.cgg("pmos", plan["length"], vsg, vds) * 1.8 * 1e12
+    return gates * design.tables["tt"].cgg("pmos", plan["length"], vsg, vds) * 1e12
+
+
+def test_level_shifter_at_tt_by_hand(typical):
+    # C_T is every tail gate at the typical bias plus as much again for wiring (the first pass's
+    # share on SKY130); C_F = G_LS / (1 - G_LS) C_T
+    plan = typical.chosen
+    c_t = tail_gates_pf(typical) * 2.0
     assert plan["c_t"] == pytest.approx(c_t, rel=1e-6)
     assert plan["c_f"] == pytest.approx(c_t * plan["g_ls"] / (1 - plan["g_ls"]), rel=1e-6)
     # C_in is the value the last pass sized with, which the loop holds within 1e-3 of G_LS C_T
@@ -367,3 +372,59 @@ def test_input_switch_takes_a_low_threshold_nfet_only_where_the_kit_has_one():
     assert core.input_switch({"nmos": 0, "pmos": 0})["n"] == {"w": 6.0, "l": 0.5, "flavour": "nmos"}
     with pytest.raises(SizingError, match="VIN switch: the device tables have none of pmos"):
         core.input_switch({"nmos_lvt": 0})
+
+
+# A SECOND PASS ON DRAWN WIRING
+
+DRAWN = {"pass": 2, "source": "extracted", "netlist": "build/extracted/ring_core.spice", "sha256": "0123456789abcdef",
+         "node_ff": 9.0, "node_parts_ff": {"to_other": 2.0, "to_ring": 3.0, "to_complement": 2.0},
+         "t_ff": 500.0, "t_plate_ff": 150.0, "rail_ff": 100.0}
+
+
+@pytest.fixture(scope="module")
+def drawn(typical):
+    kit = typical.kit
+    return quantizer.Design(typical.design, kit, sizing.facts(kit, DRAWN), typical.tables, typical.spec).run()
+
+
+def test_second_pass_takes_the_drawn_wiring(drawn):
+    # C_T is every tail gate plus T's drawn wiring less its share to the plate, which lies in parallel
+    # with C_F; the MIM is drawn at C_F less that share
+    plan = drawn.chosen
+    c_t = tail_gates_pf(drawn) + 0.35
+    assert plan["c_t"] == pytest.approx(c_t, rel=1e-6)
+    assert drawn.rings["tt"].wiring == pytest.approx(9e-15)
+    width = [equation for equation in drawn.equations if equation.name == "C_F width"][0]
+    drawn_pf = width.inputs["drawn"][0]
+    assert drawn_pf == pytest.approx(plan["c_f"] - 0.15, abs=0.01)
+
+
+def test_second_pass_names_its_pass_and_netlist(drawn):
+    record = [equation for equation in drawn.equations if equation.name == "ring node wiring"][0]
+    assert record.result == 9.0
+    assert "pass 2" in record.bound and "build/extracted/ring_core.spice" in record.bound
+    assert record.inputs["to the complement"] == (2.0, "fF")
+    assert drawn.result()["wiring"]["pass"] == 2
+    first = [equation for equation in drawn.equations if equation.name == "C_node"][0]
+    assert "pass 2" in first.bound
+
+
+def test_first_pass_names_the_estimate(typical):
+    record = [equation for equation in typical.equations if equation.name == "ring node wiring"][0]
+    assert record.result == 8.2 and record.bound.startswith("pass 1: the kit's estimate")
+    assert typical.result()["wiring"] == {"pass": 1, "source": "estimate", "node_ff": 8.2}
+
+
+def test_normalized_gain_is_the_ratio_of_the_ring_check(typical):
+    check = typical.ring_check("tt", 0.0)
+    record = [equation for equation in typical.equations if equation.name == "K_VCO / f" and equation.corner == "tt"][0]
+    assert record.result == pytest.approx(check["kvco_mhz_per_v"] / check["f_at_startup_mhz"])
+    # the product of its factors stays within the output conductance's few percent of the ratio
+    assert record.inputs["product"][0] == pytest.approx(record.result, rel=0.05)
+
+
+def test_counter_length_two_names_its_weak_inversion_tail(typical):
+    reasons = [equation for equation in typical.equations if equation.name == "counter length N"][0].inputs
+    assert typical.chosen["counter_bits"] == 3
+    assert "the least gain needs gm/I_D" in reasons["N = 2"][0]
+    assert "PHI3 edge charge" in reasons["N = 2"][0]

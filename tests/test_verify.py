@@ -261,15 +261,43 @@ def test_bench_figures_take_the_comparison_names():
                                              "f_code63": 250.0, "rail_code0": 0.9}
 
 
+def test_bench_figures_give_the_normalized_gain_by_hand():
+    printed = {"f_startup_mhz": 100.0, "kvco_startup_mhz_per_v": 1500.0}
+    assert verify.bench_figures(printed) == {"f_startup": 100.0, "kvco": 1500.0, "kvco_per_f": 15.0}
+
+
+def test_schematic_normalized_gain_by_hand():
+    # T from 5 mV below to 5 mV above slows the ring from 101 to 99 MHz: 200 MHz/V over a mean 100 MHz is 2 /V
+    results = {"kvco_up": {"frequency_mhz": 99.0, "rail_v": 0.8}, "kvco_down": {"frequency_mhz": 101.0, "rail_v": 0.8}}
+    simulated = verify.simulated_figures(results)
+    assert simulated["kvco"] == pytest.approx(200.0)
+    assert simulated["f_startup"] == pytest.approx(100.0)
+    assert simulated["kvco_per_f"] == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("error, verdict", [(7.99, "met"), (-8.01, "not met")])
+def test_target_either_side_of_its_bound(error, verdict):
+    largest = {"kvco_per_f": {"corner": "ss_cold", "error_pct": error}}
+    line = [line for line in verify.target_lines(largest, "schematic") if line.startswith("- K_VCO / f")][0]
+    assert line.startswith(f"- K_VCO / f within 8 %: {verdict},")
+
+
+def test_target_of_a_figure_with_no_run_is_not_met():
+    lines = verify.target_lines({}, "extracted")
+    assert all("not met, no run passed" in line for line in lines) and len(lines) == 3
+
+
 def test_extracted_predictions_are_the_wired_ones(tmp_path):
     data = json.loads((CASES / "sky130_sizing.json").read_text())
     wired = data["corners"]["tt"]["with_wiring"] = {
         "f_icm_mhz": 0.5, "rail_icm_v": 0.6, "f_code_mhz": {"0": 40.0, "32": 120.0, "63": 200.0},
-        "rail_code_v": {"0": 0.9, "32": 1.0, "63": 1.1}}
+        "rail_code_v": {"0": 0.9, "32": 1.0, "63": 1.1}, "f_at_startup_mhz": 80.0, "kvco_mhz_per_v": 1000.0,
+        "kvco_per_f_per_v": 12.5}
     path = tmp_path / "sizing.json"
     path.write_text(json.dumps(data))
     found = verify.extracted_predictions(path, "sky130", ["tt"])["tt"]
     assert found["f_icm"] == 0.5 and found["f_code32"] == 120.0 and found["rail_code63"] == 1.1
+    assert found["f_startup"] == 80.0 and found["kvco"] == 1000.0 and found["kvco_per_f"] == 12.5
     del wired["f_code_mhz"]["63"]
     path.write_text(json.dumps(data))
     with pytest.raises(verify.VerifyError, match=r"corners\.tt\.with_wiring\.f_code_mhz\.63"):
@@ -281,7 +309,8 @@ def test_extracted_runs_of_a_finished_signoff_run_are_read(tmp_path):
     corners = [{"name": "tt"}, {"name": "ss_cold"}]
     (tmp_path / "tt").mkdir()
     (tmp_path / "tt" / "command.log").write_text("f_icm_mhz = 0.7\nrail_icm_v = 0.6\nrestorer_missed = 0\n"
-                                                 "restorer_missed_top = 0\n")
+                                                 "restorer_missed_top = 0\nf_startup_mhz = 90\n"
+                                                 "kvco_startup_mhz_per_v = 1200\n")
     (tmp_path / "ss_cold").mkdir()
     (tmp_path / "ss_cold" / "command.log").write_text("f_icm_mhz = 0.5\nrestorer_missed = 1\n")
     results, failures = verify.run_extracted(kit, corners, tmp_path)

@@ -7,17 +7,25 @@ from kawcap.waveform import mean_between, rising_crossings
 
 TEMPLATE = ROOT / "benches" / "ring" / "ring_core.sp"
 CODES = (0, 32, 63)  # the last is the highest code the search may set
-SETTLE = {"icm": 2, "code": 15}
-MEASURED = {"icm": 6, "code": 10}
+# On the extracted core each phi3 run's period settles within 0.01 % in five cycles
+SETTLE = {"icm": 2, "code": 8, "startup": 6}
+MEASURED = {"icm": 6, "code": 10, "startup": 6}
 # The stop time holds every cycle at a third of the predicted frequency at I_CM, where the ring model
-# is weakest, and at half of it in phi3.
-LENGTH_MARGIN = {"icm": 3.0, "code": 2.0}
+# is weakest, at half of it at the codes, and at 0.62 of it at the start-up code, where the extracted
+# core has read at most 25 % below the prediction.
+LENGTH_MARGIN = {"icm": 3.0, "code": 2.0, "startup": 1.6}
 PHI3_START_NS = 2.0
 # The convergence study (doc/budget.rst) held every figure within 0.3 % of a run at 800 steps a
 # cycle with 100; 150 keeps that where the ring runs up to 40 % faster than predicted.
 STEPS_PER_CYCLE = 150
 OPTIONS = ".option trtol=2 klu"
 COLUMNS = ["ring_difference", "v(rail)", "v(cka)"]
+STARTUP_COLUMNS = COLUMNS + ["v(t)"]
+# The start-up runs move T this far either side of its value at VCM, VIN this over the sizing's G_LS
+T_STEP_V = 0.005
+# The two halves of a start-up run's measured cycles must agree this closely, as kawcap verify asks
+# of its K_VCO runs.
+SETTLED_PCT = 0.3
 
 
 def predictions(sizing, corner):
@@ -36,6 +44,23 @@ def predictions(sizing, corner):
     return found, bias_settings(data)
 
 
+def startup(sizing, corner, predicted):
+    """The corner's start-up code, G_LS and the predicted frequency at that code."""
+    try:
+        data = fields.load(sizing)
+        code = fields.whole(data, f"corners.{corner}.startup_code", CODES[0], CODES[-1])
+        g_ls = fields.number(data, "level_shifter.g_ls", positive=True)
+    except fields.FieldError as error:
+        raise BenchError(str(error)) from None
+    return {"code": code, "g_ls": g_ls, "f_mhz": at_code(predicted, code)}
+
+
+def at_code(predicted, code):
+    """The predicted frequency at a code, on the line through the two predicted codes either side."""
+    low, high = CODES[:2] if code <= CODES[1] else CODES[1:]
+    return predicted[f"code{low}"] + (predicted[f"code{high}"] - predicted[f"code{low}"]) * (code - low) / (high - low)
+
+
 def points(predicted):
     """(name, code, PHI3 high, settle cycles, measured cycles, predicted MHz) of every run."""
     found = [("icm", 0, False, SETTLE["icm"], MEASURED["icm"], predicted["icm"])]
@@ -44,26 +69,44 @@ def points(predicted):
     return found
 
 
-def run_lines(vdd, point, steps_per_cycle):
+def run_lines(vdd, point, steps_per_cycle, columns=COLUMNS):
     name, code, phi3, settle, measured, frequency = point
     period = 1e-6 / frequency
-    margin = LENGTH_MARGIN["code" if phi3 else "icm"]
+    margin = LENGTH_MARGIN["startup" if name.startswith("startup") else "code" if phi3 else "icm"]
     stop = margin * (settle + measured + 1) * period + (PHI3_START_NS * 1e-9 if phi3 else 0.0)
     start = f"{PHI3_START_NS:g}n" if phi3 else "1"
     lines = [f"* {name.upper()}", f"alter @vphi3[pulse] = [ 0 {vdd:g} {start} 0.2n 0.2n 1 2 ]"]
     lines += [f"alter vtrim{bit} = {vdd if (code >> bit) & 1 else 0:g}" for bit in range(TRIM_BITS)]
     lines += [f"tran {period / 100:.4g} {stop:.6g} 0 {period / steps_per_cycle:.4g}",
               "let ring_difference = v(out0p) - v(out0n)",
-              f"wrdata {name}.dat ring_difference v(rail) v(cka)"]
+              f"wrdata {name}.dat {' '.join(columns)}"]
     return lines
 
 
-def deck(env, settings, predicted, steps_per_cycle=STEPS_PER_CYCLE, options=OPTIONS):
+def startup_points(given, vcm):
+    """(point, VIN) of the runs at the start-up code with T above and below its value at VCM."""
+    step = T_STEP_V / given["g_ls"]
+    point = (given["code"], True, SETTLE["startup"], MEASURED["startup"], given["f_mhz"])
+    return [((f"startup_{side}", *point), float(f"{vcm + sign * step:.9g}"))
+            for side, sign in (("up", 1), ("down", -1))]
+
+
+def startup_lines(vdd, point, vin, steps_per_cycle):
+    label, *rest = run_lines(vdd, point, steps_per_cycle, STARTUP_COLUMNS)
+    return [label, f"alter vvin = {vin:.9g}"] + rest
+
+
+def deck(env, settings, predicted, startup_runs, steps_per_cycle=STEPS_PER_CYCLE, options=OPTIONS):
     vdd = env["vdd"]
     nets = core_nets()
     runs = []
     for point in points(predicted):
         runs += run_lines(vdd, point, steps_per_cycle) + [""]
+
+    # VIN stays where the last run left it, so the start-up runs come last
+    for point, vin in startup_runs:
+        runs += startup_lines(vdd, point, vin, steps_per_cycle) + [""]
+
     return DeckTemplate(TEMPLATE.read_text()).substitute(
         corner=env["corner"], header=env["header"], netlist=env["netlist"], options=options, vdd=f"{vdd:g}",
         ibias_ua=f"{settings['ibias_ua'] * settings['ibias_scale']:.6g}",
@@ -94,24 +137,55 @@ def tally(counted):
     return misses
 
 
-def measure(columns, vdd, settle, measured):
-    times = columns["time"]
-    crossings = rising_crossings(times, columns["ring_difference"])
+def cycles(columns, settle, measured):
+    """The rising crossings of the stage-0 outputs that bound the measured cycles."""
+    crossings = rising_crossings(columns["time"], columns["ring_difference"])
     if len(crossings) < settle + measured + 1:
         raise BenchError(f"{len(crossings)} rising crossings, {settle + measured + 1} needed")
-    window = crossings[settle:settle + measured + 1]
+    return crossings[settle:settle + measured + 1]
+
+
+def measure(columns, vdd, settle, measured):
+    times = columns["time"]
+    window = cycles(columns, settle, measured)
     clock = [time for time in rising_crossings(times, [value - vdd / 2 for value in columns["v(cka)"]])]
     frequency = measured / (window[-1] - window[0]) / 1e6
     rail = mean_between(times, columns["v(rail)"], window[0], window[-1])
     return frequency, rail, restorer_misses(window, clock)
 
 
+def measure_startup(columns, settle, measured):
+    """Frequency in MHz and mean T over the measured cycles of a start-up run."""
+    window = cycles(columns, settle, measured)
+    half = measured // 2
+    first = half / (window[half] - window[0])
+    second = (measured - half) / (window[-1] - window[half])
+    if abs(second - first) > SETTLED_PCT / 100 * first:
+        raise BenchError(f"not settled: {first / 1e6:.5g} MHz then {second / 1e6:.5g} MHz over the measured cycles")
+    frequency = measured / (window[-1] - window[0]) / 1e6
+    return frequency, mean_between(columns["time"], columns["v(t)"], window[0], window[-1])
+
+
+def kvco(up, down):
+    """Start-up figures from (VIN, MHz, mean T) of the runs with T above and below its value at VCM.
+    A higher T leaves the tail less current, so K_VCO is positive when the ring slows."""
+    (vin_up, f_up, t_up), (vin_down, f_down, t_down) = up, down
+    if t_up == t_down:
+        raise BenchError(f"T reads {t_up:.6g} V in both start-up runs: K_VCO cannot be taken")
+    return {"f_startup_mhz": (f_up + f_down) / 2,
+            "t_startup_v": (t_up + t_down) / 2,
+            "kvco_startup_mhz_per_v": -(f_up - f_down) / (t_up - t_down),
+            "g_ls_startup": (t_up - t_down) / (vin_up - vin_down)}
+
+
 def main(args):
     env = environment()
     predicted, settings = predictions(args.sizing, env["corner"])
     settings["ibias_scale"] = parameter("ibias_scale")
+    startup_runs = startup_points(startup(args.sizing, env["corner"], predicted),
+                                  settings["vcm_ratio"] * env["vdd"])
     folder = Path(env["dir"])
-    text = deck(env, settings, predicted, args.steps_per_cycle, args.options)
+    text = deck(env, settings, predicted, startup_runs, args.steps_per_cycle, args.options)
     log = run_ngspice(folder, text, "ring_core", "ring_done")
     counted = []
     for name, code, phi3, settle, measured, _ in points(predicted):
@@ -124,6 +198,15 @@ def main(args):
     figure("restorer_missed", misses["icm"])
     figure("restorer_missed_phi3", misses["phi3"])
     figure("restorer_missed_top", misses["top"])
+
+    # START-UP CODE
+    found = []
+    for (name, _, _, settle, measured, _), vin in startup_runs:
+        frequency, t = measure_startup(read_columns(folder / f"{name}.dat", STARTUP_COLUMNS), settle, measured)
+        found.append((vin, frequency, t))
+    for name, value in kvco(*found).items():
+        figure(name, value)
+
     for name, count in transient_counts(log).items():
         figure(name, count)
     return 0

@@ -8,14 +8,16 @@ from kawcap.sizing.quantizer import Design
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 
-# Smallest drawable MIM side (sky130 capm.1, sg13g2 Cmim.a) and the wiring of one ring node, which
-# the device tables miss. The third review estimated 2 to 3 fF. On the extracted SKY130 ring core each
-# stage output carries 4.6 to 7.9 fF, 1.2 to 2.0 fF of it against its complement, so SKY130 takes
-# 7 fF; the ring then reads 0 to 40 % below the prediction in phi3, most at the cold corners, which
-# the kvco_prediction row's pending reason records. SG13G2 keeps the estimate until its ring core is
-# drawn.
+# Smallest drawable MIM side (sky130 capm.1, sg13g2 Cmim.a) and the first pass's wiring of one ring
+# node, which the device tables miss. SKY130 starts from what the drawn core reads, its complement
+# counted twice (kawcap passes reads it again on every build); SG13G2 keeps the third review's
+# estimate until its ring core is drawn.
 SMALLEST_CAP_SIDE_UM = {"sky130": 1.0, "sg13g2": 1.14}
-RING_WIRING_FF = {"sky130": 7.0, "sg13g2": 2.5}
+RING_WIRING_FF = {"sky130": 8.2, "sg13g2": 2.5}
+
+# The level shifter's free plate inside the ring core. Wiring between it and T lies in parallel with
+# C_F, not on C_T.
+PLATE_NET = "xshifter_plate"
 
 
 def specification(kit_name, root=ROOT):
@@ -38,16 +40,51 @@ def specification(kit_name, root=ROOT):
     return {"corners": corners, "least_gain": float(rows["least_gain"]["min"])}
 
 
-def facts(kit):
+def facts(kit, wiring=None):
+    """Kit facts for the sizing. wiring holds what an earlier pass read from the extracted ring
+    core (drawn_wiring); without it the ring nodes take the estimate and T its share."""
     from kawcap.kits import models
 
     side = SMALLEST_CAP_SIDE_UM[kit.name]
     flavours = models.flavours(kit)
-    return {
+    found = {
         "cap_matching_pct_um": kit.cap_matching_pct_um(),
         "smallest_cap_ff": side * side * kit.cap_density_ff_um2,
         "wiring_ff": RING_WIRING_FF[kit.name],
         "vt_matching_mv_um": {flavour: models.vt_matching_mv_um(kit, flavour) for flavour in flavours},
+        "wiring": {"pass": 1, "source": "estimate", "node_ff": RING_WIRING_FF[kit.name]},
+    }
+    if wiring is not None:
+        found["wiring_ff"] = wiring["node_ff"]
+        found["wiring"] = dict(wiring)
+    return found
+
+
+def drawn_wiring(path, layout, pass_number):
+    """The wiring of the extracted ring core for the next pass. A node's coupling to its complement
+    counts twice, because the two swing in opposite directions at once; coupling to any other ring
+    node counts once, because those edges come a stage apart."""
+    from kawcap.sizing import extracted
+
+    try:
+        read = extracted.ring_wiring(path, layout=layout)
+        plate = sum(farads for first, second, farads in extracted.capacitors(path)
+                    if {first.upper(), second.upper()} == {"T", PLATE_NET.upper()}) * 1e15
+    except extracted.ExtractedError as error:
+        raise SizingError(f"extracted ring core: {error}") from None
+    if not plate > 0:
+        raise SizingError(f"extracted ring core: {path}: no wiring between T and the plate net {PLATE_NET}")
+    mean = read["mean_ff"]
+    return {
+        "pass": pass_number,
+        "source": "extracted",
+        "netlist": str(path),
+        "sha256": read["sha256"],
+        "node_ff": mean["to_other"] + mean["to_ring"] + 2 * mean["to_complement"],
+        "node_parts_ff": {part: mean[part] for part in ("to_other", "to_ring", "to_complement")},
+        "t_ff": read["nets_ff"]["T"],
+        "t_plate_ff": plate,
+        "rail_ff": read["nets_ff"]["RAIL"],
     }
 
 
@@ -63,13 +100,13 @@ def load_tables(kit_name, corners, build):
     return tables
 
 
-def size(design, kit_name, build="build", root=ROOT):
+def size(design, kit_name, build="build", root=ROOT, wiring=None):
     if kit_name not in design["kits"]:
         raise SizingError(f"kit {kit_name!r} is not in the description's kits")
     kit = kits.get(kit_name)
     spec = specification(kit_name, root)
     tables = load_tables(kit_name, spec["corners"], build)
-    return Design(design, kit, facts(kit), tables, spec).run()
+    return Design(design, kit, facts(kit, wiring), tables, spec).run()
 
 
 def write(sizing, path, description_path):
@@ -93,4 +130,4 @@ def table(sizing):
     return "\n".join(lines)
 
 
-__all__ = ["SizingError", "format_value", "size", "specification", "table", "write"]
+__all__ = ["SizingError", "drawn_wiring", "format_value", "size", "specification", "table", "write"]

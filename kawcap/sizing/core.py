@@ -17,10 +17,10 @@ PRECHARGE_W_UM = 2.0  # the plate stays at VCM while the rail and EN move under 
 DRIVER_W_UM = {"n": 2.0, "p": 4.0}  # EN drives every tail unit's enable gate across the row
 RESTORER_TAIL_UA = 2.0
 # With one boost unit and a minimum first inverter the restorer missed every cycle at the top code at
-# ff_hot and fs_hot. Two units and an nfet three times the minimum in the first inverter counted every
-# cycle at every corner on the previous draw's extracted netlist with those devices edited in, with the
-# ring at 1.28 to 1.31 times its top-code frequency.
-RESTORER_BOOST_UA = 1.0
+# ff_hot and fs_hot. About 1 uA of boost and an nfet three times the minimum in the first inverter then
+# counted to 228 MHz at ff_hot, but the core sized on its drawn wiring runs 260 MHz there at code 63
+# and missed 10 cycles; 2 uA counts them all.
+RESTORER_BOOST_UA = 2.0
 RESTORER_SKEW = 3
 
 
@@ -83,11 +83,17 @@ def kick_volts(design, name, code):
 
 
 def plate_side(design):
-    """Width of C_F at the plate length."""
+    """Width of C_F at the plate length, less the drawn wiring between T and the plate where a pass read it."""
     plan = design.chosen
-    side = design.snap(plan["c_f"] * 1e3 / design.kit.cap_density_ff_um2 / PLATE_L_UM)
+    wiring = design.wiring.get("t_plate_ff", 0.0) if design.wiring["source"] == "extracted" else 0.0
+    mim = plan["c_f"] - wiring * 1e-3
+    if mim <= 0:
+        raise SizingError(f"C_F: the wiring between T and the plate ({wiring:.4g} fF) exceeds C_F "
+                          f"({plan['c_f'] * 1e3:.4g} fF)")
+    side = design.snap(mim * 1e3 / design.kit.cap_density_ff_um2 / PLATE_L_UM)
     design.add(Equation("C_F width", side, "um", f"MIM of C_F, {PLATE_L_UM:g} um long", {
-        "C_F": (plan["c_f"], "pF"), "drawn": (side * PLATE_L_UM * design.kit.cap_density_ff_um2 / 1000, "pF")}))
+        "C_F": (plan["c_f"], "pF"), "T to the plate": (wiring, "fF"),
+        "drawn": (side * PLATE_L_UM * design.kit.cap_density_ff_um2 / 1000, "pF")}))
     return side
 
 

@@ -15,8 +15,9 @@ KEEPER_LENGTHS_UM = (0.5, 1.0, 2.0, 4.0)
 SWITCH_LENGTHS_UM = (0.5, 1.0, 2.0, 4.0)
 SHIFTER_GAINS = (0.8, 0.85, 0.9)  # G_LS tried in turn; C_F grows as G_LS / (1 - G_LS) times C_T
 PARASITIC_SHARE = 0.05  # top-plate wiring of node X against C_DAC
-# Wiring of node T against the tail gates: SKY130 from its extracted ring core, SG13G2 an estimate
-WIRING_SHARE = {"sky130": 0.8, "sg13g2": 0.1}
+# First pass's wiring of node T against the tail gates, less its share to the plate: SKY130 from its
+# drawn ring core, SG13G2 an estimate
+WIRING_SHARE = {"sky130": 1.0, "sg13g2": 0.1}
 IBIAS_TARGET_A = 1e-6
 KEEPER_RATIO = 0.25  # a keeper carries at most a quarter of the driver it opposes
 SWITCH_DROP_V = 0.1
@@ -188,11 +189,41 @@ class Design:
                           {"largest share": (worst, ""), "width": (kit.w_min_um, "um")}))
         self.stage = self.stage_sizes(width_n, width_p, keeper)
         self.build_rings()
+        self.add(self.wiring_record())
         for name in self.corners:
             ring = self.rings[name]
             self.add(Equation("C_node", ring.node_capacitance(0.6 * ring.vdd) * 1e15, "fF",
-                              "device tables at 0.6 VDD plus the wiring estimate",
+                              f"device tables at 0.6 VDD plus the ring node wiring of pass {self.wiring['pass']}",
                               {"wiring": (self.facts["wiring_ff"], "fF")}, name))
+
+    def wiring_record(self):
+        """Where this pass's wiring came from: the estimate, or the extracted netlist of the ring core
+        that the previous pass drew."""
+        wiring = self.wiring
+        if wiring["source"] != "extracted":
+            return Equation("ring node wiring", wiring["node_ff"], "fF",
+                            f"pass {wiring['pass']}: the kit's estimate; T takes {WIRING_SHARE[self.kit.name]:g} "
+                            "of the tail gates", {})
+        parts = wiring["node_parts_ff"]
+        return Equation("ring node wiring", wiring["node_ff"], "fF",
+                        f"pass {wiring['pass']}: mean over the ring nodes of {wiring['netlist']} "
+                        f"(sha256 {wiring['sha256']}), the complement counted twice", {
+                            "to the complement": (parts["to_complement"], "fF"),
+                            "to other ring nodes": (parts["to_ring"], "fF"),
+                            "to other nets": (parts["to_other"], "fF"),
+                            "T": (wiring["t_ff"], "fF"), "T to the plate": (wiring["t_plate_ff"], "fF"),
+                            "RAIL": (wiring["rail_ff"], "fF")})
+
+    @property
+    def wiring(self):
+        return self.facts["wiring"]
+
+    def t_capacitance(self, gates_pf):
+        """C_T in pF from the tail gates: with the drawn wiring of T where a pass read it, else the
+        kit's share of the gates."""
+        if self.wiring["source"] == "extracted":
+            return gates_pf + (self.wiring["t_ff"] - self.wiring["t_plate_ff"]) * 1e-3
+        return gates_pf * (1 + WIRING_SHARE[self.kit.name])
 
     def stage_sizes(self, width_n, width_p, keeper):
         kit = self.kit
@@ -597,11 +628,19 @@ class Design:
             vsg = self.gate_drive(self.corners[0], density, length)
             vds = typical.corner["vdd"] - targets[self.corners[0]]["rail"]
             gates = (devices["base"] + self.trim_codes - 1) * devices["units"] * devices["width"]
-            c_t = gates * typical.cgg("pmos", length, vsg, vds) * (1 + WIRING_SHARE[self.kit.name]) * 1e12
+            c_t = self.t_capacitance(gates * typical.cgg("pmos", length, vsg, vds) * 1e12)
             c_f = c_t * self.shifter / (1 - self.shifter)
             updated = self.shifter * c_t
             # the source and an equal switch drain each hang one drain capacitance on the node
             moved = self.edge_levels(targets, density, length, trim["needs"])
+            # edge over phi3 charge is 2 C_dd dV / (J phi3), the density alone: no width saves a weak-inversion tail
+            for name in moved:
+                if moved[name] >= centre - targets[name]["advance_cm"]:
+                    return None, (f"phi3 at {name}: the least gain needs gm/I_D of {needed:.2f} /V at {worst} "
+                                  f"against the 125 C table's {ceiling:.2f} /V at L = {length} um, so the tail "
+                                  f"runs at {density * 1e9:.3g} nA/um and needs {trim['needs'][name]:.0f} um, whose "
+                                  f"PHI3 edge charge ({moved[name]:.1f} levels) leaves nothing of the centre of "
+                                  f"{centre:g} levels")
             settled = all(abs(moved[name] - edge.get(name, 0.0)) < 0.05 for name in moved)
             if abs(updated - c_in) < 1e-3 * max(updated, 1e-6) and settled:
                 break
@@ -691,9 +730,18 @@ class Design:
                               {}, name))
             self.add(Equation("A_cm", result["advance_cm"], "level", "I_CM plus the disabled units' leakage", {
                 "f_cm": (result["f_icm"] / 1e6, "MHz"), "rail": (result["rail_icm"], "V")}, name))
+            self.normalized_gain(name)
             self.add(Equation("PHI3 edge charge", result["edge_charge"] * 1e15, "fC/LSB",
                               "into the rail as each enabled LSB turns on; T is still held at VB then",
                               {"T step if T floated": (result["t_kick"] * 1e15, "fC/LSB")}, name))
+            if self.wiring["source"] == "extracted":
+                ring = self.rings[name]
+                rise = result["rail_3"] - result["rail_icm"]
+                level = ring.node_capacitance(result["rail_3"]) * result["rail_3"]
+                self.add(Equation("rail wiring charge", self.wiring["rail_ff"] * 1e-15 * rise / level, "level",
+                                  "taken from phi3 as the rail rises and given back at I_CM after the sample, "
+                                  "so the advance of a conversion does not move", {
+                                      "RAIL": (self.wiring["rail_ff"], "fF"), "rail rise": (rise, "V")}, name))
         self.core = core.cells(self) if "ring_core" in registry.built(self.kit.name) else {}
 
     def cells(self):
@@ -734,15 +782,39 @@ class Design:
         codes = {code: operating_point(ring, tail, gate(code), base + code, top - code, icm, drop)
                  for code in (0, self.trim_codes // 2, top)}
         code = result["startup_code"]
+        at_code = operating_point(ring, tail, gate(code), base + code, top - code, icm, drop)[0]
         up = operating_point(ring, tail, gate(code) + STEP_V, base + code, top - code, icm, drop)[0]
         down = operating_point(ring, tail, gate(code) - STEP_V, base + code, top - code, icm, drop)[0]
+        kvco = (up - down) / (2 * STEP_V)
         return {
             "rail_icm_v": rail_icm,
             "f_icm_mhz": f_icm / 1e6,
             "f_code_mhz": {str(code): value[0] / 1e6 for code, value in codes.items()},
             "rail_code_v": {str(code): value[1] for code, value in codes.items()},
-            "kvco_mhz_per_v": (up - down) / (2 * STEP_V) / 1e6,
+            "f_at_startup_mhz": at_code / 1e6,
+            "kvco_mhz_per_v": kvco / 1e6,
+            "kvco_per_f_per_v": kvco / at_code,
         }
+
+    def normalized_gain(self, name):
+        """K_VCO / f at the start-up code on the schematic ring, split into the tail's gm/I_D at its
+        drain voltage, the tail's share of the rail current and the ring's d ln f / d ln I. Wiring
+        scales f and K_VCO alike, so this ratio is the part of K_VCO that no wiring moves."""
+        plan, result = self.chosen, self.chosen["corners"][name]
+        table, ring = self.tables[name], self.rings[name].rewired(0.0)
+        source = {"w": plan["width"], "l": plan["length"], "flavour": "pmos"}
+        tail = Tail(table, source, plan["switch"], plan["units"])
+        vsg, drop, icm = result["vsg"], result["drop"], self.icm_current(name)
+        base, top, code = plan["base"], self.trim_codes - 1, result["startup_code"]
+        frequency, rail, supplied = operating_point(ring, tail, vsg, base + code, top - code, icm, drop)
+        vds = table.corner["vdd"] - rail - drop
+        gm_id = table.gm("pmos", plan["length"], vsg, vds) / table.id("pmos", plan["length"], vsg, vds)
+        share = (base + code) * tail.lsb_current(vsg, rail, drop) / supplied
+        slope = math.log(ring.frequency(supplied * 1.01)[0] / ring.frequency(supplied / 1.01)[0]) / (2 * math.log(1.01))
+        ratio = self.ring_check(name, 0.0)["kvco_per_f_per_v"]
+        self.add(Equation("K_VCO / f", ratio, "1/V", "schematic ring at the start-up code, no wiring", {
+            "gm/I_D": (gm_id, "1/V"), "tail share": (share, ""), "d ln f / d ln I": (slope, ""),
+            "product": (gm_id * share * slope, "1/V"), "V_DS": (vds, "V")}, name))
 
     def x_range(self, name):
         """Lowest and highest X at a corner, as the excursion equation found them."""
@@ -822,6 +894,7 @@ class Design:
                     **({"stack": self.core["bias"]["stack"], "drawn_ua": self.icm_drawn * 1e6} if self.core else {})},
             "trim": {"bits": self.design["vco"]["trim_bits"], "base_units": plan["base"],
                      "headroom": dict(self.headroom), "highest_code": self.trim_codes - 1},
+            "wiring": dict(self.wiring),
             "level_shifter": {"c_f_pf": plan["c_f"], "c_t_pf": plan["c_t"], "g_ls": plan["g_ls"],
                               **({"c_vb_pf": self.decap * 1e12} if self.core else {})},
             "cells": self.cells(),

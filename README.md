@@ -20,6 +20,7 @@ whole flow as CI does. `make demo` runs these steps for each kit:
     python -m kawcap.devices --kit sky130          # build/sky130/devices/<corner>.json
     kawcap size designs/cdc.toml --kit sky130      # prints the equations, writes build/sky130/sizing.json
     kawcap build build/sky130/sizing.json          # cells.json, netlist/, gds/ (SKY130 only)
+    kawcap passes designs/cdc.toml --kit sky130    # sizes again on the wiring of the drawn ring core
     kawcap model build/sky130/sizing.json          # model/: studies, plots and datasheet
     kawcap verify --kit sky130                     # make verify: the ring check at every corner
 
@@ -44,13 +45,22 @@ and the least-gain bound from the kit's locked limits file in signoff/.
   above what the 125 °C table allows is refused for that N.
 - The ring frequency comes from the device tables: the stage delay C V / (2 I_eff) with the
   effective current of Na et al. net of the opposing keeper, the pfet body effect, the static
-  leakage and the wiring of each node: 7 fF on SKY130, from the ring core that `signoff extract`
-  gives from the `make demo` build, where each stage output carries 4.6 to 7.9 fF and 1.2 to
-  2.0 fF of it against its complement, which switches the other way; SG13G2 keeps the third review's estimate of 2.5 fF until its ring core is
-  drawn. Node T likewise carries 0.8 times the tail gates in wiring on SKY130 (0.1 on SG13G2), which
-  C_F must outweigh for G_LS. Each operating point solves the rail where the
-  ring takes I_CM, the enabled tail and the leakage of the disabled units. K_VCO is the frequency
-  difference of two such points 10 mV apart on T.
+  leakage and the wiring of each node. Each operating point solves the rail where the ring takes
+  I_CM, the enabled tail and the leakage of the disabled units. K_VCO is the frequency difference
+  of two such points 10 mV apart on T, and the sizing prints K_VCO / f at the start-up code with
+  its factors (the tail's gm/I_D at its drain voltage, its share of the rail current and the
+  ring's d ln f / d ln I), which no wiring moves.
+- The wiring comes in passes. The first pass takes an estimate: 8.2 fF a ring node and as much
+  again as the tail gates on T for SKY130, from the drawn core, and the third review's 2.5 fF and
+  0.1 for SG13G2, whose ring core is not drawn yet. `kawcap passes` then draws the ring core,
+  extracts it with `signoff extract`, reads the mean wiring of the 14 ring nodes (the coupling to
+  the complement counted twice, because the two switch the other way at once), of T and of the
+  rail, and sizes again, until the wiring the layout reads lies within 2 % of what the sizing
+  used, for three passes at most. Wiring between T and the level shifter's plate lies in
+  parallel with C_F, so the MIM is drawn that much smaller. The equations name the pass and the
+  netlist (with its sha256) of every wiring figure. `kawcap size --extracted NETLIST` runs one
+  such pass and refuses a netlist of another cell, without a ring node, T or RAIL, with a line
+  it cannot read, or older than the layout.
 - I_CM is the larger of the current that gives the description's levels in φ1 and φ2 at tt and
   the one that puts the predicted rail at every corner 1.6 times above 6 n U_T, the full
   switching of the level restorer's pfet pair. The factor covers the model, which the ring check
@@ -131,7 +141,7 @@ The benches run through signoff on the extracted ring core, one ngspice thread e
 
 | bench | command | figures |
 |---|---|---|
-| ring | `python -m kawcap.bench ring` | frequency and rail at I_CM and at codes 0, 32 and 63, the ring cycles in which the restorer's CKA did not rise exactly once (at I_CM, at the top code 63 and over the three codes), and the run's accepted time points and Newton iterations |
+| ring | `python -m kawcap.bench ring` | frequency and rail at I_CM and at codes 0, 32 and 63, the ring cycles in which the restorer's CKA did not rise exactly once (at I_CM, at the top code 63 and over the three codes), K_VCO and the frequency at the start-up code (two runs with VIN a few millivolts either side of VCM, K_VCO as -df/dT on the labelled node T), and the run's accepted time points and Newton iterations |
 | shifter | `python -m kawcap.bench shifter` | G_LS from VIN stepped by ±span in φ3, the step of T at each PHI3 edge, the VB dip and the tail's kick per LSB on T |
 | leakage | `python -m kawcap.bench leakage` | vin_error_lsb: node X and an unloaded twin, each the predicted C_X less the block's own input and a coupling capacitor as large, reset to VCM, driven over the lowest and highest X in φ2 and back to VCM ± span |
 
@@ -142,7 +152,11 @@ at every corner.
 `kawcap verify --kit sky130 --extracted` (part of `make verify`) reads the ring and shifter
 benches of a finished sign-off run (`--runs`, the run's spec folder) or runs them through
 `signoff sim`, and compares each figure with the sizing's `with_wiring` prediction, which holds the
-extracted wiring estimate, the VB dip of each code and the drawn I_CM. It also gives, at every
+wiring of the last pass, the VB dip of each code and the drawn I_CM. It prints each target (K_VCO
+within 15 %, the frequency at the start-up code within 10 % and at I_CM within 25 %) with its
+largest error; `kawcap verify` on the schematic does the same for its own (the frequencies and
+K_VCO within 10 %, K_VCO / f within 8 %). A target not met is printed, not failed, because the
+kvco_prediction row of the quantizer bench is the gate. It also gives, at every
 corner, the code at which the extracted core reaches the centre (interpolated in the measured
 frequencies at codes 0, 32 and 63, with the measured I_CM advance and the predicted edge charge)
 beside the start-up code the sizing predicts. It writes build/sky130/verify_extracted.md and fails
