@@ -525,7 +525,11 @@ the floor of the count: 89 devices for 26 base and 63 trim LSBs.
 The ring bench prints the accepted time points and Newton iterations of its run, which do not
 depend on the machine. At 150 steps per predicted ring cycle its four transients hold 28,091 to
 28,737 points, 3.2 iterations each, because the step is bounded over every transient, the slow
-I_CM one included.
+I_CM one included. The two runs at the start-up code that measure K_VCO would have added about
+16,000 points a corner; with the phi3 runs settling for 8 cycles in place of 15 and the start-up
+runs measuring 6 cycles after 6, the six transients hold 28,224 to 28,854 points on the core sized
+on its drawn wiring (the sign-off run of .ci/run at the commit of the prediction from the drawn
+layout).
 
 .. list-table:: Ring bench counts on the core with one switch a bit, from ``signoff run signoff/vco_quantizer_sky130.toml`` on the ``make demo`` build of the ring core fixes
    :header-rows: 1
@@ -699,10 +703,11 @@ counts they give:
      - Projection
      - Budget
    * - Devices in the extracted block
-     - about 431 with the tail drawn per bit (238 in the ring core, 77 in seven StrongARM
-       latches, 56 in seven SR latches, about 60 in the counter, register and flip-flops). The
-       sources cannot merge (Extraction), so the samplers, counters and slow logic must save
-       about 31 devices
+     - about 536 on the core sized on its drawn wiring (343 in the ring core, 77 in seven
+       StrongARM latches, 56 in seven SR latches, about 60 in the counter, register and
+       flip-flops), against about 431 on the core before it (238). The sources cannot merge
+       (Extraction), so the tail's 170 unit sources, which less wiring on T would bring back
+       towards 89, are the largest lever
      - 400
    * - Accepted time points, corner run
      - about 9,500: 92 ring cycles with PHI3 high at 100 points, and a few hundred at I_CM.

@@ -366,8 +366,9 @@ shifter benches on each draw in turn.
        was sized again on it. Open: the redrawn ring still reads 0 to 40 % below the prediction
        in phi3 and 1 to 58 % below at I_CM, most at the cold corners, where the model already
        read 10 to 28 % fast on the schematic. No single wiring figure fits both ends (10 fF
-       would leave -27 to +23 %), so the model needs a fit per corner; signoff/pending says so
-       under kvco_prediction.
+       would leave -27 to +23 %), so part of the error lies in the ring model itself
+       (Prediction from the drawn layout, below); signoff/pending says so under
+       kvco_prediction.
      - kawcap verify --extracted at every corner (build/sky130/verify_extracted.md).
    * - Node T carried about 0.37 pF of wiring against 0.42 pF of tail gates, where the sizing
        allowed a tenth, so G_LS would have fallen from 0.8 to about 0.69.
@@ -584,7 +585,8 @@ devices in question replaced.
        most at the fast corners, because C_T carries more wiring than the estimate of 0.8 times
        the tail gates.
      - minor
-     - None yet. The prediction from the drawn layout reads the capacitance of T.
+     - The sizing now reads T's drawn wiring (kawcap passes). G_LS still reads 2.5 to 7.5 % low
+       on the core sized that way, which is not explained yet.
      - The shifter_gain row, within 10 %.
    * - The tail's kick on T as PHI3 falls reads 17 % below to 77 % above the predicted kick per
        LSB (kick error in build/sky130/verify_extracted.md).
@@ -633,8 +635,10 @@ mechanism on its own.
        Miller charge returns. Neither a curve fitted in the keeper ratio over both kits' 40 phi3
        points (13 % at worst) nor a transient of the ring from the device tables (19 %) reached
        10 %, so the model is unchanged until the overlap is modelled or the ring is redrawn so
-       that the driver beats its keeper at every corner (a pfet body on the rail, or a weaker
-       keeper).
+       that the driver beats its keeper at every corner. On copies of the review deck, pfet
+       bodies on the rail left a held share of 25.5 % at -40 C and keepers of 1 um length 27 %;
+       keepers of 2 um removed the hold, but their gates slowed the ring by 18 % at the same
+       current.
      - kawcap verify prints the targets (frequencies and K_VCO within 10 %, K_VCO / f within
        8 %) and the largest errors on both kits (build/KIT/verify.md). Not met; the
        kvco_prediction row stands on signoff/pending with the figures.
@@ -686,9 +690,24 @@ mechanism on its own.
      - None yet. Only the first estimate of the loop uses it, and the closing plan is evaluated
        with the drawn switch.
      - None.
-   * - The ring bench's two start-up runs take its deck from about 28,300 to 44,500 accepted
+   * - The ring bench's K_VCO at the start-up code and the wiring read from the extracted netlist
+       are figures that signoff does not re-simulate.
+     - minor
+     - Each is checked once another way. With T forced by a source at tt on the extracted core,
+       K_VCO read 1525.5 MHz/V against the bench's 1523.5 MHz/V from VIN moved either side of
+       VCM (0.13 %), on the ring bench's tt run of the sign-off in .ci/run at the commit of this
+       change (benches/review/kvco_forced_t.py).
+       The wiring of one node of a hand-written netlist reads 3.340 fF by hand and from an
+       ngspice AC run alike.
+     - tests/test_ring_bench.py (K_VCO from synthetic runs whose answer is known by hand, a
+       swapped sign, equal T), tests/test_extracted.py (the node sums by hand and the AC run)
+       and tests/test_passes.py (the effective node wiring and T by hand).
+   * - The ring bench's two start-up runs took its deck from about 28,300 to 44,500 accepted
        time points a corner.
      - minor
-     - The start-up code is where K_VCO is compared, and no other run holds it. The quantizer
-       bench will take the measurement over, at 12,000 points a corner run.
-     - The ring bench's time_points figure (doc/budget.rst, Counts).
+     - The phi3 runs settle for 8 cycles instead of 15, because each one's period settles
+       within 0.01 % in five, and the start-up runs measure 6 cycles after 6 and stop at 1.6
+       times their predicted length, where the extracted core has read at most 25 % slow. The
+       deck holds 28,224 to 28,854 points a corner again.
+     - The ring bench's time_points figure at every corner of the sign-off run in .ci/run
+       (doc/budget.rst, Counts).

@@ -203,7 +203,7 @@ class Design:
         if wiring["source"] != "extracted":
             return Equation("ring node wiring", wiring["node_ff"], "fF",
                             f"pass {wiring['pass']}: the kit's estimate; T takes {WIRING_SHARE[self.kit.name]:g} "
-                            "of the tail gates", {})
+                            "times the tail gates in wiring", {})
         parts = wiring["node_parts_ff"]
         return Equation("ring node wiring", wiring["node_ff"], "fF",
                         f"pass {wiring['pass']}: mean over the ring nodes of {wiring['netlist']} "
@@ -806,7 +806,7 @@ class Design:
         tail = Tail(table, source, plan["switch"], plan["units"])
         vsg, drop, icm = result["vsg"], result["drop"], self.icm_current(name)
         base, top, code = plan["base"], self.trim_codes - 1, result["startup_code"]
-        frequency, rail, supplied = operating_point(ring, tail, vsg, base + code, top - code, icm, drop)
+        _, rail, supplied = operating_point(ring, tail, vsg, base + code, top - code, icm, drop)
         vds = table.corner["vdd"] - rail - drop
         gm_id = table.gm("pmos", plan["length"], vsg, vds) / table.id("pmos", plan["length"], vsg, vds)
         share = (base + code) * tail.lsb_current(vsg, rail, drop) / supplied

@@ -95,7 +95,7 @@ the schematic (no wiring) and, under `with_wiring`, on the extracted block.
 | tail_unit | SKY130, SG13G2 | `units` pfet sources with their gates on T, one series switch of their summed width (in fingers of at most 13 µm on SKY130), and the NAND of PHI3 and TRIM | SKY130: netlist, layout, DRC, LVS, extraction; SG13G2: netlist |
 | bias | SKY130 | the diode-connected replica that makes VB from IBIAS, the I_CM source as series stacks of the replica device, and the VB decoupling MIM | netlist, layout, DRC, LVS, extraction |
 | level_shifter | SKY130 | C_F (cap_mim_m3_1), the switches that precharge its plate to VCM and connect it to VIN, the switch that holds T at VB, and the gates that make EN and the non-overlapping switch phases from PHI3 | netlist, layout, DRC, LVS, extraction |
-| restorer | SKY130 | a pfet-pair comparator of stage 0's outputs with a bias tail of about 2 µA from VB, two boost units of about 0.5 µA each while EN is high, and two inverters to full-swing clocks, the first with an nfet three times the minimum | netlist, layout, DRC, LVS, extraction |
+| restorer | SKY130 | a pfet-pair comparator of stage 0's outputs with a bias tail of about 2 µA from VB, about 2 µA more from boost units while EN is high, and two inverters to full-swing clocks, the first with an nfet three times the minimum | netlist, layout, DRC, LVS, extraction |
 | ring_core | SKY130 | seven ring stages, the base and six trim tails, bias, level shifter and restorer | netlist, layout, DRC, LVS, extraction, ring, shifter and leakage benches |
 | ring_check | SKY130, SG13G2 | seven ring stages in a loop on a base tail and six binary trim tails, for the ring check bench only | netlist |
 
@@ -240,7 +240,11 @@ benches/review/ holds the short runs that checked the cases of the plan's second
 `python3 benches/review/least_gain.py`. `ngspice -b benches/review/tail_width.sp` gives the current
 per µm of a tail source against its finger width, and `ngspice -b benches/review/vin_switch.sp` the
 resistance of the closed VIN switch at ss_cold (doc/budget.rst, Extraction; doc/design_review.rst,
-Ring core fixes). They gate nothing.
+Ring core fixes). `ngspice -b benches/review/keeper_hold.sp` shows the ring's keeper holding each
+rising node at -40 °C and not at 125 °C, and `python3 benches/review/kvco_forced_t.py
+build/signoff/vco_quantizer_sky130/spec/ring/tt` measures K_VCO at the start-up code again with T
+forced by a source, beside the ring bench's figure (doc/design_review.rst, Prediction from the
+drawn layout). They gate nothing.
 
 ## Not built yet
 
