@@ -95,6 +95,11 @@ def run(args):
     if kit.layout is None:
         print(f"kawcap: {kit.name}: no layouts for this kit yet, so the wiring estimate stands")
         return 0
+    # signoff extract reads the layout that the sign-off configuration names, under the project's build/
+    if Path(args.build).resolve() != EXTRACTED.parents[1]:
+        print(f"kawcap passes: --build {args.build}: signoff extract reads the layout from "
+              f"{EXTRACTED.parents[1]}, so the passes must build there", file=sys.stderr)
+        return 2
     design = description.load(args.description)
     try:
         result = passes(design, kit, args.build, args.most, args.description)

@@ -14,7 +14,7 @@ from pathlib import Path
 from string import Template
 
 from kawcap import fields, kits
-from kawcap.waveform import WaveformError, check, mean_between, rising_crossings
+from kawcap.waveform import SETTLED_PCT, WaveformError, check, halves, mean_between, rising_crossings
 
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATE = ROOT / "benches" / "ring" / "ring.sp"
@@ -31,8 +31,6 @@ LENGTH_MARGIN = 2.0
 SETTLE_CYCLES = {"icm": 2, "tail": 15}
 MEASURED_CYCLES = {"icm": 6, "tail": 10}
 
-# The two halves of the measured cycles must agree this closely
-SETTLED_PCT = 0.3
 
 # The timing study found trtol=2 without a step limit good on SKY130 at tt, but
 # at ff_cold it read the ring 28 % fast. Every point therefore also holds the
@@ -69,7 +67,6 @@ TARGETS_PCT = {
     "schematic": {"f_code0": 10, "f_code32": 10, "f_code63": 10, "f_startup": 10, "kvco": 10, "kvco_per_f": 8},
     "extracted": {"f_startup": 10, "kvco": 15, "f_icm": 25},
 }
-EXTRACTED_FIGURES = FIGURES
 SIGNOFF_CONFIG = "signoff/vco_quantizer_{kit}.toml"
 RING_BENCH = "ring"
 SHIFTER_BENCH = "shifter"
@@ -267,10 +264,9 @@ def measure(times, difference, rail, settle_cycles, measured_cycles):
     if seen < measured_cycles:
         raise VerifyError(f"{max(seen, 0)} whole cycles after {settle_cycles} settling cycles, "
                           f"{measured_cycles} needed ({len(crossings)} rising crossings in all)")
-    start, end = crossings[settle_cycles], crossings[settle_cycles + measured_cycles]
-    middle = crossings[settle_cycles + measured_cycles // 2]
-    first = (measured_cycles // 2) / (middle - start)
-    second = (measured_cycles - measured_cycles // 2) / (end - middle)
+    window = crossings[settle_cycles:settle_cycles + measured_cycles + 1]
+    start, end = window[0], window[-1]
+    first, second = halves(window)
     if abs(second - first) > SETTLED_PCT / 100 * first:
         raise VerifyError(f"not settled: {first / 1e6:.5g} MHz then {second / 1e6:.5g} MHz "
                           f"over the measured cycles")
@@ -722,7 +718,7 @@ def verify_extracted(args, kit, corners):
     for corner in corners:
         name = corner["name"]
         printed = results.get(name, {})
-        figures[name] = compare(predicted[name], bench_figures(printed), EXTRACTED_FIGURES)
+        figures[name] = compare(predicted[name], bench_figures(printed))
         misses[name] = (printed.get("restorer_missed"), printed.get("restorer_missed_phi3"),
                         printed.get("restorer_missed_top"))
     failures += restorer_failures(misses)
@@ -743,9 +739,9 @@ def verify_extracted(args, kit, corners):
              "extracted ring core. K_VCO is -df/dT at the start-up code, T read from the labelled node with VIN "
              "a few millivolts either side of VCM. "
              "Each cell gives the predicted and simulated value and the error (sim - predicted) / predicted.", ""]
-    lines += table(figures, EXTRACTED_FIGURES)
-    lines += ["", "Largest errors:", ""] + largest_lines(report["largest"], EXTRACTED_FIGURES)
-    lines += ["", "Targets:", ""] + target_lines(report["largest"], "extracted", EXTRACTED_FIGURES)
+    lines += table(figures)
+    lines += ["", "Largest errors:", ""] + largest_lines(report["largest"])
+    lines += ["", "Targets:", ""] + target_lines(report["largest"], "extracted")
     lines += ["", "Restorer: measured ring cycles without exactly one rising edge of CKA, at I_CM, in phi3 "
               "(codes 0, 32 and 63 together) and at the top code 63: "
               + ", ".join(f"{name} " + " and ".join("failed" if value is None else format(value, "g") for value in pair)

@@ -1,5 +1,7 @@
 import math
 
+SETTLED_PCT = 0.3  # the two halves of a run's measured cycles must agree this closely
+
 
 class WaveformError(ValueError):
     pass
@@ -58,3 +60,10 @@ def mean_between(times, values, start, end):
                + [(end, interpolate(times, values, end))])
     area = sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(samples, samples[1:]))
     return area / (end - start)
+
+
+def halves(window):
+    """Frequencies of the first and the second half of the cycles that the crossings in window bound."""
+    cycles = len(window) - 1
+    half = cycles // 2
+    return half / (window[half] - window[0]), (cycles - half) / (window[-1] - window[half])

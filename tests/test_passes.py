@@ -129,3 +129,9 @@ def test_passes_fail_without_signoff(monkeypatch):
     monkeypatch.setattr(shutil, "which", lambda name: None)
     with pytest.raises(passes.PassError, match="signoff is not on PATH"):
         passes.extract(kits.get("sky130"))
+
+
+def test_passes_refuse_a_build_folder_that_signoff_does_not_read(tmp_path, capsys):
+    args = type("Args", (), {"kit": "sky130", "most": 3, "description": "designs/cdc.toml", "build": str(tmp_path)})
+    assert passes.run(args) == 2
+    assert "signoff extract reads the layout from" in capsys.readouterr().err

@@ -3,6 +3,7 @@ import math
 import subprocess
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
@@ -428,3 +429,16 @@ def test_counter_length_two_names_its_weak_inversion_tail(typical):
     assert typical.chosen["counter_bits"] == 3
     assert "the least gain needs gm/I_D" in reasons["N = 2"][0]
     assert "PHI3 edge charge" in reasons["N = 2"][0]
+
+
+@pytest.mark.parametrize("plate_ff, refused", [(999.0, False), (1000.0, True)])
+def test_mim_either_side_of_the_plate_wiring(plate_ff, refused):
+    # C_F of 1 pF against 999 and 1000 fF of drawn wiring between T and the plate
+    added = []
+    design = SimpleNamespace(chosen={"c_f": 1.0}, wiring={"source": "extracted", "t_plate_ff": plate_ff},
+                             kit=kits.get("sky130"), snap=lambda value: value, add=added.append)
+    if refused:
+        with pytest.raises(SizingError, match="exceeds C_F"):
+            core.plate_side(design)
+    else:
+        assert core.plate_side(design) > 0 and added[0].inputs["T to the plate"] == (999.0, "fF")

@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from kawcap.waveform import WaveformError, interpolate, mean_between, rising_crossings
+from kawcap.waveform import WaveformError, halves, interpolate, mean_between, rising_crossings
 
 
 # CROSSINGS
@@ -84,3 +84,10 @@ def test_a_window_off_the_waveform_fails(start, end, message):
 def test_a_step_at_a_repeated_time_reads_its_first_value_there():
     assert interpolate([0.0, 1.0, 1.0, 2.0], [0.0, 1.0, 3.0, 3.0], 1.0) == 1.0
     assert interpolate([0.0, 1.0, 1.0, 2.0], [0.0, 1.0, 3.0, 3.0], 1.5) == 3.0
+
+
+def test_halves_by_hand():
+    # four cycles: two of 1 s, then two of 2 s
+    assert halves([0.0, 1.0, 2.0, 4.0, 6.0]) == (1.0, 0.5)
+    # three cycles: the first half holds one, the second two
+    assert halves([0.0, 2.0, 3.0, 4.0]) == (0.5, 1.0)

@@ -3,10 +3,10 @@ from pathlib import Path
 from kawcap import fields
 from kawcap.bench import (ROOT, TRIM_BITS, BenchError, DeckTemplate, bias_settings, core_nets, environment, figure,
                           instance, parameter, read_columns, run_ngspice, transient_counts)
-from kawcap.waveform import mean_between, rising_crossings
+from kawcap.verify import CODES, at_code  # the last code is the highest the search may set
+from kawcap.waveform import SETTLED_PCT, halves, mean_between, rising_crossings
 
 TEMPLATE = ROOT / "benches" / "ring" / "ring_core.sp"
-CODES = (0, 32, 63)  # the last is the highest code the search may set
 # On the extracted core each phi3 run's period settles within 0.01 % in five cycles
 SETTLE = {"icm": 2, "code": 8, "startup": 6}
 MEASURED = {"icm": 6, "code": 10, "startup": 6}
@@ -23,9 +23,6 @@ COLUMNS = ["ring_difference", "v(rail)", "v(cka)"]
 STARTUP_COLUMNS = COLUMNS + ["v(t)"]
 # The start-up runs move T this far either side of its value at VCM, VIN this over the sizing's G_LS
 T_STEP_V = 0.005
-# The two halves of a start-up run's measured cycles must agree this closely, as kawcap verify asks
-# of its K_VCO runs.
-SETTLED_PCT = 0.3
 
 
 def predictions(sizing, corner):
@@ -52,13 +49,7 @@ def startup(sizing, corner, predicted):
         g_ls = fields.number(data, "level_shifter.g_ls", positive=True)
     except fields.FieldError as error:
         raise BenchError(str(error)) from None
-    return {"code": code, "g_ls": g_ls, "f_mhz": at_code(predicted, code)}
-
-
-def at_code(predicted, code):
-    """The predicted frequency at a code, on the line through the two predicted codes either side."""
-    low, high = CODES[:2] if code <= CODES[1] else CODES[1:]
-    return predicted[f"code{low}"] + (predicted[f"code{high}"] - predicted[f"code{low}"]) * (code - low) / (high - low)
+    return {"code": code, "g_ls": g_ls, "f_mhz": at_code(predicted, "code", code)}
 
 
 def points(predicted):
@@ -157,9 +148,7 @@ def measure(columns, vdd, settle, measured):
 def measure_startup(columns, settle, measured):
     """Frequency in MHz and mean T over the measured cycles of a start-up run."""
     window = cycles(columns, settle, measured)
-    half = measured // 2
-    first = half / (window[half] - window[0])
-    second = (measured - half) / (window[-1] - window[half])
+    first, second = halves(window)
     if abs(second - first) > SETTLED_PCT / 100 * first:
         raise BenchError(f"not settled: {first / 1e6:.5g} MHz then {second / 1e6:.5g} MHz over the measured cycles")
     frequency = measured / (window[-1] - window[0]) / 1e6

@@ -85,7 +85,7 @@ def kick_volts(design, name, code):
 def plate_side(design):
     """Width of C_F at the plate length, less the drawn wiring between T and the plate where a pass read it."""
     plan = design.chosen
-    wiring = design.wiring.get("t_plate_ff", 0.0) if design.wiring["source"] == "extracted" else 0.0
+    wiring = design.wiring["t_plate_ff"] if design.wiring["source"] == "extracted" else 0.0
     mim = plan["c_f"] - wiring * 1e-3
     if mim <= 0:
         raise SizingError(f"C_F: the wiring between T and the plate ({wiring:.4g} fF) exceeds C_F "
