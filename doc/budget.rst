@@ -483,22 +483,56 @@ extracted ring core's cost per transistor for the whole block.
 Counts
 ------
 
-The extracted ring core that signoff simulates held 315 device instances (313 transistors and
-2 MIM capacitors) and 552 parasitic capacitors, when each of the 89 unit sources of the tail had a
-switch of its own. With one switch for each trim bit and for the base it holds 237 device
-instances (235 transistors and 2 MIM capacitors) and 563 parasitic capacitors: 89 unit sources, 11
-switch fingers and the 28 transistors of the seven enable gates make 128 of them (``signoff run
-signoff/vco_quantizer_sky130.toml --only drc,lvs,pex`` on that build). The restorer's added boost
-unit brings the core to 238 device instances and 564 parasitic capacitors, as the sign-off run of
-the ring core fixes extracts it (its netlists/ring_core.spice).
+The first extracted ring core held 315 device instances when each of its 89 unit sources had a
+switch of its own, and 238 with one switch for each trim bit. Sized on the wiring of its own
+drawn layout, its trim LSB became two 1 um sources and the core 343 devices, 170 of them unit
+sources. Each trim LSB is now one device of a width that the device tables hold exactly (2 um on
+SKY130), and the core holds 232 device instances (230 transistors and 2 MIM capacitors) and 585
+parasitic capacitors in the netlist that the sign-off run of this change simulates (its
+netlists/ring_core.spice). The groups below are counted in the schematic netlist that the LVS
+matches, cell by cell, and add up to the extracted count.
 
-Sized on the wiring of its own drawn layout (``kawcap passes``), the core holds 343 device
-instances (341 transistors and 2 MIM capacitors) and 697 parasitic capacitors, as ``signoff
-extract`` writes it from the ``make demo`` build of the prediction from the drawn layout. The
-drawn T carries twice the wiring of the estimate, so C_T, C_F and the input capacitance at X grew,
-the tail density fell and the trim LSB became two unit sources: 170 sources for 22 base and 63
-trim LSBs, and 206 pfets of 1/0.5 um in all with the replica, the I_CM stacks and the restorer's
-tail and boost.
+.. list-table:: Extracted ring core devices by group, SKY130
+   :header-rows: 1
+
+   * - Group
+     - Devices
+     - Before (343)
+     - What sets the count
+   * - Tail sources
+     - 82
+     - 170
+     - 19 base and 63 trim LSBs, one device each
+   * - Tail switches
+     - 12
+     - 11
+     - each bit's units share one switch of 1.26 um a unit, in fingers of at most 13 um
+   * - Enable gates
+     - 28
+     - 28
+     - a NAND of PHI3 and the bit for each of the base and six trim bits
+   * - Bias
+     - 7
+     - 25
+     - one replica, one I_CM stack of 5 and the VB decoupling MIM
+   * - Ring stages
+     - 56
+     - 56
+     - seven stages of two drivers and two keepers a side
+   * - Restorer
+     - 17
+     - 23
+     - 3 tail and 3 boost units of the replica device, the boost switch, the pfet pair and its
+       loads, and two inverters
+   * - Level shifter
+     - 30
+     - 30
+     - C_F, the VIN, VCM and hold switches, and the gates that make EN and the phases
+
+The tail sources cannot shrink further without a wider unit, which would lower the density and
+widen the tail (Extraction). The ring stages and the enable gates are the circuit itself, except
+that the base tail's enable gate, whose two inputs are both EN, could be an inverter, two devices
+fewer.
 
 Extraction
 ----------
@@ -513,111 +547,49 @@ removes devices from the simulated netlist.
 
 A wider finger does not carry the current of the narrow ones. At the tail's gate drive
 (benches/review/tail_width.sp, 0.95 V, L = 0.5 um, tt) a pfet of 32 um carries 0.32 times the
-current per um of a 1 um one at 27 C, 0.22 times at -40 C and 0.57 times at 125 C. A trim bit
-drawn as one wide finger would therefore break the binary weights, and by an amount that moves
-with temperature, and the replica, which is drawn from the same 1 um device, would no longer set
-its current. Each trim bit is drawn as 2^b unit sources of the sizing's own device, so the weights
-and the mismatch of each bit stay what the sizing assumes (the bit's area, the LSB's sigma over
-the square root of 2^b). The switch, which only has to drop little, takes the summed width of its
-units in the fewest fingers of at most 13 um, the widest device a row can tap. The sources are
-the floor of the count: 89 devices for 26 base and 63 trim LSBs.
+current per um of a 1 um one at 27 C, 0.22 times at -40 C and 0.57 times at 125 C, and at 0.85 V
+a 2 um pfet carries 0.54 times the current per um of a 1 um one at 27 C. A trim bit drawn as one
+wide finger would therefore break the binary weights, by an amount that moves with temperature.
+So the LSB is one device of the sizing's unit width, each bit 2^b of them, and the replica, the
+I_CM stacks and the restorer's tail use the same device. The device tables sweep the pfet at 2,
+2.5 and 3 um at the source length, and the sizing reads the unit's figures from the sweep of its
+own width, so no unit is interpolated between widths. A 2 um unit lowered the SKY130 density from
+the 384 nA/um that the gain allows to 364 nA/um, where the LSB needed 1.89 um. A 3 um unit would
+have taken it to about 240 nA/um and widened the tail by half.
 
 The ring bench prints the accepted time points and Newton iterations of its run, which do not
-depend on the machine. At 150 steps per predicted ring cycle its four transients hold 28,091 to
-28,737 points, 3.2 iterations each, because the step is bounded over every transient, the slow
-I_CM one included. The two runs at the start-up code that measure K_VCO would have added about
-16,000 points a corner; with the phi3 runs settling for 8 cycles in place of 15 and the start-up
-runs measuring 6 cycles after 6, the six transients hold 28,224 to 28,854 points on the core sized
-on its drawn wiring (the sign-off run of .ci/run at the commit of the prediction from the drawn
-layout).
+depend on the machine. At 150 steps per predicted ring cycle its six transients hold 28,189 to
+28,872 points, 3.2 to 3.3 iterations each, because the step is bounded over every transient, the
+slow I_CM one included. The count of points follows the predicted periods and not the devices:
+the core of 343 devices held 28,224 to 28,854.
 
-.. list-table:: Ring bench counts on the core with one switch a bit, from ``signoff run signoff/vco_quantizer_sky130.toml`` on the ``make demo`` build of the ring core fixes
+.. list-table:: Ring bench counts on the core of 232 devices, from ``signoff run signoff/vco_quantizer_sky130.toml`` on the ``make demo`` build of this change
    :header-rows: 1
 
    * - Corner
      - Accepted time points
      - Iterations
    * - tt
-     - 28 208
-     - 90 207
+     - 28 328
+     - 91 459
    * - ss_cold
-     - 28 091
-     - 90 256
+     - 28 189
+     - 91 465
    * - ss_hot
-     - 28 432
-     - 89 926
+     - 28 564
+     - 91 053
    * - ff_cold
-     - 28 200
-     - 90 867
+     - 28 360
+     - 92 475
    * - ff_hot
-     - 28 593
-     - 89 302
+     - 28 754
+     - 91 049
    * - sf_cold
-     - 28 135
-     - 91 025
+     - 28 274
+     - 92 578
    * - fs_hot
-     - 28 737
-     - 92 862
-
-The core with a switch for each unit held 28,051 to 28,524 points and 89,109 to 91,729
-iterations in the same bench (``signoff sim signoff/vco_quantizer_sky130.toml ring`` at 1d7ef73),
-so the count of points follows the predicted periods and not the devices. The Benchmark below
-timed that core.
-
-Extraction
-----------
-
-Magic writes one device for each drawn channel, and signoff's netlist keeps them as Magic writes
-them. We drew four 1/0.5 um pfets in parallel on separate diffusions, the same four as fingers of
-one diffusion, the fingers again with their gates joined in poly, and one 4/0.5 um pfet, and ran
-``signoff extract`` on each. The first three gave four device lines of w=1 each and the last one
-line of w=4. No line carries m or nf. signoff's LVS merges parallel devices and compares their
-total width, so it accepts a schematic of w=1 m=4 against all four drawings. Only a wider finger
-removes devices from the simulated netlist.
-
-A wider finger does not carry the current of the narrow ones. At the tail's gate drive
-(benches/review/tail_width.sp, 0.95 V, L = 0.5 um, tt) a pfet of 32 um carries 0.32 times the
-current per um of a 1 um one at 27 C, 0.22 times at -40 C and 0.57 times at 125 C. A trim bit
-drawn as one wide finger would therefore break the binary weights, and by an amount that moves
-with temperature, and the replica, which is drawn from the same 1 um device, would no longer set
-its current. Each trim bit is drawn as 2^b unit sources of the sizing's own device, so the weights
-and the mismatch of each bit stay what the sizing assumes (the bit's area, the LSB's sigma over
-the square root of 2^b). The switch, which only has to drop little, takes the summed width of its
-units in the fewest fingers of at most 13 um, the widest device a row can tap. The sources are
-the floor of the count: 89 devices for 26 base and 63 trim LSBs.
-
-The ring bench prints the accepted time points and Newton iterations of its run, which do not
-depend on the machine. At 150 steps per predicted ring cycle its four transients hold 28,000 to
-28,500 points, 3.2 iterations each, because the step is bounded over every transient, the slow
-I_CM one included.
-
-.. list-table:: Ring bench counts, from ``signoff sim signoff/vco_quantizer_sky130.toml ring`` at 1d7ef73 and the sign-off run of Two cores alike
-   :header-rows: 1
-
-   * - Corner
-     - Accepted time points
-     - Iterations
-   * - tt
-     - 28 259
-     - 90 481
-   * - ss_cold
-     - 28 051
-     - 90 073
-   * - ss_hot
-     - 28 420
-     - 89 828
-   * - ff_cold
-     - 28 236
-     - 91 377
-   * - ff_hot
-     - 28 477
-     - 89 109
-   * - sf_cold
-     - 28 151
-     - 91 295
-   * - fs_hot
-     - 28 524
-     - 91 729
+     - 28 872
+     - 94 663
 
 Benchmark
 ---------
@@ -630,8 +602,8 @@ points and 122,393 iterations. The script fails when a run's counts differ from 
 from the sign-off run's, so it always times the work that signoff did. It reports CPU time,
 because no other job shared the cores.
 
-The three corners below ran at once on cores 5, 6 and 7 of this 8-core machine (Intel Xeon at
-2.0 GHz), with nothing else running, on the runs of the Counts table.
+The three corners below ran at once on cores 5, 6 and 7 of an 8-core machine (Intel Xeon at
+2.0 GHz), with nothing else running, on the runs of the Counts table (the core of 232 devices).
 
 .. list-table:: Ring bench beside the reference, 3 pairs, CPU seconds (median, min to max)
    :header-rows: 1
@@ -641,24 +613,26 @@ The three corners below ran at once on cores 5, 6 and 7 of this 8-core machine (
      - Reference
      - Ratio, pair by pair
    * - tt
-     - 186.1 (184.3 to 197.6)
-     - 18.3 (13.9 to 21.3)
-     - 10.17 (9.27 to 13.23)
+     - 99.8 (94.7 to 116.1)
+     - 17.3 (14.7 to 17.5)
+     - 6.44 (5.77 to 6.63)
    * - ss_cold
-     - 188.0 (179.0 to 194.9)
-     - 17.7 (13.9 to 20.2)
-     - 10.10 (9.64 to 13.50)
+     - 101.1 (100.2 to 125.3)
+     - 13.4 (13.1 to 14.6)
+     - 7.74 (7.45 to 8.56)
    * - ff_hot
-     - 187.2 (183.8 to 194.8)
-     - 18.0 (15.6 to 20.7)
-     - 10.20 (9.43 to 12.00)
+     - 101.1 (97.3 to 119.9)
+     - 13.3 (12.9 to 16.3)
+     - 7.34 (7.31 to 7.82)
 
-One run of the ring bench costs about ten reference decks at every corner. Both decks come to
-about 6.6 us per iteration and device on this machine (2.07 ms per iteration over 315 devices,
-0.147 ms over 22), so the parasitic capacitors of the extracted netlist add little beside the
-devices. The issue that removed the time row quotes 68 to 78 s a corner for the same bench in a
-sign-off run on two quiet cores of another machine, about 2.5 times less than here. A run of the
-reference beside it there would show how much of that is the machine.
+One run of the ring bench on this core costs about seven reference decks, against ten on the
+core of 315 devices that the same script timed earlier on a machine of the same kind (186 to
+188 s beside a reference of 17.7 to 18.3 s, at 28,051 to 28,524 points). The counts of points
+and iterations barely moved, so the ratio follows the devices: 232 over 315 is 0.74, and 7.3
+over 10.2 is 0.72. Both decks come to about 4.8 us per iteration and device on this machine
+(1.11 ms per iteration over 232 devices, 0.109 ms over 22), so the 585 parasitic capacitors add
+little. On a machine where the reference takes 17 to 20 s, the same is 6.3 to 7.4 us, and the
+ring bench takes about 125 to 150 s a corner on one core.
 
 Two cores
 ---------
@@ -703,11 +677,9 @@ counts they give:
      - Projection
      - Budget
    * - Devices in the extracted block
-     - about 536 on the core sized on its drawn wiring (343 in the ring core, 77 in seven
-       StrongARM latches, 56 in seven SR latches, about 60 in the counter, register and
-       flip-flops), against about 431 on the core before it (238). The sources cannot merge
-       (Extraction), so the tail's 170 unit sources, which less wiring on T would bring back
-       towards 89, are the largest lever
+     - about 425: 232 in the ring core, 77 in seven StrongARM latches, 56 in seven SR latches
+       and about 60 in the counter, register and flip-flops. It was about 536 on the core of
+       343 devices
      - 400
    * - Accepted time points, corner run
      - about 9,500: 92 ring cycles with PHI3 high at 100 points, and a few hundred at I_CM.
@@ -720,35 +692,37 @@ counts they give:
      - 34
      - 34
 
-At 3.2 iterations a point (the ring bench's), 400 devices and 6.6 us per iteration and device, a
-SKY130 corner run costs about 80 s of one core on this machine, about 4.4 reference decks, and a
-sample run about 59 s. With the seven fault runs at the corner-run cost, one kit's 34 runs take
-about 38 core-minutes. SG13G2 holds its frequency at 50 steps a cycle, but the plan measured
-2.4 times the SKY130 cost per device on the schematic ring (its PSP model runs through OSDI),
-which gives about 99 s a corner run and 48 core-minutes a kit. Both kits come to about
-43 minutes on two cores of this machine. The venvs, the build and the tests took 8 minutes in
-the two-core run above, and the schematic ring check at tt alone would take about 3, so CI comes to
-about 54 minutes there. We have no extracted SG13G2 figure yet, and the projection is to be redone
-from the extracted block before its bench is tuned.
+The cost per iteration and device is 6.3 to 7.4 us on a machine where the reference takes 17 to
+20 s (Benchmark). At 3.2 iterations a point (the ring bench's) and 400 devices, a SKY130 corner
+run then costs 77 to 90 s of one core and a sample run 56 to 66 s. With the seven fault runs at
+the corner-run cost, one kit's 34 runs take 37 to 43 core-minutes. SG13G2 holds its frequency at
+50 steps a cycle, half the points, but the plan measured 2.4 times the SKY130 cost per device on
+the schematic ring (its PSP model runs through OSDI), which gives 44 to 52 core-minutes a kit.
+Both kits come to 40 to 47 minutes on two cores at 400 devices, and 43 to 50 at the 425 projected
+above. The venvs, the build, the datasheets and the tests took 9 minutes in the two-core run of
+Two cores, and the schematic ring check at tt alone would take about 3, so CI comes to about 55
+to 62 minutes on such a machine at 425 devices, and 52 to 59 at 400. We have no extracted SG13G2
+figure yet, and the projection is to be redone from the extracted block before its bench is
+tuned.
 
 Verdict
 -------
 
-The time points close: about 9,500 and 7,000 against 12,000 and 8,000. The devices do not yet:
-about 431 against 400 with the tail drawn per bit, because the 89 unit sources must stay separate
-devices. The time of CI then rests on the machine. On this one
-the sign-off runs alone take about 43 of the 60 minutes on two cores, which leaves room for the
-rest only once the schematic ring check runs at tt alone, and none for a machine at half speed.
-The levers that remain, with their effect on a corner run:
-
-.. list-table::
-   :header-rows: 1
+The time points close: about 9,500 and 7,000 against 12,000 and 8,000. The ring core closes its
+own count at 232 devices against the 260 of this change, but the block projects to about 425
+against 400, so the samplers, counters and flip-flops must come in about 25 devices under the
+estimate above (dynamic flip-flops, or a sampler whose SR latch is shared with its output
+register). On a machine where the reference takes 17 to 20 s, CI then fits 60 minutes on two
+cores only at the fast end: at 425 devices and the slow end it is about 2 minutes over, at
+400 devices it fits with about 1 minute to spare. The sign-off runs are 75 to 80 % of it, and
+half of them are the specification's 20 mismatch samples a kit, which stay. The levers that
+remain, with their effect on a corner run:
 
    * - Lever
      - Effect
    * - Few devices at the ring's rate
      - every device is evaluated at every iteration, so each 100 devices cost about 20 s of a
-       SKY130 corner run here
+       SKY130 corner run where the reference takes 17 to 20 s
    * - A short bench
      - each 0.1 us of PHI3 high holds about 11.5 cycles, 1,150 points and about 10 s
    * - The step in the slow phases

@@ -166,8 +166,8 @@ signoff/pending under the next-release row it belongs to.
        1.65 level/LSB from it (tests/test_equations.py by hand) and holds the predicted G_A
        above the larger of that and the specification's 1.7, plus the 15 % prediction error,
        at every corner. kawcap model sweeps G_A from 0.1 to 4 level/LSB and finds the
-       quantization share of the target met from 1.64 (SKY130) and 1.649 (SG13G2) level/LSB,
-       within 1.3 % of the sizing's 1.653 (doc/datasheets, from make demo;
+       quantization share of the target met from 1.654 (SKY130) and 1.649 (SG13G2) level/LSB,
+       within 0.3 % of the sizing's 1.653 (doc/datasheets, from make demo;
        tests/test_model.py holds it within 10 % and the OSR-3 error within 10 % of
        0.408 / (3 G_A) at 1, 1.7 and 3 level/LSB). Not built yet: the least_gain row on the
        extracted block.
@@ -660,12 +660,10 @@ mechanism on its own.
        trim LSB is now two 1 um unit sources, so the tail has 170 of them. The whole quantizer's
        budget is 400.
      - serious
-     - None yet. A 2 um unit device would halve the sources, but the device tables hold the
-       per-um figures of 1 um devices only, and a wider finger carries less current per um
-       (doc/budget.rst, Extraction). Less wiring on T, which sets C_T and so C_in at X and the
-       tail density, is the other way back.
-     - The device count in doc/budget.rst, Counts. The 400-device budget stands open until the
-       block is drawn.
+     - Fixed by one drawn channel a trim LSB (Ring core within the device budget, below): the
+       core holds 232.
+     - The device count by group in doc/budget.rst, Counts. The 400-device budget stands open
+       until the block is drawn.
    * - The core sized on its drawn wiring runs 260 MHz at code 63 at ff_hot, where the restorer
        with about 1 uA of boost missed 10 cycles (restorer_top_code).
      - serious
@@ -711,3 +709,73 @@ mechanism on its own.
        deck holds 28,224 to 28,854 points a corner again.
      - The ring bench's time_points figure at every corner of the sign-off run in .ci/run
        (doc/budget.rst, Counts).
+
+Ring core within the device budget
+----------------------------------
+
+Drawing each trim LSB of the SKY130 ring core as one device, and counting its extracted devices
+by group, turned up these cases. The figures come from ``make demo`` and ``signoff run
+signoff/vco_quantizer_sky130.toml`` on the commit that made the change, with ``kawcap verify
+--kit sky130 --extracted`` on that run (build/sky130/verify_extracted.md).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - The device tables held the pfet at 1 um only, and at the tail's gate drive a 1 um SKY130
+       pfet carries 1.9 times the current per um of a 2 um one (V_SG = 0.85 V, L = 0.5 um, tt,
+       27 C), so a 2 um unit source read from them would be mispredicted by nearly half.
+     - serious
+     - The tables also sweep the pfet as whole devices of 2, 2.5 and 3 um at 0.5 um, the shortest
+       source length, which is the only one the tail takes on either kit. The SKY130 tables grew
+       from 30 to 33 swept devices.
+     - tests/test_devices.py (each unit sweep against one device of its width simulated apart,
+       within 2 %, and the 1 um sweep reading more than 1.5 times the 2 um device there).
+   * - At the density that the gain allows the SKY130 LSB needs 1.89 um of the 2 um device, and
+       rounding it up to a whole device would widen the trim range and coarsen its step.
+     - serious
+     - The sizing takes the narrowest width in the tables whose one device covers the LSB and
+       lowers the density until the LSB is that device exactly: 2 um, 384 to 364 nA/um on
+       SKY130, with the estimated G_A at ss_hot rising from 1.955 to 1.968 level/LSB. SG13G2
+       keeps its 1 um device and goes from 187 to 149 nA/um, because its LSB needed 0.80 um. An
+       LSB wider than every width takes the fewest devices of one width. The sizing prints the
+       width, the LSB it needed, both densities and both gains.
+     - tests/test_sizing.py (the narrowest width either side of 2 um, one LSB wider than every
+       width, a gm/I_D refusal at every width, a density that does not settle, and the plan's
+       LSB equal to its device).
+   * - The replica's mismatch against the tail was taken at the area of 1 uA at the tail's
+       density, not at the whole devices drawn.
+     - minor
+     - The mirror's sigma now comes from the drawn replica, one 2 um device on SKY130: 9.2 %
+       against 7.2 %, which widens the trim range. The headroom at ss_cold and sf_cold went
+       from 1.41 and 1.38 to 1.49 and 1.47, still under the 1.5 below which the halved-tail
+       fault fails the overflow row.
+     - The trim headroom printed at every corner. Not built yet: the halved-tail fault.
+   * - The I_CM stacks took the nearest current of at most 24 devices, 21 on the core sized on
+       its drawn wiring. With the 2 um device the nearest would have been 2 stacks of 11.
+     - minor
+     - The stacks take the fewest devices from I_CM up to 10 % above it, so the rail at I_CM
+       only rises: one stack of 5, 7.5 % above.
+     - tests/test_sizing.py (just inside and just past 10 %, a nearer set below I_CM passed
+       over, and the nearest where none lies inside).
+   * - The tail switch widths came in steps of two, so the 2 um units' switches took 1.68 um a
+       LSB where 1.26 um drops 92 mV against the 100 mV bound: 16 fingers in place of 12.
+     - minor
+     - The switch is also tried at three and six times the minimum width.
+     - The tail switch equation of the sizing; doc/budget.rst, Counts.
+   * - The ring bench imported kawcap.verify for the trim codes and the interpolation between
+       them, which put the bench layer on the report layer.
+     - minor
+     - Both moved to kawcap.codes, which both import. No module under kawcap/bench imports
+       kawcap.verify.
+     - tests/test_codes.py (each code exactly, two codes between by hand, a code just past
+       either end, a missing and a non-numeric figure).
+   * - Redrawn with one device a trim LSB, the core holds 232 extracted devices against 343:
+       82 unit sources in place of 170, and T's drawn wiring fell from 582 to 351 fF, which
+       lowered C_T from 0.84 to 0.64 pF.
+     - note
+     - Every project row is met at every corner: G_LS 1.0 to 5.5 % low, no restorer miss at
+       I_CM or at the top code, input leakage at most 0.0049 LSB, K_VCO within -11.5 to +0.1 %
+       of the last pass, and the centring code inside the trim range at every corner (53.9 at
+       sf_cold at most).
+     - The sign-off run's project rows and build/sky130/verify_extracted.md.

@@ -14,13 +14,13 @@ from pathlib import Path
 from string import Template
 
 from kawcap import fields, kits
+from kawcap.codes import CODES, CodeError, at_code
 from kawcap.waveform import SETTLED_PCT, WaveformError, check, halves, mean_between, rising_crossings
 
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATE = ROOT / "benches" / "ring" / "ring.sp"
 
 TRIM_BITS = 6
-CODES = (0, 32, 63)
 TUNE_STEP_V = 0.005
 AGREEMENT_PCT = 1.0
 
@@ -178,15 +178,6 @@ def check_netlist(path):
 
 # POINTS
 
-def at_code(predicted, figure, code):
-    # Tail current grows about linearly with the code, so interpolate between the predicted codes
-    for low, high in zip(CODES, CODES[1:]):
-        if low <= code <= high:
-            low_value, high_value = predicted[f"{figure}{low}"], predicted[f"{figure}{high}"]
-            return low_value + (high_value - low_value) * (code - low) / (high - low)
-    raise VerifyError(f"start-up code {code} outside {CODES[0]} to {CODES[-1]}")
-
-
 def points(predicted):
     tail = (SETTLE_CYCLES["tail"], MEASURED_CYCLES["tail"])
     result = [Point("icm", False, 0, 0.0, predicted["f_icm"], predicted["rail_icm"],
@@ -195,7 +186,10 @@ def points(predicted):
         result.append(Point(f"code{code}", True, code, 0.0, predicted[f"f_code{code}"],
                             predicted[f"rail_code{code}"], *tail))
     code = predicted["startup_code"]
-    frequency, rail = at_code(predicted, "f_code", code), at_code(predicted, "rail_code", code)
+    try:
+        frequency, rail = at_code(predicted, "f_code", code), at_code(predicted, "rail_code", code)
+    except CodeError as error:
+        raise VerifyError(str(error)) from None
     result.append(Point("kvco_up", True, code, TUNE_STEP_V, frequency, rail, *tail))
     result.append(Point("kvco_down", True, code, -TUNE_STEP_V, frequency, rail, *tail))
     return result

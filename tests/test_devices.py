@@ -102,6 +102,31 @@ def test_narrow_flavour_against_a_narrow_device(built, tmp_path, kit_name, flavo
     assert table.id(flavour + "_narrow", l, vgs, vds, vsb) == pytest.approx(direct, rel=0.02, abs=0)
 
 
+UNIT_POINTS = [
+    ("sky130", 2.0, 0.85, 0.9),
+    ("sky130", 3.0, 0.95, 1.2),
+    ("sg13g2", 2.5, 0.45, 0.6),
+]
+
+
+@pytest.mark.parametrize("kit_name, w, vgs, vds", UNIT_POINTS)
+def test_unit_flavour_against_a_device_of_its_width(built, tmp_path, kit_name, w, vgs, vds):
+    # the tail's unit sweep per um against one pfet of that width at 0.5 um, simulated apart
+    vdd = 1.8 if kit_name == "sky130" else 1.2
+    body = natural_bias("pmos", vgs, vds, 0.0, vdd) + [device(kit_name, "x1", "d", "g", "s", "b", "pmos", w, 0.5)]
+    plot = simulate(tmp_path, kit_name, "tt", 27, body, ["op"])[0]
+    direct = abs(tables.column(plot, "i(vd)")[0]) / w
+    table = load(kit_name, "tt", built)
+    assert table.id(tables.unit_flavour("pmos", w), 0.5, vgs, vds) == pytest.approx(direct, rel=0.02, abs=0)
+    if (kit_name, w) == ("sky130", 2.0):
+        # at this weak-inversion drive the 1 um sweep reads 1.9 times the 2 um device's current per um
+        assert table.id("pmos", 0.5, vgs, vds) > 1.5 * direct
+
+
+def test_unit_flavour_names():
+    assert tables.unit_flavour("pmos", 2.0) == "pmos_w2" and tables.unit_flavour("pmos", 2.5) == "pmos_w2p5"
+
+
 @pytest.mark.parametrize("kit_name, flavour, l, vgs, vds", [("sky130", "nmos", 0.15, 0.7, 0.8),
                                                             ("sg13g2", "pmos", 0.13, 0.55, 0.6)])
 def test_gm_and_gds_against_finite_differences(built, tmp_path, kit_name, flavour, l, vgs, vds):
@@ -192,7 +217,10 @@ def test_fast_header_matches_combined_library(tmp_path):
 # QUERIES ON THE BUILT TABLES
 def test_built_table_carries_its_facts(sky130, sg13g2):
     assert {flavour: model for flavour, model in sky130.flavours.items()
-            if not flavour.endswith("_narrow")} == models.flavours(kits.get("sky130"))
+            if not flavour.endswith("_narrow") and sky130.widths[flavour] == 1.0} == models.flavours(kits.get("sky130"))
+    assert sky130.flavours["pmos_w2p5"] == "sky130_fd_pr__pfet_01v8"
+    assert sky130.widths["pmos_w2p5"] == 2.5 and sky130.lengths["pmos_w2p5"] == [0.5]
+    assert [sg13g2.widths[name] for name in ("pmos_w2", "pmos_w2p5", "pmos_w3")] == [2.0, 2.5, 3.0]
     assert sky130.flavours["nmos_narrow"] == "sky130_fd_pr__nfet_01v8"
     assert sky130.lengths["pmos_hvt"] == [0.15, 0.25, 0.5, 1.0, 2.0, 4.0]
     assert sky130.lengths["pmos_narrow"] == [0.15, 0.25, 0.5, 1.0]

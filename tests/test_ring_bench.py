@@ -5,7 +5,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from kawcap import bench, verify
+from kawcap import bench, codes
 from kawcap.bench import ring
 
 CASES = Path(__file__).parent / "cases" / "bench"
@@ -57,7 +57,7 @@ def sizing_file(tmp_path, code="keep", g_ls=0.8):
 def corner_deck(code=28, g_ls=0.8):
     env = {"corner": "tt", "vdd": 1.8, "header": "header.spice", "netlist": str(CASES / "ring_core_ports.spice")}
     settings = {"ibias_ua": 1.0, "ibias_scale": 1.0, "vcm_ratio": 0.5}
-    given = {"code": code, "g_ls": g_ls, "f_mhz": verify.at_code(PREDICTED, "code", code)}
+    given = {"code": code, "g_ls": g_ls, "f_mhz": codes.at_code(PREDICTED, "code", code)}
     return ring.deck(env, settings, PREDICTED, ring.startup_points(given, 0.9))
 
 

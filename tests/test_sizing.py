@@ -145,7 +145,7 @@ def test_kvco_at_tt_by_hand(typical):
     # K_VCO = s f (gm of the enabled tail) / I, with s = d ln f / d ln I from two ring currents
     plan, result = typical.chosen, typical.chosen["corners"]["tt"]
     table, ring = typical.tables["tt"], typical.rings["tt"]
-    source = {"w": plan["width"], "l": plan["length"], "flavour": "pmos"}
+    source = {"w": plan["width"], "l": plan["length"], "flavour": typical.source}
     tail = Tail(table, source, plan["switch"], plan["units"])
     enabled = plan["base"] + result["startup_code"]
     vsg = result["vsg"]
@@ -153,8 +153,8 @@ def test_kvco_at_tt_by_hand(typical):
                                                typical.icm_current("tt"), result["drop"])
     slope = math.log(ring.frequency(current * 1.02)[0] / ring.frequency(current / 1.02)[0]) / (2 * math.log(1.02))
     width = enabled * plan["units"] * plan["width"]
-    gm = width * table.gm("pmos", plan["length"], vsg, 1.8 - rail - result["drop"])
-    gds = width * table.gds("pmos", plan["length"], vsg, 1.8 - rail - result["drop"])
+    gm = width * table.gm(typical.source, plan["length"], vsg, 1.8 - rail - result["drop"])
+    gds = width * table.gds(typical.source, plan["length"], vsg, 1.8 - rail - result["drop"])
     rail_slope = (ring.rail(current * 1.02) - ring.rail(current / 1.02)) / (2 * math.log(1.02)) / current
     hand = slope * frequency / current * gm / (1 + gds * rail_slope)
     assert result["kvco"] == pytest.approx(hand, rel=0.05)
@@ -256,7 +256,7 @@ def tail_gates_pf(design):
     vsg = design.gate_drive("tt", plan["density"], plan["length"])
     vds = 1.8 - plan["targets"]["tt"]["rail"]
     gates = (plan["base"] + 63) * plan["units"] * plan["width"]
-    return gates * design.tables["tt"].cgg("pmos", plan["length"], vsg, vds) * 1e12
+    return gates * design.tables["tt"].cgg(design.source, plan["length"], vsg, vds) * 1e12
 
 
 def test_level_shifter_at_tt_by_hand(typical):
@@ -302,11 +302,44 @@ def test_icm_stack_at_tt_by_hand(typical):
     stack, stacks = typical.core["bias"]["stack"], typical.core["bias"]["stacks"]
     assert stack * stacks <= 24
     assert typical.icm_drawn == pytest.approx(unit * stacks / stack, rel=1e-12)
-    # no smaller set of devices comes closer
-    error = abs(typical.icm_drawn / typical.icm_nominal - 1)
+    # no set of fewer devices lies between I_CM and 10 % above it
+    excess = typical.icm_drawn / typical.icm_nominal - 1
+    assert 0 <= excess <= 0.1
     for length in range(1, 25):
         for parallel in range(1, 24 // length + 1):
-            assert abs(unit * parallel / length / typical.icm_nominal - 1) >= error - 1e-12
+            if parallel * length < stack * stacks:
+                assert not 0 <= unit * parallel / length / typical.icm_nominal - 1 <= 0.1
+
+
+def stack_design(icm_ua):
+    # one replica device carries 1 uA
+    added = []
+    design = SimpleNamespace(chosen={"density": 1e-6, "width": 1.0}, icm_nominal=icm_ua * 1e-6, add=added.append)
+    return design, added
+
+
+def test_icm_stack_takes_five_devices_just_inside_ten_percent():
+    design, added = stack_design(0.2 / 1.099)
+    assert core.icm_stack(design)[:2] == (1, 5)
+    assert added[0].bound.startswith("fewest replica devices")
+
+
+def test_icm_stack_just_past_ten_percent_takes_more_devices():
+    # 1 of 5 is 10.1 % above, so 2 stacks of 11 (0.09 % above) are the fewest inside
+    design, _ = stack_design(0.2 / 1.101)
+    assert core.icm_stack(design)[:2] == (2, 11)
+
+
+def test_icm_stack_never_draws_below_i_cm_when_a_set_lies_above():
+    # 1 of 5 lies 2.4 % below, nearer and fewer than 2 of 9, 8.4 % above, which is taken
+    assert core.icm_stack(stack_design(0.205)[0])[:2] == (2, 9)
+
+
+def test_icm_stack_takes_the_nearest_where_none_lies_inside():
+    # 0.03 uA needs a stack of 33 for 1 uA devices; 1 of 24, 39 % above, comes nearest
+    design, added = stack_design(0.03)
+    assert core.icm_stack(design)[:2] == (1, 24)
+    assert added[0].bound.startswith("nearest I_CM")
 
 
 def test_decoupling_by_hand(typical):
@@ -442,3 +475,82 @@ def test_mim_either_side_of_the_plate_wiring(plate_ff, refused):
             core.plate_side(design)
     else:
         assert core.plate_side(design) > 0 and added[0].inputs["T to the plate"] == (999.0, "fF")
+
+
+# UNIT SOURCE
+
+def unit_table():
+    widths = {"pmos": 1.0, "pmos_narrow": 0.42, "pmos_w2": 2.0, "pmos_w2p5": 2.5, "pmos_w3": 3.0, "nmos": 1.0}
+    lengths = {flavour: [0.15, 0.5, 1.0, 4.0] for flavour in widths}
+    lengths.update({"pmos_w2": [0.5], "pmos_w2p5": [0.5], "pmos_w3": [0.5]})
+    flavours = {flavour: "nfet" if flavour == "nmos" else "pfet" for flavour in widths}
+    return SimpleNamespace(flavours=flavours, widths=widths, lengths=lengths, width_um=1.0)
+
+
+def unit_design(needed_um, refused=False, settles=True):
+    # the LSB needs needed_um at 100 nA/um and scales as one over the density, as a weak-inversion tail does
+    design = bare([("tt", 27.0)])
+    design.tables = {"tt": unit_table()}
+    design.gm_id_bound = lambda targets, length, correction: ("tt", 30.0 if refused else 10.0, 20.0)
+    design.density_for = lambda targets, length, correction: 100e-9
+
+    def trim(targets, density, length, width, replica=None):
+        lsb = needed_um * (100e-9 / density if settles else 1.0)
+        return {"lsb_width": lsb, "replica": replica or 2, "needs": {"tt": 60.0}, "spread": 1.3}
+
+    design.trim = trim
+    design.tail_gain = lambda name, target, density, length: (2.0 * (100e-9 / density) ** 0.1, 15.0)
+    return design
+
+
+def test_source_widths_hold_the_unit_sweeps_at_their_length_only():
+    design = unit_design(2.0)
+    assert design.source_widths(0.5) == [("pmos", 1.0), ("pmos_w2", 2.0), ("pmos_w2p5", 2.5), ("pmos_w3", 3.0)]
+    assert design.source_widths(1.0) == [("pmos", 1.0)]
+
+
+@pytest.mark.parametrize("needed, flavour, width", [(0.9, "pmos", 1.0), (2.0, "pmos_w2", 2.0),
+                                                    (2.0001, "pmos_w2p5", 2.5), (2.2, "pmos_w2p5", 2.5)])
+def test_unit_source_is_the_narrowest_width_that_holds_the_lsb(needed, flavour, width):
+    design = unit_design(needed)
+    chosen, why = design.source_device({"tt": {}}, 0.5, {})
+    assert why == "" and design.source == flavour
+    assert (chosen["width"], chosen["units"]) == (width, 1)
+    # the density falls until the LSB is the device exactly
+    assert chosen["density"] == pytest.approx(100e-9 * needed / width, rel=1e-4)
+    assert chosen["trim"]["lsb_width"] == pytest.approx(width, rel=1e-4)
+    assert chosen["needed"] == pytest.approx(needed) and chosen["density_for_gain"] == 100e-9
+    assert chosen["gain_after"][1] >= chosen["gain_before"][1]
+
+
+def test_lsb_wider_than_every_unit_takes_the_fewest_devices():
+    # 3.5 um: four of 1 um or two of 2, 2.5 or 3 um; two of 2 um lower the density least
+    chosen, _ = unit_design(3.5).source_device({"tt": {}}, 0.5, {})
+    assert (chosen["flavour"], chosen["units"]) == ("pmos_w2", 2)
+    assert chosen["density"] == pytest.approx(100e-9 * 3.5 / 4.0, rel=1e-4)
+
+
+def test_unit_source_refused_at_every_width_names_the_gm_id():
+    chosen, why = unit_design(2.0, refused=True).source_device({"tt": {}}, 0.5, {})
+    assert chosen is None and why.startswith("gm/I_D of 30.00 /V at tt")
+
+
+def test_unit_source_whose_density_does_not_settle_is_refused():
+    chosen, why = unit_design(2.2, settles=False).source_device({"tt": {}}, 0.5, {})
+    assert chosen is None and "does not settle" in why
+
+
+def test_unit_source_and_lsb_mismatch_by_hand(typical):
+    plan = typical.chosen
+    table = typical.tables["tt"]
+    assert table.widths[typical.source] == plan["width"] and plan["units"] == 1
+    assert plan["trim"]["lsb_width"] == pytest.approx(plan["width"], rel=1e-3)
+    assert plan["ibias"] == pytest.approx(plan["replica"] * plan["width"] * plan["density"], rel=1e-12)
+    # one LSB's sigma: gm/I_D times the pfet's sigma(V_T) over the root of its area
+    result = plan["corners"]["tt"]
+    sigma = result["gm_id"] * typical.facts["vt_matching_mv_um"]["pmos"] / 1000 / math.sqrt(plan["width"] * 0.5)
+    assert result["lsb_sigma"] == pytest.approx(sigma, rel=1e-9)
+    record = [equation for equation in typical.equations if equation.name == "trim LSB mismatch"
+              and equation.corner == "tt"][0]
+    assert record.result == pytest.approx(sigma * 2 * result["half_step"], rel=1e-9)
+    assert [equation for equation in typical.equations if equation.name == "unit source"][0].result == plan["width"]

@@ -3,7 +3,7 @@ from pathlib import Path
 from kawcap import fields
 from kawcap.bench import (ROOT, TRIM_BITS, BenchError, DeckTemplate, bias_settings, core_nets, environment, figure,
                           instance, parameter, read_columns, run_ngspice, transient_counts)
-from kawcap.verify import CODES, at_code  # the last code is the highest the search may set
+from kawcap.codes import CODES, CodeError, at_code
 from kawcap.waveform import SETTLED_PCT, halves, mean_between, rising_crossings
 
 TEMPLATE = ROOT / "benches" / "ring" / "ring_core.sp"
@@ -49,7 +49,11 @@ def startup(sizing, corner, predicted):
         g_ls = fields.number(data, "level_shifter.g_ls", positive=True)
     except fields.FieldError as error:
         raise BenchError(str(error)) from None
-    return {"code": code, "g_ls": g_ls, "f_mhz": at_code(predicted, "code", code)}
+    try:
+        frequency = at_code(predicted, "code", code)
+    except CodeError as error:
+        raise BenchError(str(error)) from None
+    return {"code": code, "g_ls": g_ls, "f_mhz": frequency}
 
 
 def points(predicted):

@@ -26,6 +26,11 @@ NARROW_LENGTHS_UM = {
     "sg13g2": [0.13, 0.25, 0.5, 1.0],
 }
 NARROW = "_narrow"
+# The tail's unit source is one drawn channel a trim LSB, and the current per um of a pfet moves with
+# its finger width in weak inversion, so the pfet is also swept at these whole-device widths. Only the
+# shortest source length is swept, which keeps a kit's tables within their time budget.
+UNIT_WIDTHS_UM = (2.0, 2.5, 3.0)
+UNIT_LENGTH_UM = 0.5
 # A flavour with a longer shortest length (SKY130's low-threshold ones, for the VIN switch) is swept
 # from that length up to this one only, which keeps a kit's tables within their time budget.
 SWITCH_L_UM = 0.5
@@ -91,7 +96,14 @@ def table_flavours(kit):
         found[flavour] = (flavour, WIDTH_UM, lengths)
     for flavour in ("nmos", "pmos"):
         found[flavour + NARROW] = (flavour, kit.w_min_um, NARROW_LENGTHS_UM[kit.name])
+    for width in UNIT_WIDTHS_UM:
+        found[unit_flavour("pmos", width)] = ("pmos", width, [UNIT_LENGTH_UM])
     return found
+
+
+def unit_flavour(flavour, width):
+    """Table flavour of a whole device of this width, such as pmos_w2p5 for 2.5 um."""
+    return f"{flavour}_w{width:g}".replace(".", "p")
 
 
 def devices(kit):

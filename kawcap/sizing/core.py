@@ -2,6 +2,9 @@ from kawcap.sizing.equations import Equation, SizingError
 
 DIP_SHARE = 0.1  # tail current moved by the turn-on kick on VB at the start-up code
 STACK_DEVICES_MAX = 24
+# Every stack device is evaluated at every time step of every bench. A drawn I_CM up to this much above
+# the sizing's still holds the restorer's rail, which only rises with the current.
+STACK_TOLERANCE = 0.1
 PLATE_L_UM = 12.0  # both MIMs fit the height of the ring core's slow half, so its channel stays short
 # VIN SWITCH
 # A regular-threshold nfet barely conducts at VCM at ss_cold, so the nfet is a low-threshold one where
@@ -26,16 +29,28 @@ RESTORER_SKEW = 3
 
 def icm_stack(design):
     """I_CM from parallel series stacks of replica devices: the unit current times stacks over the stack
-    length, the nearest of at most STACK_DEVICES_MAX devices."""
+    length. The fewest devices from I_CM up to STACK_TOLERANCE above it are taken, else the nearest I_CM
+    of at most STACK_DEVICES_MAX devices."""
     plan = design.chosen
     unit = plan["density"] * plan["width"]
     choices = [(stacks, length) for length in range(1, STACK_DEVICES_MAX + 1)
                for stacks in range(1, STACK_DEVICES_MAX // length + 1)]
-    stacks, length = min(choices, key=lambda choice: (abs(unit * choice[0] / choice[1] / design.icm_nominal - 1),
-                                                       choice[0] * choice[1]))
+
+    def excess(choice):
+        return unit * choice[0] / choice[1] / design.icm_nominal - 1
+
+    def error(choice):
+        return abs(excess(choice))
+
+    close = [choice for choice in choices if 0 <= excess(choice) <= STACK_TOLERANCE]
+    if close:
+        stacks, length = min(close, key=lambda choice: (choice[0] * choice[1], error(choice)))
+        bound = f"fewest replica devices from I_CM to {100 * STACK_TOLERANCE:g} % above it"
+    else:
+        stacks, length = min(choices, key=lambda choice: (error(choice), choice[0] * choice[1]))
+        bound = f"nearest I_CM of at most {STACK_DEVICES_MAX} replica devices"
     drawn = unit * stacks / length
     design.icm_drawn = drawn
-    bound = f"nearest I_CM of at most {STACK_DEVICES_MAX} replica devices"
     design.add(Equation("I_CM stack", length, "device", bound, {
         "parallel stacks": (stacks, ""), "unit current": (unit * 1e6, "uA"), "I_CM": (design.icm_nominal * 1e6, "uA"),
         "drawn I_CM": (drawn * 1e6, "uA"), "error": (100 * (drawn / design.icm_nominal - 1), "%")}))

@@ -54,6 +54,11 @@ def gain_refusal(gains, target):
     return ""
 
 
+def replica_devices(density, width):
+    """Whole replica devices of the unit width nearest to the bias target."""
+    return max(1, round(IBIAS_TARGET_A / (density * width)))
+
+
 def switch_resistance(table, switch, vdd, vcm):
     """The closed VIN switch at VCM, its nfet (gate at VDD) beside its pfet (gate at VSS), each with
     its body on its rail."""
@@ -73,6 +78,8 @@ def settled_share(tau, phi3):
 
 class Design:
     """One kit's quantizer sizing from the description, the kit's device tables and the specification."""
+
+    source = "pmos"  # table flavour of the tail's unit source, the replica and the I_CM stacks
 
     def __init__(self, design, kit, facts, tables, spec):
         self.design = design
@@ -340,19 +347,19 @@ class Design:
             top = table.corner["vdd"]
             vsg = self.gate_drive(name, density, length)
             middle = target["rail"] + ESTIMATED_DROP_V
-            per_um = 2 * table.cdd("pmos", length, vsg, AC_VDS_LOW) * (top - middle)
+            per_um = 2 * table.cdd(self.source, length, vsg, AC_VDS_LOW) * (top - middle)
             levels[name] = needs[name] * per_um / (ring.node_capacitance(target["rail"]) * target["rail"])
         return levels
 
     def gate_drive(self, name, density, length):
         """|V_GS| of the diode-connected replica at the corner's bias current density."""
-        key = (name, density, length)
+        key = (name, self.source, density, length)
         if key not in self._drives:
             table = self.tables[name]
             target = density * self.corner[name]["params"]["ibias_scale"]
             vsg = table.corner["vdd"] / 2
             for _ in range(4):
-                vsg = table.vgs_at("pmos", length, target, vsg)
+                vsg = table.vgs_at(self.source, length, target, vsg)
             self._drives[key] = vsg
         return self._drives[key]
 
@@ -362,9 +369,9 @@ class Design:
         table = self.tables[name]
         vsg = self.gate_drive(name, density, length)
         vds = max(table.corner["vdd"] - target["rail"] - ESTIMATED_DROP_V, 0.05)
-        current = table.id("pmos", length, vsg, vds)
-        gm_id = table.gm("pmos", length, vsg, vds) / current
-        gds_id = table.gds("pmos", length, vsg, vds) / current
+        current = table.id(self.source, length, vsg, vds)
+        gm_id = table.gm(self.source, length, vsg, vds) / current
+        gds_id = table.gds(self.source, length, vsg, vds) / current
         gm_id /= 1 + gds_id * (ESTIMATED_DROP_V + target["share"] * target["rail_slope"])
         gain = self.levels_per_cycle * self.phi3 * target["f_3"] * target["slope"] * gm_id * self.shifter * target["lsb"]
         return gain, gm_id
@@ -383,8 +390,8 @@ class Design:
         for name in self.corners:
             table, scale = self.tables[name], self.corner[name]["params"]["ibias_scale"]
             top = table.corner["vdd"]
-            floor = max(floor, 20 * table.id("pmos", length, 0.0, top / 2) / scale)
-            ceiling = min(ceiling, 0.5 * table.id("pmos", length, top, top) / scale)
+            floor = max(floor, 20 * table.id(self.source, length, 0.0, top / 2) / scale)
+            ceiling = min(ceiling, 0.5 * table.id(self.source, length, top, top) / scale)
         low, high = math.log(floor), math.log(ceiling)
         if not holds(math.exp(low)):
             return None
@@ -405,45 +412,110 @@ class Design:
             needed[name] = self.gain_target / (per_gm_id * correction.get(name, 1.0))
         worst = max(needed, key=needed.get)
         hot = [name for name in self.corners if self.corner[name]["temp"] >= 125.0] or [worst]
-        ceiling = min(self.tables[name].gm_id_max("pmos", length, self.tables[name].corner["vdd"] / 2) for name in hot)
+        ceiling = min(self.tables[name].gm_id_max(self.source, length, self.tables[name].corner["vdd"] / 2) for name in hot)
         return worst, needed[worst], ceiling
 
     # TRIM
 
-    def trim(self, targets, density, length):
-        """Tail LSB width and base units so the codes cover every corner's need with the margins."""
+    def trim(self, targets, density, length, width, replica=None):
+        """Tail LSB width and base units so the codes cover every corner's need with the margins. The
+        replica's mismatch counts at its drawn area, whole devices of the unit width."""
         typical = self.tables[self.corners[0]]
         needs = {}
         for name, target in targets.items():
             table = self.tables[name]
             vsg = self.gate_drive(name, density, length)
             vds = max(table.corner["vdd"] - target["rail"] - ESTIMATED_DROP_V, 0.05)
-            needs[name] = target["current"] / table.id("pmos", length, vsg, vds)
+            needs[name] = target["current"] / table.id(self.source, length, vsg, vds)
 
         # replica mismatch against the tail moves every corner's need alike
+        replica = replica or replica_devices(density, width)
         vt_sigma = self.facts["vt_matching_mv_um"]["pmos"] / 1000.0
         vsg = self.gate_drive(self.corners[0], density, length)
-        gm_id = typical.gm("pmos", length, vsg, vsg) / typical.id("pmos", length, vsg, vsg)
-        replica_width = IBIAS_TARGET_A / density
-        mirror_sigma = gm_id * vt_sigma / math.sqrt(replica_width * length)
+        gm_id = typical.gm(self.source, length, vsg, vsg) / typical.id(self.source, length, vsg, vsg)
+        mirror_sigma = gm_id * vt_sigma / math.sqrt(replica * width * length)
         spread = (1 + self.prediction) * (1 + 3 * mirror_sigma)
         low, high = min(needs.values()) / spread, max(needs.values()) * spread
         lsb_width = (high - low) / (self.trim_codes - 1)
         base = max(1, math.floor(low / lsb_width))
         return {"needs": needs, "lsb_width": lsb_width, "base": base, "mirror_sigma": mirror_sigma,
-                "spread": spread}
+                "spread": spread, "replica": replica}
 
-    def devices(self, trim, density, length):
-        """Draw the LSB as whole devices of the tables' own width, where their per-um figures hold
-        (a single wider or narrower finger carries up to a seventh more or less per um), and size
-        the replica from the same device."""
-        width = self.snap(self.tables[self.corners[0]].width_um)
-        units = max(1, round(trim["lsb_width"] / width))
-        lsb_width = units * width
-        base = max(1, math.floor(min(trim["needs"].values()) / trim["spread"] / lsb_width))
-        replica = max(1, round(IBIAS_TARGET_A / (density * width)))
-        return {"units": units, "width": width, "replica": replica, "base": base,
-                "ibias": replica * width * density}, ""
+    def source_widths(self, length):
+        """(table flavour, width) of every whole-device width that the tables hold for the tail's pfet
+        at this length, narrowest first: the full-width sweep and the unit sweeps of the same model."""
+        table = self.tables[self.corners[0]]
+        model = table.flavours["pmos"]
+        found = [("pmos", table.width_um)]
+        for flavour, width in table.widths.items():
+            if (flavour != "pmos" and table.flavours.get(flavour) == model and width > table.width_um
+                    and any(abs(length - value) < 1e-9 for value in table.lengths[flavour])):
+                found.append((flavour, width))
+        return sorted(found, key=lambda item: item[1])
+
+    def source_device(self, targets, length, correction):
+        """The tail's unit source at one length: the narrowest width the tables hold whose one device
+        covers the LSB at the density that the gain allows. The density is then lowered until the LSB is
+        that device exactly, so the trim range stays the designed one. Where no width covers it, the
+        LSB takes the fewest devices of one width. Returns the choice, or None and the reason."""
+        why, options = "", []
+        widths = self.source_widths(length)
+        for flavour, width in widths:
+            self.source = flavour
+            worst, needed, ceiling = self.gm_id_bound(targets, length, correction)
+            refusal = gm_id_refusal(needed, ceiling, worst, length)
+            if refusal:
+                why = refusal
+                continue
+            density = self.density_for(targets, length, correction)
+            if density is None:
+                why = (f"no bias density in the tables gives the gain target at every corner once the output "
+                       f"conductance is counted ({width:g} um source)")
+                continue
+            trim = self.trim(targets, density, length, width)
+            units = max(1, math.ceil(trim["lsb_width"] / width - 1e-6))
+            options.append({"flavour": flavour, "width": width, "units": units, "density": density, "trim": trim})
+            if units == 1:
+                break
+        if not options:
+            return None, why
+
+        chosen = min(options, key=lambda option: (option["units"], option["width"]))
+        self.source = chosen["flavour"]
+        density, trim = self.fit_density(targets, chosen, length)
+        if density is None:
+            return None, (f"the density that makes the LSB {chosen['units']} device(s) of {chosen['width']:g} um "
+                          f"does not settle ({trim['lsb_width']:.4g} um)")
+
+        def weakest_gain(at):
+            gains = {name: self.tail_gain(name, target, at, length)[0] * correction.get(name, 1.0)
+                     for name, target in targets.items()}
+            weakest = min(gains, key=gains.get)
+            return weakest, gains[weakest]
+
+        chosen.update({"needed": chosen["trim"]["lsb_width"], "density_for_gain": chosen["density"],
+                       "density": density, "trim": trim, "widths": [width for _, width in widths],
+                       "gain_before": weakest_gain(chosen["density"]), "gain_after": weakest_gain(density)})
+        return chosen, ""
+
+    def fit_density(self, targets, chosen, length):
+        """Lower the density until the trim's LSB is exactly the chosen devices, with the replica count
+        of the first density. Returns None and the last trim where it does not settle."""
+        drawn = chosen["units"] * chosen["width"]
+        density, trim = chosen["density"], chosen["trim"]
+        for _ in range(12):
+            density *= trim["lsb_width"] / drawn
+            trim = self.trim(targets, density, length, chosen["width"], trim["replica"])
+            if abs(trim["lsb_width"] / drawn - 1) < 1e-4:
+                return density, trim
+        return None, trim
+
+    @staticmethod
+    def devices(trim, density, width, units):
+        """The LSB as whole devices of a width that the tables hold, and the replica of the same device."""
+        base = max(1, math.floor(min(trim["needs"].values()) / trim["spread"] / (units * width)))
+        return {"units": units, "width": width, "replica": trim["replica"], "base": base,
+                "ibias": trim["replica"] * width * density}
 
     def switch(self, tail, density, length, targets):
         """Shortest switch length, at its narrowest width that keeps the drop small, whose disabled units
@@ -453,8 +525,8 @@ class Design:
         bound = 0.5 * self.design["vco"]["margin_levels"]
         flavours = [flavour for flavour in ("pmos", "pmos_hvt") if flavour in self.tables[self.corners[0]].flavours]
         total = (tail["base"] + self.trim_codes - 1) * tail["units"]
-        source = {"w": tail["width"], "l": length, "flavour": "pmos"}
-        widths = sorted({self.snap(kit.w_min_um * factor) for factor in (1, 2, 4, 8)}
+        source = {"w": tail["width"], "l": length, "flavour": self.source}
+        widths = sorted({self.snap(kit.w_min_um * factor) for factor in (1, 2, 3, 4, 6, 8)}
                         | {self.snap(tail["width"] * factor) for factor in (1, 2, 4)})
         worst = None
         for flavour, switch_length in ((flavour, length) for flavour in flavours for length in SWITCH_LENGTHS_UM):
@@ -496,7 +568,7 @@ class Design:
         """Start-up code, advance, gain, excursion and phase budget at one corner from the operating points."""
         table, ring = self.tables[name], self.rings[name]
         length, density = plan["length"], plan["density"]
-        source = {"w": plan["width"], "l": length, "flavour": "pmos"}
+        source = {"w": plan["width"], "l": length, "flavour": self.source}
         tail = Tail(table, source, plan["switch"], plan["units"])
         vsg = self.gate_drive(name, density, length)
         icm = self.icm_current(name)
@@ -507,10 +579,10 @@ class Design:
 
         # edge charge of one LSB: its drain node falls from VDD to the on level
         middle = rail_guess + drop
-        node = plan["units"] * (plan["width"] * table.cdd("pmos", length, vsg, 0.05)
+        node = plan["units"] * (plan["width"] * table.cdd(self.source, length, vsg, 0.05)
                                 + plan["switch"]["w"] * table.cdd(plan["switch"]["flavour"], plan["switch"]["l"], 0.0, 0.05))
         edge_charge = node * (top - middle)
-        kick = plan["units"] * plan["width"] * table.cgd("pmos", length, vsg, top - middle) * (top - middle)
+        kick = plan["units"] * plan["width"] * table.cgd(self.source, length, vsg, top - middle) * (top - middle)
 
         idle_f, idle_rail, idle_current = operating_point(ring, tail, vsg, 0, base + codes - 1, icm, drop)
         advance_cm = self.levels_per_cycle * idle_f * self.rest
@@ -538,7 +610,7 @@ class Design:
         excursion = max(abs(point(code, vsg - swing)[0] - advance), abs(point(code, vsg + swing)[0] - advance))
 
         vt_sigma = self.facts["vt_matching_mv_um"]["pmos"] / 1000.0
-        gm_id = table.gm("pmos", length, vsg, top - rail - drop) / table.id("pmos", length, vsg, top - rail - drop)
+        gm_id = table.gm(self.source, length, vsg, top - rail - drop) / table.id(self.source, length, vsg, top - rail - drop)
         lsb_sigma = gm_id * vt_sigma / math.sqrt(plan["units"] * plan["width"] * length)
         mismatch = 0.5 * 3 * lsb_sigma * math.sqrt(codes - 1) * 2 * half_step
 
@@ -548,7 +620,7 @@ class Design:
         return {
             "startup_code": code, "advance": advance, "advance_cm": advance_cm, "vsg": vsg, "vb_v": top - vsg,
             "f_3": f_3, "rail_3": rail, "kvco": kvco, "gain": gain, "lsb": lsb, "excursion": excursion,
-            "half_step": half_step, "mismatch": mismatch, "budget": budget, "terms": terms,
+            "half_step": half_step, "mismatch": mismatch, "lsb_sigma": lsb_sigma, "budget": budget, "terms": terms,
             "f_icm": idle_f, "rail_icm": idle_rail, "drop": drop, "gm_id": gm_id,
             "edge_charge": edge_charge, "t_kick": kick, "codes": codes_seen, "lowest": advances[0],
             "highest": advances[-1], "supply": supply, "g_ls_phi3": shifter, "input_tau": tau,
@@ -604,31 +676,22 @@ class Design:
             targets = self.tail_targets(centre, c_in, edge)
             chosen = None
             for length in SOURCE_LENGTHS_UM:
-                worst, needed, ceiling = self.gm_id_bound(targets, length, correction)
-                refusal = gm_id_refusal(needed, ceiling, worst, length)
-                if refusal:
-                    reasons.append(refusal)
+                source, why = self.source_device(targets, length, correction)
+                if source is None:
+                    reasons.append(why if why.startswith("gm/I_D") else f"L = {length} um: {why}")
                     continue
-                density = self.density_for(targets, length, correction)
-                if density is None:
-                    reasons.append(f"L = {length} um: no bias density in the tables gives the gain target at "
-                                   "every corner once the output conductance is counted")
-                    continue
-                trim = self.trim(targets, density, length)
-                devices, why = self.devices(trim, density, length)
-                if devices is None:
-                    reasons.append(f"L = {length} um: {why}")
-                    continue
-                chosen = (length, density, trim, devices)
+                devices = self.devices(source["trim"], source["density"], source["width"], source["units"])
+                chosen = (length, source["density"], source["trim"], devices, source)
                 break
             if chosen is None:
                 return None, reasons[-1]
-            length, density, trim, devices = chosen
+            length, density, trim, devices, source = chosen
+            worst, needed, ceiling = self.gm_id_bound(targets, length, correction)
             typical = self.tables[self.corners[0]]
             vsg = self.gate_drive(self.corners[0], density, length)
             vds = typical.corner["vdd"] - targets[self.corners[0]]["rail"]
             gates = (devices["base"] + self.trim_codes - 1) * devices["units"] * devices["width"]
-            c_t = self.t_capacitance(gates * typical.cgg("pmos", length, vsg, vds) * 1e12)
+            c_t = self.t_capacitance(gates * typical.cgg(self.source, length, vsg, vds) * 1e12)
             c_f = c_t * self.shifter / (1 - self.shifter)
             updated = self.shifter * c_t
             # the source and an equal switch drain each hang one drain capacitance on the node
@@ -648,7 +711,7 @@ class Design:
         plan = {"counter_bits": counter_bits, "window": window_levels, "centre": centre, "length": length,
                 "density": density, "base": devices["base"], "units": devices["units"], "width": devices["width"],
                 "replica": devices["replica"], "ibias": devices["ibias"], "trim": trim, "targets": targets,
-                "c_t": c_t, "c_f": c_f, "c_in": c_in, "g_ls": self.shifter}
+                "c_t": c_t, "c_f": c_f, "c_in": c_in, "g_ls": self.shifter, "source": source}
         plan["switch"] = self.switch(devices, density, length, targets)
         plan["corners"] = {name: self.evaluate(name, plan, centre, window_levels) for name in self.corners}
         plan["closes"] = False
@@ -674,6 +737,7 @@ class Design:
             plan, why = self.plan(counter_bits)
             if plan:
                 self.chosen = plan
+                self.source = plan["source"]["flavour"]
                 break
             failures.append(f"N = {counter_bits}: {why}")
         else:
@@ -691,9 +755,20 @@ class Design:
                           "smallest N whose phase budget and least gain close at every corner",
                           {"W": (plan["window"], "level"), "centre": (plan["centre"], "level"),
                            **{f"N = {index + 1}": (why.split(": ", 1)[1], "") for index, why in enumerate(self.failures)}}))
+        source = plan["source"]
+        weakest, before = source["gain_before"]
+        _, after = source["gain_after"]
+        self.add(Equation("unit source", source["width"], "um",
+                          "narrowest width in the device tables whose one device covers the LSB at the density "
+                          "that the gain allows; the density is then lowered until the LSB is that device exactly",
+                          {"LSB needed": (source["needed"], "um"), "devices per LSB": (source["units"], ""),
+                           "widths in the tables": (", ".join(f"{width:g}" for width in source["widths"]), "um"),
+                           "density for the gain": (source["density_for_gain"] * 1e9, "nA/um"),
+                           "density taken": (plan["density"] * 1e9, "nA/um"),
+                           f"estimated G_A at {weakest}": (f"{before:.4g} to {after:.4g}", "level/LSB")}))
         self.add(Equation("tail current density", plan["density"] * 1e9, "nA/um",
-                          "strongest inversion that holds the gain target at the weakest corner",
-                          {"source length": (plan["length"], "um")}))
+                          "the unit source's LSB exactly, at or below the strongest inversion that holds the gain "
+                          "target at the weakest corner", {"source length": (plan["length"], "um")}))
         self.add(Equation("trim", plan["base"], "base LSB",
                           "codes cover every corner's need times prediction error and 3 sigma mirror mismatch",
                           {"LSB width": (plan["units"] * plan["width"], "um"), "devices per LSB": (plan["units"], ""),
@@ -718,6 +793,12 @@ class Design:
         for name, result in plan["corners"].items():
             self.lsb_volts(name, plan["c_in"], record=True)
             self.add(result["budget"])
+            step = 2 * result["half_step"]
+            self.add(Equation("trim LSB mismatch", result["lsb_sigma"] * step, "level",
+                              f"one LSB's sigma against half a trim step ({result['half_step']:.4g} level)", {
+                                  "sigma": (100 * result["lsb_sigma"], "%"),
+                                  "area": (plan["units"] * plan["width"] * plan["length"], "um2"),
+                                  "3 sigma": (3 * result["lsb_sigma"] * step, "level")}, name))
             self.add(Equation("G_LS in phi3", result["g_ls_phi3"], "", "G_LS less the plate's settling on VIN "
                               "through the switch, averaged over phi3", {
                                   "G_LS": (plan["g_ls"], ""), "switch": (result["input_resistance"] / 1e3, "kOhm"),
@@ -768,7 +849,7 @@ class Design:
         plan, result = self.chosen, self.chosen["corners"][name]
         table = self.tables[name]
         ring = self.rings[name].rewired(wiring_ff)
-        source = {"w": plan["width"], "l": plan["length"], "flavour": "pmos"}
+        source = {"w": plan["width"], "l": plan["length"], "flavour": self.source}
         tail = Tail(table, source, plan["switch"], plan["units"])
         vsg, drop, icm = result["vsg"], result["drop"], self.icm_current(name)
         if kicked:
@@ -802,13 +883,13 @@ class Design:
         scales f and K_VCO alike, so this ratio is the part of K_VCO that no wiring moves."""
         plan, result = self.chosen, self.chosen["corners"][name]
         table, ring = self.tables[name], self.rings[name].rewired(0.0)
-        source = {"w": plan["width"], "l": plan["length"], "flavour": "pmos"}
+        source = {"w": plan["width"], "l": plan["length"], "flavour": self.source}
         tail = Tail(table, source, plan["switch"], plan["units"])
         vsg, drop, icm = result["vsg"], result["drop"], self.icm_current(name)
         base, top, code = plan["base"], self.trim_codes - 1, result["startup_code"]
         _, rail, supplied = operating_point(ring, tail, vsg, base + code, top - code, icm, drop)
         vds = table.corner["vdd"] - rail - drop
-        gm_id = table.gm("pmos", plan["length"], vsg, vds) / table.id("pmos", plan["length"], vsg, vds)
+        gm_id = table.gm(self.source, plan["length"], vsg, vds) / table.id(self.source, plan["length"], vsg, vds)
         share = (base + code) * tail.lsb_current(vsg, rail, drop) / supplied
         slope = math.log(ring.frequency(supplied * 1.01)[0] / ring.frequency(supplied / 1.01)[0]) / (2 * math.log(1.01))
         ratio = self.ring_check(name, 0.0)["kvco_per_f_per_v"]

@@ -74,14 +74,22 @@ and the least-gain bound from the kit's locked limits file in signoff/.
 - The VIN switch is a low-threshold nfet (4/0.35 µm, the shortest that the kit's lvtn rules allow)
   beside a regular pfet (6/0.5 µm). A regular nfet barely conducts at VCM at ss_cold, and a
   low-threshold pfet leaks hundreds of nA at the hot fast corners with X at its highest. G_A uses
-  G_LS less the plate's settling on VIN through the switch, averaged over φ3 (0.786 at ss_cold to
-  0.798 at ff_cold against 0.8 on SKY130, from `make demo`). The switch resistance comes from the 1 µm tables and reads 1.5 times
+  G_LS less the plate's settling on VIN through the switch, averaged over φ3 (0.777 at ss_cold to
+  0.796 at ff_cold against 0.8 on SKY130, from `make demo`). The switch resistance comes from the 1 µm tables and reads 1.5 times
   the 4 µm nfet's at ss_cold (benches/review/vin_switch.sp), which keeps that share low by about
   half a percent.
 - The device tables sweep every polarity at 1 µm and, over short lengths, at the kit's narrowest
   width; a device between the two is interpolated in width, because a narrow finger carries a
-  different current and capacitance per µm. The tail is drawn in 1 µm devices, where the tables
-  hold exactly.
+  different current and capacitance per µm. The pfet is also swept as whole devices of 2, 2.5
+  and 3 µm at 0.5 µm, the tail's shortest source length.
+- Each trim LSB is one drawn channel. The unit source is the narrowest of those widths whose one
+  device covers the LSB at the density that the gain allows, and the density is then lowered
+  until the LSB is that device exactly, so the trim range stays the designed one. The sizing
+  prints the width taken, the LSB it needed, both densities and the estimated G_A at the weakest
+  corner before and after. The replica, the I_CM stacks and the restorer's tail use the same
+  device, and the mirror's mismatch counts at the replica's drawn area. The I_CM stacks take the
+  fewest devices that draw from I_CM up to 10 % above it. At every corner the sizing prints one
+  LSB's current mismatch in levels against half a trim step.
 
 sizing.json holds the cell sizes, the trim, bias and level-shifter values and, per corner, the
 start-up code, the advance and budget terms, G_A, and the figures the ring check should read on
@@ -220,8 +228,8 @@ ratio to it. `.venv/bin/python benches/budget/ring.py RUN` times the ring bench 
 sign-off run (RUN is its folder, such as build/signoff/vco_quantizer_sky130/spec/ring/tt) and
 benches/budget/reference.sp, an 11-stage inverter ring on SKY130, in turn on one core. It prints
 each deck's CPU and wall time, the ratio pair by pair, the counts and the devices of the
-extracted netlist. A ring bench run costs about ten reference decks at tt, ss_cold and ff_hot
-(doc/budget.rst, Benchmark). doc/budget.rst also holds the convergence study of the ring bench's
+extracted netlist. A ring bench run on the core of 232 devices costs about seven reference decks
+at tt, ss_cold and ff_hot (doc/budget.rst, Benchmark). doc/budget.rst also holds the convergence study of the ring bench's
 time step, the cost per ring cycle and device, the stage times of .ci/run on two cores and the
 projection of a whole sign-off in counts.
 
@@ -231,7 +239,9 @@ projection of a whole sign-off in counts.
 running, the two shell scripts gave 81 s (SKY130) and 38 s (SG13G2) for the tables and 5.4 s and
 4.8 s for the sizing. The SKY130 tables then took on the two low-threshold flavours, swept at
 0.35 and 0.5 µm only, and `benches/budget/tables.sh sky130` gave 101.5 s, with one other ngspice
-job on another core.
+job on another core. With the pfet's unit sweeps at 2, 2.5 and 3 µm it gave 107.3 s, with the
+tables of both kits being built on other cores, and `benches/budget/sizing.sh` gave 6.2 s
+(SKY130) and 2.6 s (SG13G2) on a quiet machine.
 
 ## Review runs
 

@@ -19,7 +19,7 @@ significant digits, so the sheet does not depend on the processor that built the
 | quantity | value |
 |---|---|
 | C_u | 11.84 fF |
-| C_par + C_in | 0.5567 pF |
+| C_par + C_in | 0.5655 pF |
 | N, W | 3, 112 levels |
 | least gain (sizing) | 1.653 level/LSB |
 | comparator offset | 10 mV, the whole 3σ budget |
@@ -32,19 +32,19 @@ reset noise of X and the offset. snr_osr.png plots it against OSR.
 
 | corner | VDD (V) | temperature (°C) | G_A (level/LSB) | d2_0 (level) | SNR at OSR 3 (dB) |
 |---|---|---|---|---|---|
-| tt | 1.2 | 27 | 2.826 | 168.5 | 69.7 |
-| ss_cold | 1.08 | -40 | 3.267 | 168 | 70.8 |
-| ss_hot | 1.08 | 125 | 1.965 | 167.7 | 66.5 |
-| ff_cold | 1.32 | -40 | 3.755 | 168.6 | 72.1 |
-| ff_hot | 1.32 | 125 | 2.369 | 166.7 | 68.1 |
-| sf_cold | 1.08 | -40 | 3.217 | 168.9 | 70.8 |
-| fs_hot | 1.32 | 125 | 2.448 | 169.3 | 68.5 |
+| tt | 1.2 | 27 | 2.916 | 168.5 | 70.0 |
+| ss_cold | 1.08 | -40 | 3.382 | 167.8 | 71.3 |
+| ss_hot | 1.08 | 125 | 2.031 | 168.6 | 66.8 |
+| ff_cold | 1.32 | -40 | 3.873 | 167.4 | 72.4 |
+| ff_hot | 1.32 | 125 | 2.431 | 167.2 | 68.3 |
+| sf_cold | 1.08 | -40 | 3.321 | 168.1 | 71.0 |
+| fs_hot | 1.32 | 125 | 2.495 | 168 | 68.7 |
 
 ## Least gain
 
 At tt, with quantization alone, the SNR at OSR 3 meets the quantization share of the target
 (65.17 dB, which leaves 20 % of the noise power of 64.2 dB to other sources) from G_A = 1.649
-level/LSB. The sizing's least gain is 1.653 level/LSB, -0.23 % from the model. The SAR alone
+level/LSB. The sizing's least gain is 1.653 level/LSB, -0.24 % from the model. The SAR alone
 reads 0.288 LSB rms (54.3 dB). least_gain.png plots the sweep from 0.1 to 4 level/LSB.
 
 ## Test-mode sine
@@ -55,13 +55,13 @@ spectrum.png plot the run.
 
 | figure | value |
 |---|---|
-| mean d2, R_n = 1 | 197.04 level |
-| mean d2, R_n = 0 | 194.08 level |
-| G_D, their difference | 2.952 level/LSB |
-| G_A | 2.947 level/LSB |
-| d2_0 from 64 zero-residue conversions | 168.5 level |
-| SNDR, whole band | 59.6 dB |
-| SNDR, band of OSR 3 (500 kHz) | 71.3 dB |
+| mean d2, R_n = 1 | 198.02 level |
+| mean d2, R_n = 0 | 194.97 level |
+| G_D, their difference | 3.051 level/LSB |
+| G_A | 3.042 level/LSB |
+| d2_0 from 64 zero-residue conversions | 168.55 level |
+| SNDR, whole band | 59.9 dB |
+| SNDR, band of OSR 3 (500 kHz) | 71.7 dB |
 
 ## Centre study
 
@@ -76,9 +76,9 @@ constant K_VCO.
 
 | event | paper | centre once | corrected |
 |---|---|---|---|
-| C_SENSE 5 pF to 1 pF | 20.008 | 2.744 | 0.160 |
-| phi3 frequency +5 % | 3.039 | 2.719 | 0.117 |
-| trim code 20 to 21 | 1.173 | 1.019 | 0.116 |
+| C_SENSE 5 pF to 1 pF | 19.186 | 2.703 | 0.166 |
+| phi3 frequency +5 % | 2.871 | 2.633 | 0.150 |
+| trim code 24 to 25 | 1.175 | 0.806 | 0.140 |
 
 ## Equation (1)
 

@@ -19,7 +19,7 @@ significant digits, so the sheet does not depend on the processor that built the
 | quantity | value |
 |---|---|
 | C_u | 11.84 fF |
-| C_par + C_in | 0.9764 pF |
+| C_par + C_in | 0.813 pF |
 | N, W | 3, 112 levels |
 | least gain (sizing) | 1.653 level/LSB |
 | comparator offset | 10 mV, the whole 3σ budget |
@@ -32,19 +32,19 @@ reset noise of X and the offset. snr_osr.png plots it against OSR.
 
 | corner | VDD (V) | temperature (°C) | G_A (level/LSB) | d2_0 (level) | SNR at OSR 3 (dB) |
 |---|---|---|---|---|---|
-| tt | 1.8 | 27 | 2.763 | 168 | 69.7 |
-| ss_cold | 1.62 | -40 | 3.118 | 168.6 | 70.6 |
-| ss_hot | 1.62 | 125 | 1.956 | 167.9 | 66.5 |
-| ff_cold | 1.98 | -40 | 3.812 | 168.2 | 72.4 |
-| ff_hot | 1.98 | 125 | 2.356 | 169.3 | 68.2 |
-| sf_cold | 1.62 | -40 | 3.277 | 167.9 | 71.0 |
-| fs_hot | 1.98 | 125 | 2.382 | 166.7 | 68.4 |
+| tt | 1.8 | 27 | 2.799 | 167.2 | 69.7 |
+| ss_cold | 1.62 | -40 | 3.193 | 167.7 | 70.9 |
+| ss_hot | 1.62 | 125 | 1.959 | 168.3 | 66.6 |
+| ff_cold | 1.98 | -40 | 3.895 | 169.8 | 72.6 |
+| ff_hot | 1.98 | 125 | 2.32 | 167.1 | 68.1 |
+| sf_cold | 1.62 | -40 | 3.344 | 167.8 | 71.1 |
+| fs_hot | 1.98 | 125 | 2.385 | 167.1 | 68.2 |
 
 ## Least gain
 
 At tt, with quantization alone, the SNR at OSR 3 meets the quantization share of the target
-(65.17 dB, which leaves 20 % of the noise power of 64.2 dB to other sources) from G_A = 1.644
-level/LSB. The sizing's least gain is 1.653 level/LSB, -0.53 % from the model. The SAR alone
+(65.17 dB, which leaves 20 % of the noise power of 64.2 dB to other sources) from G_A = 1.654
+level/LSB. The sizing's least gain is 1.653 level/LSB, 0.077 % from the model. The SAR alone
 reads 0.288 LSB rms (54.3 dB). least_gain.png plots the sweep from 0.1 to 4 level/LSB.
 
 ## Test-mode sine
@@ -55,13 +55,13 @@ spectrum.png plot the run.
 
 | figure | value |
 |---|---|
-| mean d2, R_n = 1 | 188.55 level |
-| mean d2, R_n = 0 | 185.69 level |
-| G_D, their difference | 2.863 level/LSB |
-| G_A | 2.878 level/LSB |
-| d2_0 from 64 zero-residue conversions | 168 level |
-| SNDR, whole band | 59.3 dB |
-| SNDR, band of OSR 3 (500 kHz) | 71.8 dB |
+| mean d2, R_n = 1 | 187.86 level |
+| mean d2, R_n = 0 | 184.95 level |
+| G_D, their difference | 2.911 level/LSB |
+| G_A | 2.917 level/LSB |
+| d2_0 from 64 zero-residue conversions | 167.23 level |
+| SNDR, whole band | 59.6 dB |
+| SNDR, band of OSR 3 (500 kHz) | 71.6 dB |
 
 ## Centre study
 
@@ -76,9 +76,9 @@ constant K_VCO.
 
 | event | paper | centre once | corrected |
 |---|---|---|---|
-| C_SENSE 5 pF to 1 pF | 19.122 | 2.158 | 0.096 |
-| phi3 frequency +5 % | 3.225 | 2.902 | 0.118 |
-| trim code 24 to 25 | 2.168 | 1.285 | 0.091 |
+| C_SENSE 5 pF to 1 pF | 19.482 | 2.247 | 0.082 |
+| phi3 frequency +5 % | 2.950 | 2.808 | 0.125 |
+| trim code 22 to 23 | 1.636 | 1.351 | 0.073 |
 
 ## Equation (1)
 
