@@ -13,9 +13,8 @@ The block is not drawn yet, so we measured ngspice on the extracted ring core, w
 fast ring that sets the time step, and projected the block from it. Method, Convergence and Cost
 come from the timing runs of 2026-12-20 on the first draw of the ring core (ngspice 45, one
 thread, the sign-off .spiceinit), each named in the tables. Those run folders were scratch space
-and are not kept. Benchmark and Two cores come from the redrawn core with a switch for each tail
-unit, Counts and Extraction from the core with one switch a trim bit that `make demo` draws
-today, and each names its runs.
+and are not kept. Counts, Benchmark and Two cores come from the core with one unit source a
+trim LSB that ``make demo`` draws today, and each names its runs.
 
 The first draw had one row under both MIMs and was sized with the third review's 2.5 fF of wiring
 on each ring node. Its stage outputs carried 10 to 15 fF, so its ring ran far below the
@@ -637,31 +636,40 @@ ring bench takes about 125 to 150 s a corner on one core.
 Two cores
 ---------
 
-``CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` on a clean clone of e05d977 passed in
-2,572 s on cores 0 and 1, with nothing else running on the machine's other cores:
+``CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` on a clean clone of 45104cf, the
+commit of the core of 232 devices, passed in 2,073 s on cores 0 and 1, with nothing else running
+on the machine's other cores. The same command on the core of 315 devices (e05d977) passed in
+2,572 s:
 
 .. list-table::
    :header-rows: 1
 
    * - Stage
-     - Seconds
+     - 45104cf, seconds
+     - e05d977, seconds
    * - venvs
+     - 71
      - 96
    * - build
+     - 188
      - 127
    * - datasheets
      - 0
+     - 0
    * - signoff
+     - 567
      - 844
    * - verify
+     - 970
      - 1,245
    * - tests
+     - 276
      - 259
 
-In its sign-off run the ring bench took 164 to 249 s of wall time a corner, two runs at a time on
-the two cores, and printed the counts of the Counts table at every corner. The verify stage is
-mostly the schematic ring check of both kits at seven corners, which CI drops to tt once both
-kits' extracted predictions are signed off.
+The build now draws and extracts the ring core three times (``kawcap passes``). The sign-off
+stage runs the ring, shifter and leakage benches at seven corners, two runs at a time on the two
+cores. The verify stage is mostly the schematic ring check of both kits at seven corners, which CI
+drops to tt once both kits' extracted predictions are signed off.
 
 Projection
 ----------
@@ -700,7 +708,7 @@ the corner-run cost, one kit's 34 runs take 37 to 43 core-minutes. SG13G2 holds 
 the schematic ring (its PSP model runs through OSDI), which gives 44 to 52 core-minutes a kit.
 Both kits come to 40 to 47 minutes on two cores at 400 devices, and 43 to 50 at the 425 projected
 above. The venvs, the build, the datasheets and the tests took 9 minutes in the two-core run of
-Two cores, and the schematic ring check at tt alone would take about 3, so CI comes to about 55
+45104cf (Two cores), and the schematic ring check at tt alone would take about 3, so CI comes to about 55
 to 62 minutes on such a machine at 425 devices, and 52 to 59 at 400. We have no extracted SG13G2
 figure yet, and the projection is to be redone from the extracted block before its bench is
 tuned.
@@ -717,6 +725,9 @@ cores only at the fast end: at 425 devices and the slow end it is about 2 minute
 400 devices it fits with about 1 minute to spare. The sign-off runs are 75 to 80 % of it, and
 half of them are the specification's 20 mismatch samples a kit, which stay. The levers that
 remain, with their effect on a corner run:
+
+.. list-table::
+   :header-rows: 1
 
    * - Lever
      - Effect
