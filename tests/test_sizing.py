@@ -554,3 +554,15 @@ def test_unit_source_and_lsb_mismatch_by_hand(typical):
               and equation.corner == "tt"][0]
     assert record.result == pytest.approx(sigma * 2 * result["half_step"], rel=1e-9)
     assert [equation for equation in typical.equations if equation.name == "unit source"][0].result == plan["width"]
+
+
+@pytest.mark.parametrize("order", [("tt", "ss_hot"), ("ss_hot", "tt")])
+def test_unit_source_names_the_weakest_gain_in_either_order(order):
+    design = unit_design(2.2)
+    design.corners = list(order)
+    design.tables = {name: unit_table() for name in order}
+    design.tail_gain = lambda name, target, density, length: ((1.9 if name == "ss_hot" else 2.7) * 100e-9 / density,
+                                                              15.0)
+    chosen, _ = design.source_device({name: {} for name in order}, 0.5, {})
+    assert chosen["gain_before"] == ("ss_hot", pytest.approx(1.9))
+    assert chosen["gain_after"] == ("ss_hot", pytest.approx(1.9 * 2.5 / 2.2, rel=1e-3))
