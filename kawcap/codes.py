@@ -1,4 +1,4 @@
-import math
+from kawcap import fields
 
 # The last code is the highest the start-up search may set
 CODES = (0, 32, 63)
@@ -9,12 +9,10 @@ class CodeError(ValueError):
 
 
 def value(predicted, key):
-    if key not in predicted:
-        raise CodeError(f"no predicted {key}")
-    found = predicted[key]
-    if isinstance(found, bool) or not isinstance(found, (int, float)) or not math.isfinite(found):
-        raise CodeError(f"predicted {key} = {found!r} is not a finite number")
-    return found
+    try:
+        return fields.number(predicted, key, what="prediction")
+    except fields.FieldError as error:
+        raise CodeError(str(error)) from None
 
 
 def at_code(predicted, figure, code):

@@ -24,11 +24,11 @@ def test_just_past_either_end_fails(code):
 
 @pytest.mark.parametrize("code", [32, 40])
 def test_missing_figure_is_named(code):
-    with pytest.raises(CodeError, match="no predicted f32"):
+    with pytest.raises(CodeError, match="prediction: f32: missing field"):
         at_code({"f0": 10.0, "f63": 80.0}, "f", code)
 
 
 @pytest.mark.parametrize("value", ["50", None, True, float("nan")])
 def test_non_numeric_value_fails(value):
-    with pytest.raises(CodeError, match="predicted f32 = .* is not a finite number"):
+    with pytest.raises(CodeError, match="prediction: f32: .* is not a finite number"):
         at_code(dict(PREDICTED, f32=value), "f", 40)

@@ -474,7 +474,8 @@ class Design:
                 continue
             trim = self.trim(targets, density, length, width)
             units = max(1, math.ceil(trim["lsb_width"] / width - 1e-6))
-            options.append({"flavour": flavour, "width": width, "units": units, "density": density, "trim": trim})
+            options.append({"flavour": flavour, "width": width, "units": units, "density": density, "trim": trim,
+                            "bound": (worst, needed, ceiling)})
             if units == 1:
                 break
         if not options:
@@ -686,7 +687,7 @@ class Design:
             if chosen is None:
                 return None, reasons[-1]
             length, density, trim, devices, source = chosen
-            worst, needed, ceiling = self.gm_id_bound(targets, length, correction)
+            worst, needed, ceiling = source["bound"]
             typical = self.tables[self.corners[0]]
             vsg = self.gate_drive(self.corners[0], density, length)
             vds = typical.corner["vdd"] - targets[self.corners[0]]["rail"]
