@@ -533,6 +533,34 @@ widen the tail (Extraction). The ring stages and the enable gates are the circui
 that the base tail's enable gate, whose two inputs are both EN, could be an inverter, two devices
 fewer.
 
+The phase sampler and the cycle counter are drawn as cells of their own, and their extracted
+netlists hold 15 and 108 devices (N = 3), so the block comes to 445 with the ring core.
+
+.. list-table:: Extracted sampler and counter devices by group, SKY130, N = 3
+   :header-rows: 1
+
+   * - Group
+     - Devices
+     - What sets the count
+   * - StrongARM latches
+     - 63
+     - seven latches of nine devices: tail, pfet pair, cross-coupled pairs and two clearing switches
+   * - SR latches
+     - 42
+     - seven latches of six devices: two writing nfets and a pair of inverters
+   * - Counter A
+     - 54
+     - three toggle flip-flops of 18 devices: two static latches with clocked feedback
+   * - Register B
+     - 24
+     - three static latches of 8 devices, written through a transmission gate
+   * - Count latches
+     - 24
+     - six clocked inverters, which hold only while CLK is high
+   * - Clock inverters
+     - 6
+     - CKA twice for the first stage, and CLK inverted for the samplers and the count latches
+
 Extraction
 ----------
 
@@ -685,9 +713,9 @@ counts they give:
      - Projection
      - Budget
    * - Devices in the extracted block
-     - about 425: 232 in the ring core, 77 in seven StrongARM latches, 56 in seven SR latches
-       and about 60 in the counter, register and flip-flops. It was about 536 on the core of
-       343 devices
+     - 445: 232 in the ring core, 105 in the seven samplers and 108 in the cycle counter, each
+       as extracted (Counts). The estimate before the samplers and counter were drawn was about
+       425
      - 400
    * - Accepted time points, corner run
      - about 9,500: 92 ring cycles with PHI3 high at 100 points, and a few hundred at I_CM.
@@ -706,10 +734,10 @@ run then costs 77 to 90 s of one core and a sample run 56 to 66 s. With the seve
 the corner-run cost, one kit's 34 runs take 37 to 43 core-minutes. SG13G2 holds its frequency at
 50 steps a cycle, half the points, but the plan measured 2.4 times the SKY130 cost per device on
 the schematic ring (its PSP model runs through OSDI), which gives 44 to 52 core-minutes a kit.
-Both kits come to 40 to 47 minutes on two cores at 400 devices, and 43 to 50 at the 425 projected
-above. The venvs, the build, the datasheets and the tests took 9 minutes in the two-core run of
-45104cf (Two cores), and the schematic ring check at tt alone would take about 3, so CI comes to about 55
-to 62 minutes on such a machine at 425 devices, and 52 to 59 at 400. We have no extracted SG13G2
+Both kits come to 40 to 47 minutes on two cores at 400 devices, and 44 to 52 at the 445 drawn
+now. The venvs, the build, the datasheets and the tests took 9 minutes in the two-core run of
+45104cf (Two cores), and the schematic ring check at tt alone would take about 3, so CI comes to
+about 56 to 64 minutes on such a machine at 445 devices, and 52 to 59 at 400. We have no extracted SG13G2
 figure yet, and the projection is to be redone from the extracted block before its bench is
 tuned.
 
@@ -717,12 +745,13 @@ Verdict
 -------
 
 The time points close: about 9,500 and 7,000 against 12,000 and 8,000. The ring core closes its
-own count at 232 devices against the 260 of this change, but the block projects to about 425
-against 400, so the samplers, counters and flip-flops must come in about 25 devices under the
-estimate above (dynamic flip-flops, or a sampler whose SR latch is shared with its output
-register). On a machine where the reference takes 17 to 20 s, CI then fits 60 minutes on two
-cores only at the fast end: at 425 devices and the slow end it is about 2 minutes over, at
-400 devices it fits with about 1 minute to spare. The sign-off runs are 75 to 80 % of it, and
+own count at 232 devices, but with the samplers and the counter drawn the block holds 445 against
+400. Dynamic flip-flops do not hold at 125 C at the I_CM rate, and ratioed latches were not
+written at ss_cold (doc/design_review.rst, Phase samplers and cycle counter), so the 45 devices
+must come from the SR latches (42, if Q is read while CLK is high as CA and CB are) or from the
+plan. On a machine where the reference takes 17 to 20 s, CI then fits 60 minutes on two cores
+only at the fast end: at 445 devices and the slow end it is about 4 minutes over, at 400 devices
+it fits with about 1 minute to spare. The sign-off runs are 75 to 80 % of it, and
 half of them are the specification's 20 mismatch samples a kit, which stay. The levers that
 remain, with their effect on a corner run:
 

@@ -779,3 +779,182 @@ signoff/vco_quantizer_sky130.toml`` on the commit that made the change, with ``k
        of the last pass, and the centring code inside the trim range at every corner (53.9 at
        sf_cold at most).
      - The sign-off run's project rows and build/sky130/verify_extracted.md.
+
+Phase samplers and cycle counter
+--------------------------------
+
+Drawing the SKY130 phase sampler and the cycle counter (counter A, register B, the count latches
+and the CLKB inverter) turned up these cases. Unless named otherwise, the extracted figures come
+from ``signoff sim signoff/vco_quantizer_sky130.toml`` with the sampler, sampler_offset and
+counter benches on each draw in turn, and the final ones from ``signoff run`` on the ``make demo``
+build of the change. The trial circuits of the first row ran as short transients of schematic
+cells at ff_hot and fs_hot, and the ratioed latch of the second on the counter bench with a deck
+that printed its inner nodes; those run folders were scratch space and are not kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - A dynamic (TSPC) divider holds its nodes for one clock half period, and at 125 C the
+       evaluated node of the first stage fell from 1.98 to 0.97 V within 0.4 us at ff_hot, while
+       the counter's last bit is clocked with half periods of microseconds at the I_CM rate.
+     - serious
+     - Every latch of counter A and register B is static, with a clocked inverter as its
+       feedback. The count latches stay dynamic, because they hold only while CLK is high, with
+       their clocked pair at 0.5 um: with 0.15 um devices a held low rose 0.6 to 0.9 V in 200 ns
+       at ff_hot and fs_hot.
+     - The counter bench's slow segment at every corner (CKA at 0.4 times the predicted I_CM
+       rate, CLK at the sample rate): no miss. The counter_slow row.
+   * - A latch written through a transmission gate against a feedback inverter of long channel
+       was not written at ss_cold: the slave's input stopped at 0.5 V, because the gate's pfet
+       is weakest there, and even a 4 um long nfet carried 0.52 of a minimum pfet's current.
+     - serious
+     - The feedback is a clocked inverter that the latch turns off while it is written, so no
+       ratio decides the write: 26 devices a bit where the ratioed latches took 20.
+     - The counter bench's slow segment at ss_cold and sf_cold: no miss.
+   * - At 1.15 times the top code's predicted frequency, A settles 2.2 to 3.8 levels after CKA
+       rises (ff_cold to ss_cold), so the decode, which reads A from phase index 3, read it
+       mid-ripple at indices 3 to 6: 1 to 7 misses in 30 samples (counter_fast). The restorer's
+       own delay adds to this in the block.
+     - serious
+     - Not fixed. Four arrangements of the counter were tried, each on every corner. Forward
+       inverters twice the minimum with the latches at the end of the row missed 3 (ff_hot) to
+       12 (ss_cold) samples; the same with each bit's latches beside it, 9 to 13; forward
+       inverters and the slave's transmission gate three times the minimum, 1 to 7, which is
+       drawn; CKA through a small input inverter that also clocks B, 5 to 12, with A settling
+       3.3 to 6.7 levels after CKA. At ss_cold the first bit alone is four gates after CKA, 2.4
+       levels at 200 MHz, so no ripple or synchronous counter of these devices settles within
+       three levels at the top code. At the start-up code, near 120 MHz, the same delay is about
+       one level. Moving the decode's boundary to index 6 went to a review, which found that
+       the restorer's delay must be measured first and that the decode is read only at the
+       codes the search sets (Review of the count decode, below).
+     - The counter_fast row, on signoff/pending with its figure; the counter bench prints
+       settle_levels at every corner.
+   * - The first drawn sampler read an offset of -69 mV at tt against 0 on the schematic. CLKB
+       coupled 0.89 fF into RESET and 0.42 fF into SET, and the falling CLKB pushes RESET down
+       as the latch starts. On the schematic, 0.1 fF from SET to CLKB moves the offset by
+       44 mV and 0.2 fF more on SET alone by 25 mV, so every asymmetry of a tenth of a
+       femtofarad on the decision nodes counts. The channel router had packed CLKB's track
+       next to RESET's.
+     - serious
+     - The sampler is drawn with one device a slot, its RESET half a mirror of its SET half,
+       and its channel tracks in a given order from the bottom: CLKB, XN and XP on one track,
+       TAIL, Q, SET, RESET and QB. Every net whose edge moves as the latch starts then lies on
+       the same side of SET and RESET, and their wires cross both alike. CLKB couples 0.295
+       and 0.296 fF into SET and RESET, and the offset at tt is -22 mV (0.045 level of the
+       lowest I_CM rail). The remaining asymmetry is that of the template's own slots, whose
+       gate contacts and tail are not mirrored. The row bounds the offset by a quarter level:
+       the seven samplers share one layout, so a common offset moves each stage's rising and
+       falling decisions apart by one share of a level, and the codes stay in order until a
+       decision moves half a level towards its neighbour's.
+     - tests/test_layout.py (a given track order drawn as given, and one that puts a pfet wire
+       under its nfet wire, overlaps two nets on a track or names a net without a track,
+       refused). The sampler_offset row.
+   * - Over 10 mismatch samples at tt the first sampler's offset spread 31.8 mV, twice the
+       16.3 mV that the sizing gave for its input pair: the cross-coupled pfets, at the minimum
+       size, carry the pair's current into the decision nodes and add their mismatch about one
+       for one.
+     - serious
+     - The cross-coupled pfets take the input pair's area and the nfets twice the minimum
+       width, and the sizing prints the offset of both pairs: 69 mV at 3 sigma against the
+       quarter level of 122 mV. The 10 samples now spread 23.5 mV, within -0.099 and +0.034
+       level.
+     - The sampler_offset row over 10 mismatch samples at tt; the sizing's "sampler cross pfet
+       width" equation. The schematic sampler reads 0 mV, as its symmetry gives (``signoff sim
+       signoff/vco_quantizer_sky130.toml sampler_offset --schematic``).
+   * - The sampler bench set each differential at the start of the CLKB edge, 25 ps before its
+       middle, which at the I_CM slope is 0.25 mV against the 10 uV of the smallest sample.
+     - minor
+     - The differential is set at the middle of the edge.
+     - tests/test_sampler_bench.py (the differential at every clock edge, worked out from the
+       PWL points).
+   * - With a 50 ps CLKB edge ngspice aborted the I_CM transient at ss_cold ("timestep too
+       small") and went on to the end of the deck, so the bench read a short waveform and failed
+       only on a missing sample.
+     - minor
+     - Any bench run whose log holds an aborted transient fails with that line. CLKB takes a
+       0.1 ns edge, as the count latches' inverter drives it.
+     - tests/test_bench.py (a log that aborts and still reaches its end marker).
+   * - The restorer's last inverter (0.42 um) drives CKA, and into the counter's 3.8 um of clock
+       buffer gate and about 19 fF of CKA wiring its edge took 0.7 ns at ss_cold. A CLK edge
+       coupled into it and dipped it back across half VDD in the bench.
+     - serious
+     - The counter did not count the dip, and the bench counts CKA edges with hysteresis, so a
+       dip is not a second edge. In the block the restorer's output stage must be sized for the
+       counter's input; the ring core is not changed here.
+     - Not built yet: the quantizer bench's top-code segment and counter reading on the block.
+   * - The two new cells hold 15 devices a sampler and 108 in the counter at N = 3, so the
+       block comes to 232 + 105 + 108 = 445 extracted devices against the budget of 400.
+     - serious
+     - Open. The largest levers are the seven SR latches (42 devices), which the plan keeps so
+       that Q holds through CLK low although CA and CB are read while CLK is high, and the
+       clocked feedback of the nine static latches (36 devices over ratioed keepers, which
+       failed at ss_cold). doc/budget.rst gives the projection.
+     - Not built yet: the block's extracted count (the quantizer block).
+
+Review of the count decode
+--------------------------
+
+Because counter A settles later than the plan's decode allows at the top code, a reviewer who
+saw only the plan and the two issues was asked whether the decode's boundary could move from
+phase index 3 to 6 (B plus one from 0 to 5, A from 6, B from 11 to 13). The review worked the
+timing by hand from the drawn cells and the counter bench and ran no simulation, and it found
+that the proposal should not be built as it stands. Its findings:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - The counter bench takes the phase from CKA and drives CKB from a source, so it sees
+       neither the restorer's delay nor the samplers'. At ss_cold the review estimates the
+       restorer's rising delay near 1.1 ns (3 levels at 200 MHz), which with A's 3.8 levels
+       puts index 6 mid-ripple too; index 6 is already the latest point at which A can take
+       over, because B plus one holds only until B copies A after CKA falls.
+     - serious
+     - Open, for the quantizer block: a bench driven by the extracted restorer and a sampler
+       on a stage-0 pair, which reads the phase from the sampler and prints A's settling and
+       B's copy in ring levels. The restorer's output stage is to be sized for the counter's
+       clock input.
+     - Not built yet: the quantizer block and its bench.
+   * - The fast segment runs at 1.15 times code 63 (200 to 303 MHz), but the decode is read
+       only at codes the search sets, near 160 MHz at most by the review's estimate; a cap on
+       the search's codes does not serve, since ss_cold needs code 63.
+     - serious
+     - Open, for the start-up search: the search does not step above the first code whose
+       measured f_3 exceeds its target, the sizing prints that highest decoded frequency, and
+       the counter bench's fast segment runs there; the restorer_top_code row still counts the
+       restorer at code 63.
+     - Not built yet: the start-up search. Until then the counter_fast row stands at 1.15
+       times code 63, on signoff/pending.
+   * - Reading A up to index 13 fails in mode 2, where A moves 0.01 level after CKA and the
+       restorer's and samplers' offsets are worth about a tenth of a level, so A can count
+       while the samplers still read 13.
+     - serious
+     - B keeps 11 to 13 in any decode.
+     - Not built yet: kawcap.decode's tests at indices 12 and 13.
+   * - B's pfet stays on until CKA is near VDD, and a CLK edge was seen to pull CKA back
+       across half VDD, which would reopen B; a later boundary makes B guard 0 to 5 instead of
+       0 to 2.
+     - minor
+     - Open: the block bench places CLK edges on CKA's edge at ff_hot and prints the time from
+       B's closing to A's first change, held positive by a row.
+     - Not built yet: the quantizer block and its bench.
+   * - A boundary fitted to a run passes by construction, and a miss count over 30 samples can
+       skip the earliest instant of an index.
+     - minor
+     - The boundaries become fixed sizing fields read by the bench, kawcap.decode and its
+       tests, and the benches print the smallest distance in ring levels from any capture to
+       the nearest edge of the word read, held by a row at 0.5 level or more.
+     - Not built yet: kawcap.decode and the quantizer bench.
+   * - The agreement check of A and B is safe only where neither moves, from 11 to 13, and the
+       decode's tests need a torn A word and advances whose ends lie on the new boundaries.
+     - minor
+     - For kawcap.decode: a torn A at index 5, a two-cycle disagreement refused at index 12,
+       and advances of W - 1, W, 2W - 1 and 2W with ends at 5 and 6, 10 and 11, 13 and 0.
+     - Not built yet: kawcap.decode.
+   * - A synchronous counter saves only the ripple after the first bit (2.4 levels at
+       ss_cold) and leaves the restorer's delay; a Gray or Johnson count reads old or new, and
+       old is still wrong past the boundary.
+     - note
+     - The counter stays a ripple counter.
+     - None.

@@ -1,10 +1,11 @@
 import math
+import os
 from pathlib import Path
 
 import pytest
 
 from kawcap import bench
-from kawcap.bench import leakage, ring, shifter
+from kawcap.bench import BenchError, leakage, ring, run_ngspice, shifter
 
 CASES = Path(__file__).parent / "cases" / "bench"
 SIZING = Path(__file__).parent / "cases" / "verify" / "sky130_sizing.json"
@@ -235,3 +236,18 @@ def test_a_count_prints_every_digit(capsys):
     bench.figure("time_points", 1234567)
     bench.figure("f_code0_mhz", 45.41151234)
     assert capsys.readouterr().out == "time_points = 1234567\nf_code0_mhz = 45.4115\n"
+
+
+# ABORTED RUNS
+
+@pytest.mark.parametrize("line", ["doAnalyses: TRAN:  Timestep too small; time = 8.19438e-06, timestep = 6.25e-22",
+                                  "tran simulation(s) aborted"])
+def test_an_aborted_transient_fails_although_the_deck_ran_to_its_end(tmp_path, monkeypatch, line):
+    # ngspice goes on after an aborted transient, so the end marker alone does not show a good run
+    fake = tmp_path / "bin" / "ngspice"
+    fake.parent.mkdir()
+    fake.write_text(f"#!/bin/sh\necho '{line}'\necho deck_done\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{fake.parent}:{os.environ['PATH']}")
+    with pytest.raises(BenchError, match="ngspice: .*(too small|aborted)"):
+        run_ngspice(tmp_path / "run", "* deck\n.end\n", "deck", "deck_done")

@@ -76,7 +76,8 @@ def test_build_writes_sizes_netlists_and_layouts(built):
     sizing = json.loads((built / "cells.json").read_text())
     assert sizing["kit"] == "sky130"
     assert sizing["cells"]["tail_unit"]["switch"] == {"w": 0.42, "l": 0.5, "flavour": "pmos_hvt"}
-    drawn = ["bias", "level_shifter", "restorer", "ring_core", "ring_stage", "tail_unit"]
+    drawn = ["bias", "cycle_counter", "level_shifter", "phase_sampler", "restorer", "ring_core", "ring_stage",
+             "tail_unit"]
     for cell in drawn + ["ring_check"]:
         assert (built / "netlist" / f"{cell}.spice").is_file()
     assert sorted(path.name for path in (built / "gds").iterdir()) == [f"{cell}.gds" for cell in drawn]

@@ -25,16 +25,18 @@ def test_registry_ports():
     assert cells.ports("ring_check", sizing) == (
         ["VDD", "VSS", "T", "PHI3"] + [f"TRIM{bit}" for bit in range(6)] + ["RAIL"]
         + [f"OUT{stage}{side}" for stage in range(7) for side in "PN"])
-    assert cells.laid_out() == ["ring_stage", "tail_unit", "bias", "level_shifter", "restorer", "ring_core"]
+    assert cells.laid_out() == ["ring_stage", "tail_unit", "bias", "level_shifter", "restorer", "ring_core",
+                                "phase_sampler", "cycle_counter"]
     assert cells.laid_out("sg13g2") == ["ring_stage", "tail_unit"]
     assert cells.ports("ring_core", sizing)[:6] == ["VDD", "VSS", "IBIAS", "VCM", "VIN", "PHI3"]
     assert cells.ports("ring_core", sizing)[-4:] == ["OUT6P", "OUT6N", "RAIL", "T"]
 
 
 def test_device_bodies_are_ports():
+    sizing = cells.load(CASES / "sky130.json")
     for name in cells.sized("sky130"):
         cell = cells.CELLS[name]
-        ports = {port for port, _ in cell.PORTS}
+        ports = set(cells.ports(name, sizing))
         for device in cell.DEVICES:
             assert device.body in ports
             assert device.kind in ("n", "p")
@@ -47,8 +49,42 @@ def test_cell_modules_import_in_both_environments(python, absent):
               f"assert {absent!r} not in sys.modules\nprint(' '.join(sorted(cells.CELLS)))")
     run = subprocess.run([str(python), "-c", script], capture_output=True, text=True, cwd=ROOT)
     assert run.returncode == 0, run.stderr
-    assert run.stdout.split() == ["bias", "level_shifter", "restorer", "ring_check", "ring_core", "ring_stage",
-                                  "tail_unit"]
+    assert run.stdout.split() == ["bias", "cycle_counter", "level_shifter", "phase_sampler", "restorer", "ring_check",
+                                  "ring_core", "ring_stage", "tail_unit"]
+
+
+# SAMPLER AND COUNTER
+
+def test_sampler_and_counter_ports_and_device_counts():
+    from kawcap.cells import cycle_counter, phase_sampler
+
+    sizing = cells.load(CASES / "sky130.json")
+    assert cells.ports("phase_sampler", sizing) == ["VDD", "VSS", "CLKB", "INP", "INN", "Q"]
+    assert len(phase_sampler.DEVICES) == 15
+    assert cells.ports("cycle_counter", sizing) == (
+        ["VDD", "VSS", "CKA", "CKB", "CLK", "CLKB"] + [f"{word}{bit}" for word in ("CA", "CB", "A", "B")
+                                                      for bit in range(3)])
+    # three clock inverters (CKAN, CKAP, CLKB), 26 devices a bit and 8 a bit for its two count latches
+    assert len(cycle_counter.devices(3)) == 3 * 2 + 26 * 3 + 8 * 3 == 108
+
+
+@pytest.mark.parametrize("bits", [1, 3, 4])
+def test_counter_slots_hold_every_device_once(bits):
+    from kawcap.cells import cycle_counter
+
+    names = [device.name for device in cycle_counter.devices(bits)]
+    placed = [name for pair in cycle_counter.pairs(bits) for name in pair]
+    assert len(names) == len(set(names))
+    assert sorted(placed) == sorted(names)
+
+
+def test_counter_slots_pair_one_gate_net():
+    from kawcap.cells import cycle_counter
+
+    found = {device.name: device for device in cycle_counter.devices(3)}
+    for n, p in cycle_counter.pairs(3):
+        assert (found[n].kind, found[p].kind) == ("n", "p")
+        assert found[n].gate == found[p].gate or {found[n].gate, found[p].gate} == {"CLK", "CLKB"}
 
 
 # SIZES

@@ -275,6 +275,39 @@ def test_crossed_wires_are_refused():
         Template(rules, "probe", slots, ["A", "B"]).draw()
 
 
+def crossing(rules):
+    """A over B at one column, and C apart on the right."""
+    size = rules.nm(0.42), rules.nm(0.15)
+    return [Slot(Mos("mn1", "n", *size, "VSS", "X", "B"), Mos("mp1", "p", *size, "VDD", "X", "A")),
+            Slot(Mos("mn2", "n", *size, "VSS", "B", "C"), Mos("mp2", "p", *size, "VDD", "A", "VDD")),
+            Slot(Mos("mn3", "n", *size, "VSS", "C", "VSS"))]
+
+
+def test_an_ordered_track_list_takes_the_lowest_tracks_as_given():
+    rules = Rules(LAYOUT)
+    template = Template(rules, "probe", crossing(rules), ["A", "B", "C"], order=[["C"], ["B"]])
+    template.draw()
+    assert template.channel.rows == [["C"], ["B"], ["A"]]
+
+
+def test_an_order_that_puts_a_pfet_wire_under_its_nfet_wire_is_refused():
+    rules = Rules(LAYOUT)
+    with pytest.raises(LayoutError, match="puts A under B"):
+        Template(rules, "probe", crossing(rules), ["A", "B", "C"], order=[["A"], ["B"]]).draw()
+
+
+def test_an_ordered_track_of_overlapping_nets_is_refused():
+    rules = Rules(LAYOUT)
+    with pytest.raises(LayoutError, match="nets B, C of one ordered track overlap"):
+        Template(rules, "probe", crossing(rules), ["A", "B", "C"], order=[["B", "C"]]).draw()
+
+
+def test_an_order_naming_a_net_without_a_track_is_refused():
+    rules = Rules(LAYOUT)
+    with pytest.raises(LayoutError, match="names X, which has no track"):
+        Template(rules, "probe", crossing(rules), ["A", "B", "C"], order=[["X"]]).draw()
+
+
 # MIM CAPACITORS
 
 def mim_cell(rules, capacitors, ports=("VDD", "VSS", "IN", "A", "B")):

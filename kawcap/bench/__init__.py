@@ -106,7 +106,8 @@ def run_ngspice(folder, deck, name, done):
         raise BenchError(f"ngspice exit code {result.returncode}, see {folder / name}.log")
     if done not in result.stdout:
         raise BenchError(f"ngspice stopped before the end of the deck, see {folder / name}.log")
-    errors = [line.strip() for line in result.stdout.splitlines() if re.match(r"\s*error\b", line, re.I)]
+    errors = [line.strip() for line in result.stdout.splitlines()
+              if re.match(r"\s*error\b", line, re.I) or re.search(r"timestep too small|simulation\(s\) aborted", line, re.I)]
     if errors:
         raise BenchError(f"ngspice: {errors[0]}")
     return result.stdout

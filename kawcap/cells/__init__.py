@@ -4,14 +4,16 @@ from decimal import ROUND_HALF_UP, Decimal
 from pathlib import Path
 
 from kawcap import kits
-from kawcap.cells import bias, level_shifter, restorer, ring_check, ring_core, ring_stage, tail_unit
+from kawcap.cells import (bias, cycle_counter, level_shifter, phase_sampler, restorer, ring_check,
+                          ring_core, ring_stage, tail_unit)
 
 
 class SizeError(ValueError):
     pass
 
 
-CELLS = {cell.NAME: cell for cell in (ring_stage, tail_unit, ring_check, bias, level_shifter, restorer, ring_core)}
+CELLS = {cell.NAME: cell for cell in (ring_stage, tail_unit, ring_check, bias, level_shifter, restorer, ring_core,
+                                      phase_sampler, cycle_counter)}
 TRIM_BITS_MAX = 10
 CAPACITOR_SIDE_UM = (2.0, 400.0)
 

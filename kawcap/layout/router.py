@@ -33,7 +33,7 @@ class Channel:
     has more than one pin, runs through the cell or takes a landing from above. Nets far enough apart
     share a track, and a through net has a track of its own."""
 
-    def __init__(self, rules, name, lower, upper, through=(), landings=(), edges=None, width=None):
+    def __init__(self, rules, name, lower, upper, through=(), landings=(), edges=None, width=None, order=()):
         self.rules = rules
         self.name = name
         self.lower = {pin.x: pin for pin in lower}
@@ -60,7 +60,7 @@ class Channel:
         below = {(self.lower[x].net, self.upper[x].net) for x in self.lower if x in self.upper
                  and self.lower[x].net != self.upper[x].net
                  and self.lower[x].net in nets and self.upper[x].net in nets}
-        self.rows = self.assign(nets, below)
+        self.rows = self.assign(nets, below, order)
 
     def span(self, net, width=None):
         if net in self.through and width is not None:
@@ -74,14 +74,26 @@ class Channel:
             return low, self.width
         return low, high
 
-    def assign(self, nets, below):
+    def assign(self, nets, below, order=()):
         """Tracks from the bottom up, each filled from the left with nets whose spans leave a metal space
         between them. A net waits until every net whose nfet wire must end under its pfet wire has a
-        lower track."""
+        lower track. Rows in order, each a list of nets, take the lowest tracks as given."""
         under = {net: {low for low, high in below if high == net} for net in nets}
         space = self.rules.space(self.rules.horizontal)
-        waiting = sorted(nets, key=lambda net: (self.span(net), net))
         rows, done = [], set()
+        for row in order:
+            for net in row:
+                if net not in nets:
+                    raise LayoutError(f"{self.name}: the track order names {net}, which has no track")
+                if not under[net] <= done:
+                    raise LayoutError(f"{self.name}: the track order puts {net} under "
+                                      f"{' and '.join(sorted(under[net] - done))}, whose nfet wire ends under its pfet wire")
+            spans = sorted(self.span(net) for net in row)
+            if any(low - high < space for (_, high), (low, _) in zip(spans, spans[1:])):
+                raise LayoutError(f"{self.name}: the nets {', '.join(row)} of one ordered track overlap")
+            rows.append(list(row))
+            done.update(row)
+        waiting = sorted((net for net in nets if net not in done), key=lambda net: (self.span(net), net))
         while waiting:
             ready = [net for net in waiting if under[net] <= done]
             if not ready:

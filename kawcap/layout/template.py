@@ -22,7 +22,8 @@ class Template:
     Capacitors are MIMs over the cell, each (name, top net, bottom net, width um, length um), with both
     plates wired down to channel tracks."""
 
-    def __init__(self, rules, name, slots, ports, outer=None, through=(), rails=None, capacitors=(), edges=None):
+    def __init__(self, rules, name, slots, ports, outer=None, through=(), rails=None, capacitors=(), edges=None,
+                 order=()):
         self.rules = rules
         self.kit = rules.kit
         self.name = name
@@ -33,6 +34,7 @@ class Template:
         self.edges = dict(edges or {})  # net: the edge, "left" or "right", that its track runs on to
         self.rail = rails or {"n": "VSS", "p": "VDD"}
         self.capacitors = list(capacitors)
+        self.order = [list(row) for row in order]  # the lowest channel tracks, bottom up, each a list of nets
 
     def inner(self, kind, net):
         return net != self.rail[kind] and net not in self.outer[kind]
@@ -298,7 +300,8 @@ class Template:
         lefts = self.spread(bottom.pins + top.pins) if self.mims else []
         landings = [landing for mim, left in zip(self.mims, lefts) for landing in self.plates.landings(mim, left)
                     if landing[0] != self.rail["p"]]
-        channel = Channel(rules, self.name, bottom.pins, top.pins, self.through, landings, self.edges, self.width)
+        channel = Channel(rules, self.name, bottom.pins, top.pins, self.through, landings, self.edges, self.width,
+                          self.order)
         self.channel = channel
         centres = channel.tracks(bottom.sheet.top(vertical, 0))
         along = rules.via_pad(vertical)[1]

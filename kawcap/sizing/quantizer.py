@@ -4,7 +4,7 @@ import numpy as np
 
 from kawcap import cells as registry
 from kawcap.cells import snap
-from kawcap.sizing import core
+from kawcap.sizing import core, samplers
 from kawcap.sizing import equations as eq
 from kawcap.sizing.equations import Equation, SizingError
 from kawcap.sizing.ring import Ring, Tail, drain_current, operating_point
@@ -825,6 +825,8 @@ class Design:
                                   "so the advance of a conversion does not move", {
                                       "RAIL": (self.wiring["rail_ff"], "fF"), "rail rise": (rise, "V")}, name))
         self.core = core.cells(self) if "ring_core" in registry.built(self.kit.name) else {}
+        if "phase_sampler" in registry.built(self.kit.name):
+            self.core.update(samplers.cells(self))
 
     def cells(self):
         kit, plan = self.kit, self.chosen

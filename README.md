@@ -106,6 +106,8 @@ the schematic (no wiring) and, under `with_wiring`, on the extracted block.
 | restorer | SKY130 | a pfet-pair comparator of stage 0's outputs with a bias tail of about 2 µA from VB, about 2 µA more from boost units while EN is high, and two inverters to full-swing clocks, the first with an nfet three times the minimum | netlist, layout, DRC, LVS, extraction |
 | ring_core | SKY130 | seven ring stages, the base and six trim tails, bias, level shifter and restorer | netlist, layout, DRC, LVS, extraction, ring, shifter and leakage benches |
 | ring_check | SKY130, SG13G2 | seven ring stages in a loop on a base tail and six binary trim tails, for the ring check bench only | netlist |
+| phase_sampler | SKY130 | a StrongARM latch with a pfet input pair, its cross-coupled pfets as large as the pair, and a ratioed SR latch behind it, 15 devices | netlist, layout, DRC, LVS, extraction, sampler and sampler_offset benches |
+| cycle_counter | SKY130 | counter A (N static toggle flip-flops in a ripple chain), register B (N static latches), the count latches for CA and CB, and the CLKB inverter, 108 devices at N = 3 | netlist, layout, DRC, LVS, extraction, counter bench |
 
 The ring stage's ports are VDD, VSS, RAIL (the tail rail), INP, INN, OUTP and OUTN. The tail
 unit's ports are VDD, VSS, T, PHI3, TRIM and RAIL. The ring core's are:
@@ -121,6 +123,28 @@ unit's ports are VDD, VSS, T, PHI3, TRIM and RAIL. The ring core's are:
 | CKA, CKB | output | the restorer's clocks; CKA rises as OUT0P rises past OUT0N |
 | OUT0P to OUT6N | output | the stage outputs, labelled for benches and fault runs |
 | RAIL, T | inout | the tail rail and the tail gates, labelled for benches |
+
+The phase sampler's ports are VDD, VSS, CLKB, INP, INN and Q. It resets while CLKB is high and
+decides as CLKB falls; Q goes high when INP is above INN and holds until the next decision. The
+cycle counter's are:
+
+| port | direction | meaning |
+|---|---|---|
+| VDD, VSS | supply | |
+| CKA, CKB | input | the restorer's clocks; A counts as CKA rises, B holds from CKA rising and follows A while CKA is low |
+| CLK | input | sample clock |
+| CLKB | output | CLK inverted, for the phase samplers |
+| CA0 to CA2, CB0 to CB2 | output | A and B as counts that rise by one a cycle; they follow A and B while CLK is low and hold from CLK rising until it falls |
+| A0 to A2, B0 to B2 | output | A's complement and B, for benches |
+
+The sampler is drawn one device a slot, its RESET half a mirror of its SET half, with its channel
+tracks in a fixed order (CLKB, XN and XP, TAIL, Q, SET, RESET, QB from the bottom), because a
+tenth of a femtofarad more on one decision node moves its offset by tens of millivolts. The words
+are read while CLK is high: Q, CA and CB hold from their decision until CLK falls.
+The count is CA where the phase index lies from 3 to 10, CB from 11 to 13, and CB plus one from
+0 to 2. On the extracted counter A settles 2.2 to 3.8 levels after CKA at 1.15 times the top
+code's frequency, so that decode misses at indices 3 to 6 there (doc/design_review.rst, Phase
+samplers and cycle counter).
 
 EN, made from PHI3 in the level shifter, enables the tail units about 0.4 ns after PHI3 rises.
 The shifter releases T about 3.5 ns later at tt (5.5 ns at ss_cold, on the extracted core), when T
@@ -169,6 +193,20 @@ corner, the code at which the extracted core reaches the centre (interpolated in
 frequencies at codes 0, 32 and 63, with the measured I_CM advance and the predicted edge charge)
 beside the start-up code the sizing predicts. It writes build/sky130/verify_extracted.md and fails
 when a run fails or the restorer misses a cycle at I_CM or at the top code.
+
+## Sampler and counter benches
+
+These run through signoff on the extracted cells at every corner, one ngspice thread each:
+
+| bench | command | figures |
+|---|---|---|
+| sampler | `python -m kawcap.bench sampler` | one sampler whose INP and INN cross as a stage's outputs do, at the corner's I_CM rail and at the φ3 rail of the start-up code, with an edge of a seventh of the predicted ring period; the CLK edge meets differentials from the whole swing down to 10 µV of both signs, and Q is read half a sample period later: the share resolved within 10 % of a rail, the decisions against the sign of a differential worth a quarter level or more, and the delay from CLK to Q at the whole swing and at worst |
+| sampler_offset | `python -m kawcap.bench sampler --offset` | the offset in mV and in levels of the lowest I_CM rail, from a differential stepped by 2 mV from -200 to +200 mV and back at half the I_CM rail; its row runs 10 mismatch samples at tt |
+| counter | `python -m kawcap.bench counter` | CKA at 1.15 times the top code's predicted frequency, with CLK walking half a level a sample over every phase index, and at 0.4 times the predicted I_CM rate with CLK at the sample rate: the samples whose decoded count differs from the CKA edges counted, and the latest change of A after CKA in levels |
+
+Their project rows hold every decision resolved and of the right sign, the offset within a
+quarter level, and the counter to no miss at either rate. Codes stay in order while no decision
+moves half a level towards its neighbour's, so a quarter level is the offset's bound.
 
 ## Behavioural model
 
