@@ -737,7 +737,10 @@ the schematic ring (its PSP model runs through OSDI), which gives 44 to 52 core-
 Both kits come to 40 to 47 minutes on two cores at 400 devices, and 44 to 52 at the 445 drawn
 now. The venvs, the build, the datasheets and the tests took 9 minutes in the two-core run of
 45104cf (Two cores), and the schematic ring check at tt alone would take about 3, so CI comes to
-about 56 to 64 minutes on such a machine at 445 devices, and 52 to 59 at 400. We have no extracted SG13G2
+about 56 to 64 minutes on such a machine at 445 devices, and 52 to 59 at 400. The sampler, offset
+and counter benches of the cells themselves took the sign-off stage of the two-core CI from 687 s
+(86dd5ab) to 885 s (0815109) on this machine; like the ring core's benches they leave the sign-off
+configuration once the quantizer bench measures the same effects. We have no extracted SG13G2
 figure yet, and the projection is to be redone from the extracted block before its bench is
 tuned.
 

@@ -814,8 +814,9 @@ that printed its inner nodes; those run folders were scratch space and are not k
      - The counter bench's slow segment at ss_cold and sf_cold: no miss.
    * - At 1.15 times the top code's predicted frequency, A settles 2.2 to 3.8 levels after CKA
        rises (ff_cold to ss_cold), so the decode, which reads A from phase index 3, read it
-       mid-ripple at indices 3 to 6: 1 to 7 misses in 30 samples (counter_fast). The restorer's
-       own delay adds to this in the block.
+       mid-ripple at indices 3 to 6: 1 to 7 misses in 30 samples (counter_fast). A counts every
+       cycle and B holds and copies it at every corner and both rates; only the reading is
+       early. The restorer's own delay adds to this in the block.
      - serious
      - Not fixed. Four arrangements of the counter were tried, each on every corner. Forward
        inverters twice the minimum with the latches at the end of the row missed 3 (ff_hot) to
@@ -829,7 +830,9 @@ that printed its inner nodes; those run folders were scratch space and are not k
        the restorer's delay must be measured first and that the decode is read only at the
        codes the search sets (Review of the count decode, below).
      - The counter_fast row, on signoff/pending with its figure; the counter bench prints
-       settle_levels at every corner.
+       settle_levels at every corner. The counter_fast_count, counter_slow_count,
+       counter_fast_copy and counter_slow_copy rows, and tests/test_counter_bench.py (a missed
+       edge, a B that follows A while CKA is high, too few rises).
    * - The first drawn sampler read an offset of -69 mV at tt against 0 on the schematic. CLKB
        coupled 0.89 fF into RESET and 0.42 fF into SET, and the falling CLKB pushes RESET down
        as the latch starts. On the schematic, 0.1 fF from SET to CLKB moves the offset by
@@ -952,6 +955,21 @@ that the proposal should not be built as it stands. Its findings:
      - For kawcap.decode: a torn A at index 5, a two-cycle disagreement refused at index 12,
        and advances of W - 1, W, 2W - 1 and 2W with ends at 5 and 6, 10 and 11, 13 and 0.
      - Not built yet: kawcap.decode.
+   * - The restorer's delay, measured after the review from the ring bench's waveforms of the
+       sign-off run (from stage 0's differential crossing zero to CKA crossing half VDD, with
+       5 fF on CKA), is 1.4 to 2.3 ns at every corner and code: 0.9 to 1.8 levels at code 0,
+       2.6 to 4.6 at code 32 and 4.0 to 6.5 at code 63 rising, and 3.2 to 5.4 levels at code 63
+       falling. Near the start-up codes (about 120 MHz) it is about three levels, so A would be
+       read mid-ripple at index 3 in normal conversions too, and at the top code B's copy
+       reaches index 12.
+     - serious
+     - Open, for the quantizer block: the restorer's comparator, on a tail of a few
+       microamperes, sets most of this delay, so either the restorer is made faster or the
+       decode's boundaries are set in ring levels from its delays at the highest decoded
+       frequency. Both change the ring core or the plan's decode, and the block's bench must
+       measure them with the counter's real load on CKA.
+     - Not built yet: the quantizer block and its bench. The counter_fast row stays on
+       signoff/pending.
    * - A synchronous counter saves only the ripple after the first bit (2.4 levels at
        ss_cold) and leaves the restorer's delay; a Gray or Johnson count reads old or new, and
        old is still wrong past the boundary.

@@ -32,8 +32,7 @@ def waveforms(clk_rises, start=5, delay=0.5e-9, miss=None, cycles=95, clk_high=2
         return value(held[0]) if held else value(time)
 
     columns = {"time": times, "v(cka)": [], "v(clk)": []}
-    for name in [f"v(ca{bit})" for bit in range(BITS)] + [f"v(cb{bit})" for bit in range(BITS)] + [
-            f"v(a{bit})" for bit in range(BITS)]:
+    for name in counter.columns(BITS)[2:]:
         columns[name] = []
     for index, time in enumerate(times):
         columns["v(cka)"].append(VDD if index >= start * STEPS and index % STEPS < STEPS // 2 else 0.0)
@@ -42,8 +41,10 @@ def waveforms(clk_rises, start=5, delay=0.5e-9, miss=None, cycles=95, clk_high=2
         a = count_at(time) % 8
         ca = latch(time, lambda at: count_at(at) % 8)
         cb = latch(time, lambda at: b_at(at) % 8)
+        b = b_at(time) % 8
         for bit in range(BITS):
             columns[f"v(a{bit})"].append(0.0 if (a >> bit) & 1 else VDD)
+            columns[f"v(b{bit})"].append(0.0 if (b >> bit) & 1 else VDD)
             columns[f"v(ca{bit})"].append(VDD if (ca >> bit) & 1 else 0.0)
             columns[f"v(cb{bit})"].append(VDD if (cb >> bit) & 1 else 0.0)
     return columns
@@ -166,3 +167,28 @@ def test_settle_takes_the_latest_bit_in_either_order(first, second):
                                       for index in range(301)],
             "v(a0)": step(1.0 + first), "v(a1)": step(1.0 + second), "v(a2)": [0.0] * 301}
     assert counter.settle(data, VDD, BITS) == pytest.approx(14 * max(first, second), abs=14 * 0.02)
+
+
+# WORDS
+
+def test_an_ideal_counter_counts_and_copies_every_cycle():
+    cycles, counted, copied = counter.word_errors(waveforms(walking()), VDD, BITS)
+    assert cycles == 89 and (counted, copied) == (0, 0)
+
+
+def test_a_missed_edge_is_one_count_error():
+    _, counted, copied = counter.word_errors(waveforms(walking(), miss=12 * PERIOD), VDD, BITS)
+    assert (counted, copied) == (1, 0)
+
+
+def test_b_that_follows_a_while_cka_is_high_is_a_copy_error():
+    data = waveforms(walking())
+    for bit in range(BITS):
+        data[f"v(b{bit})"] = list(data[f"v(a{bit})"])
+    _, counted, copied = counter.word_errors(data, VDD, BITS)
+    assert counted == 0 and copied > 80
+
+
+def test_too_few_rises_to_check_the_count_fail():
+    with pytest.raises(BenchError, match="CKA rose 2 times"):
+        counter.word_errors(waveforms([], cycles=7), VDD, BITS)

@@ -53,7 +53,7 @@ def segments(given):
 def columns(bits):
     names = ["v(cka)", "v(clk)"]
     names += [f"v(ca{bit})" for bit in range(bits)] + [f"v(cb{bit})" for bit in range(bits)]
-    names += [f"v(a{bit})" for bit in range(bits)]
+    names += [f"v(a{bit})" for bit in range(bits)] + [f"v(b{bit})" for bit in range(bits)]
     return names
 
 
@@ -158,6 +158,35 @@ def misses(data, vdd, bits):
     return count, wrong, read
 
 
+def word_errors(data, vdd, bits):
+    """(CKA cycles, cycles in which A did not count exactly one, cycles in which B did not hold A's
+    word from before CKA rose until CKA fell, or did not equal A again before the next rise).
+    Each word is read a twentieth of a period before the edge that ends its interval."""
+    times = data["time"]
+    arm = HYSTERESIS * vdd
+    rises = crossings(times, data["v(cka)"], vdd / 2, arm=arm)
+    falls = crossings(times, data["v(cka)"], vdd / 2, rising=False, arm=arm)
+    if len(rises) < 3:
+        raise BenchError(f"CKA rose {len(rises)} times: too few to check the count")
+    period = (rises[-1] - rises[0]) / (len(rises) - 1)
+    early = period / 20
+
+    def read(name, at):
+        return word([sample(times, data[f"v({name}{bit})"], at) for bit in range(bits)], vdd / 2)
+
+    mask = 2 ** bits - 1
+    counted, copied, cycles = 0, 0, 0
+    for before, rise in zip(rises, rises[1:]):
+        fall = [edge for edge in falls if before < edge < rise]
+        if len(fall) != 1:
+            raise BenchError(f"CKA fell {len(fall)} times between two rises")
+        cycles += 1
+        held, now = read("a", before - early), read("a", rise - early)
+        counted += ((held - now) & mask) != 1  # A holds the complement of the count
+        copied += read("b", fall[0] - early) != held or read("b", rise - early) != now
+    return cycles, counted, copied
+
+
 def settle(data, vdd, bits):
     """The latest change of any bit of A after the CKA rise before it, in phase levels of the CKA
     period: how long the ripple takes."""
@@ -186,6 +215,10 @@ def main(args):
         figure(f"{name}_mhz", given[f"{name}_mhz"])
         figure(f"{name}_samples", count)
         figure(f"{name}_misses", wrong)
+        cycles, counted, copied = word_errors(data, env["vdd"], given["bits"])
+        figure(f"{name}_cycles", cycles)
+        figure(f"{name}_count_errors", counted)
+        figure(f"{name}_copy_errors", copied)
         if name == "fast":
             figure("settle_levels", settle(data, env["vdd"], given["bits"]))
     return 0

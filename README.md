@@ -135,16 +135,17 @@ cycle counter's are:
 | CLK | input | sample clock |
 | CLKB | output | CLK inverted, for the phase samplers |
 | CA0 to CA2, CB0 to CB2 | output | A and B as counts that rise by one a cycle; they follow A and B while CLK is low and hold from CLK rising until it falls |
-| A0 to A2, B0 to B2 | output | A's complement and B, for benches |
+| A0 to A2, B0 to B2 | output | A and B as the latches hold them, the complement of the count, for benches |
 
 The sampler is drawn one device a slot, its RESET half a mirror of its SET half, with its channel
 tracks in a fixed order (CLKB, XN and XP, TAIL, Q, SET, RESET, QB from the bottom), because a
 tenth of a femtofarad more on one decision node moves its offset by tens of millivolts. The words
 are read while CLK is high: Q, CA and CB hold from their decision until CLK falls.
 The count is CA where the phase index lies from 3 to 10, CB from 11 to 13, and CB plus one from
-0 to 2. On the extracted counter A settles 2.2 to 3.8 levels after CKA at 1.15 times the top
-code's frequency, so that decode misses at indices 3 to 6 there (doc/design_review.rst, Phase
-samplers and cycle counter).
+0 to 2. In the sign-off run of the change that drew them, A settles 2.2 to 3.8 levels after CKA
+at 1.15 times the top code's frequency, so that decode misses at indices 3 to 6 there, and the
+restorer's own delay of 1.4 to 2.3 ns comes on top in the block (doc/design_review.rst, Phase
+samplers and cycle counter, Review of the count decode).
 
 EN, made from PHI3 in the level shifter, enables the tail units about 0.4 ns after PHI3 rises.
 The shifter releases T about 3.5 ns later at tt (5.5 ns at ss_cold, on the extracted core), when T
@@ -202,10 +203,10 @@ These run through signoff on the extracted cells at every corner, one ngspice th
 |---|---|---|
 | sampler | `python -m kawcap.bench sampler` | one sampler whose INP and INN cross as a stage's outputs do, at the corner's I_CM rail and at the φ3 rail of the start-up code, with an edge of a seventh of the predicted ring period; the CLK edge meets differentials from the whole swing down to 10 µV of both signs, and Q is read half a sample period later: the share resolved within 10 % of a rail, the decisions against the sign of a differential worth a quarter level or more, and the delay from CLK to Q at the whole swing and at worst |
 | sampler_offset | `python -m kawcap.bench sampler --offset` | the offset in mV and in levels of the lowest I_CM rail, from a differential stepped by 2 mV from -200 to +200 mV and back at half the I_CM rail; its row runs 10 mismatch samples at tt |
-| counter | `python -m kawcap.bench counter` | CKA at 1.15 times the top code's predicted frequency, with CLK walking half a level a sample over every phase index, and at 0.4 times the predicted I_CM rate with CLK at the sample rate: the samples whose decoded count differs from the CKA edges counted, and the latest change of A after CKA in levels |
+| counter | `python -m kawcap.bench counter` | CKA at 1.15 times the top code's predicted frequency, with CLK walking half a level a sample over every phase index, and at 0.4 times the predicted I_CM rate with CLK at the sample rate: the samples whose decoded count differs from the CKA edges counted, the cycles in which A did not count exactly one or B did not hold and copy A's word, and the latest change of A after CKA in levels |
 
 Their project rows hold every decision resolved and of the right sign, the offset within a
-quarter level, and the counter to no miss at either rate. Codes stay in order while no decision
+quarter level, and the counter to no miss, no count error and no copy error at either rate. Codes stay in order while no decision
 moves half a level towards its neighbour's, so a quarter level is the offset's bound.
 
 ## Behavioural model
