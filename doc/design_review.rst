@@ -878,6 +878,14 @@ that printed its inner nodes; those run folders were scratch space and are not k
      - Any bench run whose log holds an aborted transient fails with that line. CLKB takes a
        0.1 ns edge, as the count latches' inverter drives it.
      - tests/test_bench.py (a log that aborts and still reaches its end marker).
+   * - The first copy check read B's held word a twentieth of a period before CKA crossed half
+       VDD on its fall, but B opens as CKB rises, ahead of CKA's slow fall. In the clean-clone CI
+       of a4c34d1 a CLK edge coupled into CKA at ss_hot and fs_hot, lifted it to 1.93 V and
+       delayed its fall, so the check flagged 2 and 1 cycles in which B had only opened early.
+     - minor
+     - B's held word is read midway between CKA's rise and fall. A and B counted and copied
+       every cycle at every corner on those runs' waveforms.
+     - tests/test_counter_bench.py (B opening just after and just before the midpoint).
    * - The restorer's last inverter (0.42 um) drives CKA, and into the counter's 3.8 um of clock
        buffer gate and about 19 fF of CKA wiring its edge took 0.7 ns at ss_cold. A CLK edge
        coupled into it and dipped it back across half VDD in the bench.

@@ -13,7 +13,7 @@ PERIOD = STEPS * STEP
 # An ideal counter: A's complement counts CKA rises, each bit changing delay after the rise; CA and
 # CB follow A and register B while CLK is low and hold from CLK rising.
 
-def waveforms(clk_rises, start=5, delay=0.5e-9, miss=None, cycles=95, clk_high=2e-9):
+def waveforms(clk_rises, start=5, delay=0.5e-9, miss=None, cycles=95, clk_high=2e-9, opens=0.5):
     times = [index * STEP for index in range(cycles * STEPS)]
     rises = [(start + cycle) * PERIOD for cycle in range(cycles - start)]
 
@@ -24,7 +24,7 @@ def waveforms(clk_rises, start=5, delay=0.5e-9, miss=None, cycles=95, clk_high=2
     def b_at(time):
         # B copies A while CKA is low and holds the count from before each rise while CKA is high
         cycle = int(round(time / STEP)) // STEPS
-        high = int(round(time / STEP)) % STEPS < STEPS // 2
+        high = int(round(time / STEP)) % STEPS < int(opens * STEPS)
         return count_at(cycle * PERIOD - STEP) if high else count_at(time)
 
     def latch(time, value):
@@ -192,3 +192,10 @@ def test_b_that_follows_a_while_cka_is_high_is_a_copy_error():
 def test_too_few_rises_to_check_the_count_fail():
     with pytest.raises(BenchError, match="CKA rose 2 times"):
         counter.word_errors(waveforms([], cycles=7), VDD, BITS)
+
+
+@pytest.mark.parametrize("opens, errors", [(0.26, 0), (0.24, 1)])
+def test_b_may_open_ahead_of_ckas_fall_but_not_before_midway(opens, errors):
+    # B opens as CKB rises, ahead of CKA's fall; its held word is read a quarter period after the rise
+    _, counted, copied = counter.word_errors(waveforms(walking(), opens=opens), VDD, BITS)
+    assert counted == 0 and (copied > 80) == bool(errors)

@@ -160,8 +160,9 @@ def misses(data, vdd, bits):
 
 def word_errors(data, vdd, bits):
     """(CKA cycles, cycles in which A did not count exactly one, cycles in which B did not hold A's
-    word from before CKA rose until CKA fell, or did not equal A again before the next rise).
-    Each word is read a twentieth of a period before the edge that ends its interval."""
+    word from before CKA rose while CKA was high, or did not equal A again before the next rise).
+    A is read a twentieth of a period before each rise. B's held word is read midway between the
+    rise and the fall, because B opens as CKB rises, ahead of CKA's slow fall."""
     times = data["time"]
     arm = HYSTERESIS * vdd
     rises = crossings(times, data["v(cka)"], vdd / 2, arm=arm)
@@ -183,7 +184,7 @@ def word_errors(data, vdd, bits):
         cycles += 1
         held, now = read("a", before - early), read("a", rise - early)
         counted += ((held - now) & mask) != 1  # A holds the complement of the count
-        copied += read("b", fall[0] - early) != held or read("b", rise - early) != now
+        copied += read("b", (before + fall[0]) / 2) != held or read("b", rise - early) != now
     return cycles, counted, copied
 
 
