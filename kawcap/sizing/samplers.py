@@ -8,8 +8,9 @@ OFFSET_LEVELS = 0.1  # 3 sigma sampler offset, as a shift of the sampled phase
 KEEPER_LENGTHS_UM = (0.5, 1.0, 2.0, 4.0)
 KEEPER_SHARE = 0.25  # the SR latch's pfet against the nfet that writes over it
 CLOCK_FANOUT = 4
-# The inverters that drive A and the slave's input are twice the minimum, the pfets twice again, so
-# that all of A settles within three phase levels of CKA at the top code's frequency.
+# The inverters that drive A and the slave's input, and the slave's transmission gate, are three
+# times the minimum, the pfets twice that: the fastest of the counter's sizings tried, whose A still
+# settles up to 3.8 levels after CKA at 1.15 times the top code's frequency at ss_cold.
 DRIVE = 3
 # A count latch's clocked pair, long enough that its node holds the half period of the sample clock
 # at 125 C (a 0.15 um pair let a held low rise 0.6 to 0.9 V in 200 ns at ff_hot and fs_hot).
