@@ -1,3 +1,4 @@
+import bisect
 import math
 
 SETTLED_PCT = 0.3  # the two halves of a run's measured cycles must agree this closely
@@ -67,3 +68,30 @@ def halves(window):
     cycles = len(window) - 1
     half = cycles // 2
     return half / (window[half] - window[0]), (cycles - half) / (window[-1] - window[half])
+
+
+def sample(times, values, at):
+    """values at time at, interpolated between the samples either side, found by bisection."""
+    index = bisect.bisect_left(times, at)
+    if index <= 0 or index >= len(times):
+        raise WaveformError(f"no sample around {at:g} s")
+    t0, t1 = times[index - 1], times[index]
+    fraction = (at - t0) / (t1 - t0) if t1 > t0 else 1.0
+    return values[index - 1] + fraction * (values[index] - values[index - 1])
+
+
+def crossings(times, values, level, rising=True, arm=0.0):
+    """Times at which values pass level, rising or falling. With arm, a crossing counts only after
+    values have been arm beyond level on the other side, so that a dip back across level on a slow
+    edge is not a second edge."""
+    found, armed = [], arm == 0.0
+    sign = 1 if rising else -1
+    for index in range(1, len(times)):
+        before, after = sign * (values[index - 1] - level), sign * (values[index] - level)
+        if before <= -arm:
+            armed = True
+        if armed and before < 0 <= after:
+            fraction = before / (before - after)
+            found.append(times[index - 1] + fraction * (times[index] - times[index - 1]))
+            armed = arm == 0.0
+    return found

@@ -1,5 +1,6 @@
 import pytest
 
+from kawcap import waveform
 from kawcap.bench import BenchError, counter, read_columns
 
 VDD = 1.8
@@ -83,12 +84,12 @@ def test_word_least_significant_first():
 def test_a_dip_across_half_vdd_is_one_edge_with_hysteresis():
     times = [0, 1, 2, 3, 4, 5, 6]
     values = [0.0, 1.0, 0.85, 1.0, 1.8, 0.0, 1.8]
-    assert len(counter.crossings(times, values, 0.9)) == 3
-    assert counter.crossings(times, values, 0.9, arm=0.36) == pytest.approx([0.9 + 0.1 / 0.8 * 0, 5.5], abs=0.2)
+    assert len(waveform.crossings(times, values, 0.9)) == 3
+    assert waveform.crossings(times, values, 0.9, arm=0.36) == pytest.approx([0.9 + 0.1 / 0.8 * 0, 5.5], abs=0.2)
 
 
 def test_falling_crossing_by_hand():
-    assert counter.crossings([0.0, 1.0], [1.8, 0.0], 0.9, rising=False) == pytest.approx([0.5])
+    assert waveform.crossings([0.0, 1.0], [1.8, 0.0], 0.9, rising=False) == pytest.approx([0.5])
 
 
 # COUNT CHECK

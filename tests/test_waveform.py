@@ -2,6 +2,7 @@ import math
 
 import pytest
 
+from kawcap import waveform
 from kawcap.waveform import WaveformError, halves, interpolate, mean_between, rising_crossings
 
 
@@ -91,3 +92,10 @@ def test_halves_by_hand():
     assert halves([0.0, 1.0, 2.0, 4.0, 6.0]) == (1.0, 0.5)
     # three cycles: the first half holds one, the second two
     assert halves([0.0, 2.0, 3.0, 4.0]) == (0.5, 1.0)
+
+
+def test_sample_interpolates_and_refuses_a_time_outside():
+    assert waveform.sample([0.0, 1.0, 2.0], [0.0, 1.0, 3.0], 1.5) == pytest.approx(2.0)
+    for at in (0.0, 2.5):
+        with pytest.raises(waveform.WaveformError, match="no sample around"):
+            waveform.sample([0.0, 1.0, 2.0], [0.0, 1.0, 3.0], at)

@@ -3,6 +3,7 @@ import bisect
 from kawcap import fields, kits
 from kawcap.bench import BenchError, DeckTemplate, ROOT, environment, figure, instance, read_columns, run_ngspice
 from kawcap.kits import models
+from kawcap.waveform import crossings, sample
 
 TEMPLATE = ROOT / "benches" / "counter" / "counter.sp"
 LEVELS = 14
@@ -95,32 +96,6 @@ def decoded(index, ca, cb, bits):
 def word(values, threshold):
     """Bits, least significant first, as a number."""
     return sum(1 << bit for bit, value in enumerate(values) if value > threshold)
-
-
-def sample(times, values, at):
-    index = bisect.bisect_left(times, at)
-    if index <= 0 or index >= len(times):
-        raise BenchError(f"no sample around {at:g} s")
-    t0, t1 = times[index - 1], times[index]
-    fraction = (at - t0) / (t1 - t0) if t1 > t0 else 1.0
-    return values[index - 1] + fraction * (values[index] - values[index - 1])
-
-
-def crossings(times, values, level, rising=True, arm=0.0):
-    """Times at which values pass level, rising or falling. With arm, a crossing counts only after
-    values have been arm beyond level on the other side, so that a dip back across level on a slow
-    edge is not a second edge."""
-    found, armed = [], arm == 0.0
-    sign = 1 if rising else -1
-    for index in range(1, len(times)):
-        before, after = sign * (values[index - 1] - level), sign * (values[index] - level)
-        if before <= -arm:
-            armed = True
-        if armed and before < 0 <= after:
-            fraction = before / (before - after)
-            found.append(times[index - 1] + fraction * (times[index] - times[index - 1]))
-            armed = arm == 0.0
-    return found
 
 
 def misses(data, vdd, bits):

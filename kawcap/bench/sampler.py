@@ -2,7 +2,7 @@ import math
 
 from kawcap import fields
 from kawcap.bench import BenchError, DeckTemplate, ROOT, environment, figure, instance, read_columns, run_ngspice
-from kawcap.bench.counter import crossings, sample
+from kawcap.waveform import crossings, sample
 
 TEMPLATE = ROOT / "benches" / "sampler" / "sampler.sp"
 # Identical samplers share their systematic offset, which moves a stage's rising and falling
