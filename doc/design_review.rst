@@ -777,7 +777,10 @@ signoff/vco_quantizer_sky130.toml`` on the commit that made the change, with ``k
      - Every project row is met at every corner: G_LS 1.0 to 5.5 % low, no restorer miss at
        I_CM or at the top code, input leakage at most 0.0049 LSB, K_VCO within -11.5 to +0.1 %
        of the last pass, and the centring code inside the trim range at every corner (53.9 at
-       sf_cold at most).
+       sf_cold at most). The K_VCO figure and the centring code hold on the ring core alone. With the samplers and
+       the counter on the ring, simulated joined as the block joins them in a deck outside the
+       project's benches, K_VCO falls more than 15 % below the prediction at sf_cold and
+       ss_hot, so the kvco_prediction row fails.
      - The sign-off run's project rows and build/sky130/verify_extracted.md.
 
 Phase samplers and cycle counter
@@ -902,6 +905,11 @@ that printed its inner nodes; those run folders were scratch space and are not k
        clocked feedback of the nine static latches (36 devices over ratioed keepers, which
        failed at ss_cold). doc/budget.rst gives the projection.
      - Not built yet: the block's extracted count (the quantizer block).
+   * - Simulated joined as the block joins them, the drawn cells fail decode_errors with CLK at
+       the end of phi3, and least_gain at ss_hot.
+     - serious
+     - Open, for the quantizer block.
+     - Not built yet: the quantizer bench.
 
 Review of the count decode
 --------------------------

@@ -38,8 +38,11 @@ and the least-gain bound from the kit's locked limits file in signoff/.
   read from its mismatch model. G, C_X and the LSB follow at the largest C_SENSE and each corner's
   VDD, and VCM is placed to centre the X excursion, which must stay 3 % of VDD inside both rails.
 - The least gain comes from the target SNR at the OSR (1.65 level/LSB for 64.2 dB over 5 pF).
-  The design holds the larger of it and the specification's 1.7 level/LSB, plus the 15 %
-  prediction error, at every corner.
+  The sizing aims the predicted G_A 15 % (the prediction error) above the larger of it and the
+  specification's 1.7 level/LSB at every corner. The drawn cells, simulated joined as the block
+  joins them, fail the least_gain row at ss_hot. There the samplers and the counter on the ring
+  lower K_VCO more than 15 % below its prediction, and node X gives up part of the residue when
+  C_F's plate joins it, which together spend the margin.
 - The counter length N is the smallest that closes the phase budget (span excursion, half a trim
   step, 3σ trim mismatch and the margin within W/2) and the gain at every corner. A gm/I_D target
   above what the 125 °C table allows is refused for that N.
@@ -68,9 +71,14 @@ and the least-gain bound from the kit's locked limits file in signoff/.
   ff_hot, where the ring's own leakage takes most of I_CM. The tail switch is the shortest
   (plain pfet first, then high-threshold) whose disabled units add at most half the phase margin
   to A_cm. The charge that each LSB's drain node gives the rail at the PHI3 edge is counted in the
-  advance. The sizing prints the trim headroom (the top code against the corner's need) at every
-  corner, and the highest code the start-up search may set: 63, with no cap, because the slow
-  corners need the top of the range, so the restorer must count the top code at every corner.
+  advance.
+- The trim code comes from the start-up search. The sizing prints the trim headroom (the top code
+  against the corner's need) at every corner, and the highest code the search may set. That is
+  63, with no cap, because the slow corners need the top of the range, and the restorer must
+  therefore count the top code at every corner. A code centres the advance only near the
+  temperature and supply at which the search found it. Held from one end of the temperature
+  range to the other, it can put the advance outside the decode window, so the search must run
+  again whenever the temperature or the supply moves.
 - The VIN switch is a low-threshold nfet (4/0.35 µm, the shortest that the kit's lvtn rules allow)
   beside a regular pfet (6/0.5 µm). A regular nfet barely conducts at VCM at ss_cold, and a
   low-threshold pfet leaks hundreds of nA at the hot fast corners with X at its highest. G_A uses
@@ -115,7 +123,7 @@ unit's ports are VDD, VSS, T, PHI3, TRIM and RAIL. The ring core's are:
 | port | direction | meaning |
 |---|---|---|
 | VDD, VSS | supply | |
-| IBIAS | inout | the replica's diode node (VB): an external sink draws I_BIAS from it |
+| IBIAS | inout | the replica's diode node (VB): an external sink draws I_BIAS from it. I_BIAS alone charges VB's decoupling capacitor, so VB takes many sample periods to settle after power-up, and the start-up search must wait until it has settled, because a code found on a moving VB is wrong for the settled bias |
 | VCM | input | mid-rail reference, the precharge level of C_F's plate |
 | VIN | input | node X |
 | PHI3 | input | high during φ3 |
@@ -142,10 +150,15 @@ tracks in a fixed order (CLKB, XN and XP, TAIL, Q, SET, RESET, QB from the botto
 tenth of a femtofarad more on one decision node moves its offset by tens of millivolts. The words
 are read while CLK is high: Q, CA and CB hold from their decision until CLK falls.
 The count is CA where the phase index lies from 3 to 10, CB from 11 to 13, and CB plus one from
-0 to 2. In the sign-off run of the change that drew them, A settles 2.2 to 3.8 levels after CKA
-at 1.15 times the top code's frequency, so that decode misses at indices 3 to 6 there, and the
-restorer's own delay of 1.4 to 2.3 ns comes on top in the block (doc/design_review.rst, Phase
-samplers and cycle counter, Review of the count decode).
+0 to 2. That decode fails with the drawn cells. They were simulated joined as the block joins
+them, in a deck outside the project's benches, with CLK rising at the end of φ3 as the plan's port
+table has it. The decode then reads counter A before it has counted, and d2 is wrong by whole
+cycles in normal conversions, so the decode_errors row fails. A's last change comes after both
+the restorer's delay and A's own ripple. In the sign-off run of the change that drew the counter,
+the restorer took 1.4 to 2.3 ns from stage 0's crossing to CKA (ring bench), and A settled 2.2 to
+3.8 levels after CKA at 1.15 times the top code's frequency (counter bench). The counter bench
+cannot show the failure, because it takes the phase from CKA and drives CKB from a source
+(design review, Phase samplers and cycle counter, and Review of the count decode).
 
 EN, made from PHI3 in the level shifter, enables the tail units about 0.4 ns after PHI3 rises.
 The shifter releases T about 3.5 ns later at tt (5.5 ns at ss_cold, on the extracted core), when T
@@ -297,6 +310,6 @@ drawn layout). They gate nothing.
 
 ## Not built yet
 
-The samplers, counters, the whole vco_quantizer block, its benches and the halved-tail fault are
-not drawn yet, so every specification row of the quantizer stands on signoff/pending. SG13G2 has sizes and netlists but no layouts and no sign-off configuration.
+The whole vco_quantizer block, its bench and the halved-tail fault are not built yet, so every
+specification row of the quantizer stands on signoff/pending. SG13G2 has sizes and netlists but no layouts and no sign-off configuration.
 The comparator, DAC array, SAR logic, calibration and whole CDC belong to the next release.
