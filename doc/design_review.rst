@@ -777,10 +777,10 @@ signoff/vco_quantizer_sky130.toml`` on the commit that made the change, with ``k
      - Every project row is met at every corner: G_LS 1.0 to 5.5 % low, no restorer miss at
        I_CM or at the top code, input leakage at most 0.0049 LSB, K_VCO within -11.5 to +0.1 %
        of the last pass, and the centring code inside the trim range at every corner (53.9 at
-       sf_cold at most). The K_VCO figure and the centring code hold on the ring core alone. With the samplers and
-       the counter on the ring, simulated joined as the block joins them in a deck outside the
-       project's benches, K_VCO falls more than 15 % below the prediction at sf_cold and
-       ss_hot, so the kvco_prediction row fails.
+       sf_cold at most). The K_VCO figure and the centring code hold on the ring core alone.
+       With the samplers and the counter on the ring, simulated joined as the block joins them
+       in a deck outside the project's benches, K_VCO falls more than 15 % below the
+       prediction at sf_cold and ss_hot, so the kvco_prediction row fails.
      - The sign-off run's project rows and build/sky130/verify_extracted.md.
 
 Phase samplers and cycle counter
